@@ -1,0 +1,48 @@
+KIT ?= sky130
+BUILD := build/$(KIT)
+CONFIGS := prims_$(KIT)
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must point at the folder that holds the process kits)
+endif
+
+# Kit lookup: a kit without a table stops here, before Magic starts.
+KIT_MAGICRC := $(shell tclsh lib/kitinfo.tcl $(KIT) magicrc 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(KIT_MAGICRC))
+endif
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
+
+SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
+
+.PHONY: all prims test unit signoff clean
+
+all: prims
+
+# LAYOUTS AND NETLISTS
+prims: $(BUILD)/prims.done
+
+$(BUILD)/prims.done: $(SOURCES)
+	@mkdir -p $(BUILD)
+	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) $(MAGIC) cells/prims.tcl > $(BUILD)/prims.log 2>&1 \
+		|| { grep -E '^(error|built)' $(BUILD)/prims.log; exit 1; }
+	@grep -E '^built' $(BUILD)/prims.log
+	@touch $@
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit: prims
+	@$(MAGIC) tests/all.tcl > build/unit.log 2>&1; status=$$?; \
+		grep -E '^(====|----|FAILED|listed|error|TESTS|all.tcl)' build/unit.log; exit $$status
+
+# Each configuration is timed, so that CI can print wall time and core-minutes.
+signoff: prims
+	@mkdir -p build/timing
+	@status=0; for config in $(CONFIGS); do \
+		/usr/bin/time -f '%e %U %S' -o build/timing/$$config.txt \
+			signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+namespace eval ara {}
+
+# Source/drain net of every diffusion column, left to right, turning each
+# finger so that neighbours share a net. Returns "" when none fits.
+proc ara::ShareFrom {pattern devices index left} {
+    if {$index == [llength $pattern]} {
+        return [list $left]
+    }
+    set spec [dict get $devices [lindex $pattern $index]]
+    set d [dict get $spec d]
+    set s [dict get $spec s]
+    foreach {near far} [list $d $s $s $d] {
+        if {$left ne "" && $near ne $left} {
+            continue
+        }
+        set rest [ara::ShareFrom $pattern $devices [expr {$index + 1}] $far]
+        if {$rest ne ""} {
+            return [concat [list $near] $rest]
+        }
+    }
+    return ""
+}
+
+proc ara::share_diffusion {who pattern devices} {
+    set columns [ara::ShareFrom $pattern $devices 0 ""]
+    if {$columns eq ""} {
+        error "$who: fingers [join $pattern] cannot share diffusion,\
+               some neighbours have no source or drain net in common"
+    }
+    return $columns
+}
+
+# Width of a source/drain column: room for the contact beside each gate and
+# for the poly contacts of neighbouring gates. Keeps the contact centred.
+proc ara::sd_width {l} {
+    set size [ara::r cont,size]
+    set width [expr {max($size + 2 * [ara::r cont,gate_space], \
+                         [ara::r diff,gate_ext], [ara::polycont_pitch $l] - $l)}]
+    if {($width - $size) % 2} {
+        incr width
+    }
+    return $width
+}
+
+# Parameters:
+#   type n|p, w and l of one finger in um, pattern (device name per finger),
+#   devices (name -> d, g and s nets), dummies per end (default 1),
+#   bulk net, rail net for the dummies' gates and outer diffusion
+#   (default bulk), tag added to dummy names.
+# The diffusion runs from y 0 to w with its first column at x 0. Each column
+# leaves a first-metal stub downwards and each gate one upwards.
+proc ara::finger_row {params} {
+    set who "finger row"
+    ara::check_known $who $params {type w l pattern devices dummies bulk rail tag}
+    set type [ara::need_type $who $params]
+    set w [ara::need_length $who $params w [ara::kitvalue device $type,wmin]]
+    set l [ara::need_length $who $params l [ara::kitvalue device $type,lmin]]
+    set pattern [ara::need $who $params pattern]
+    set devices [ara::need $who $params devices]
+    set dummies [ara::need_count $who $params dummies 0 1]
+    set bulk [ara::need_net $who $params bulk]
+    set rail [ara::need_net $who $params rail $bulk]
+    set tag [ara::optional $params tag ""]
+    if {[llength $pattern] == 0} {
+        error "$who: parameter pattern is empty, a row needs at least one finger"
+    }
+    foreach name $pattern {
+        if {![dict exists $devices $name]} {
+            error "$who: pattern names device $name, which devices does not define"
+        }
+        foreach terminal {d g s} {
+            ara::need_net "$who, device $name" [dict get $devices $name] $terminal
+        }
+    }
+
+    set columns [ara::share_diffusion $who $pattern $devices]
+    set fingers {}
+    for {set i 0} {$i < $dummies} {incr i} {
+        set columns [linsert $columns 0 $rail]
+        lappend columns $rail
+    }
+    set model [ara::kitvalue device $type,model]
+    set wum [ara::um $w]
+    set lum [ara::um $l]
+    set frag [ara::frag]
+
+    # devices, with the dummy next to each end sharing that end's net
+    foreach name $pattern {
+        set spec [dict get $devices $name]
+        ara::add_device frag $name [dict create type $type model $model \
+            d [dict get $spec d] g [dict get $spec g] s [dict get $spec s] \
+            b $bulk w $wum l $lum nf 1]
+    }
+    set gates [lmap name $pattern {dict get $devices $name g}]
+    for {set i 0} {$i < $dummies} {incr i} {
+        set gates [linsert $gates 0 $rail]
+        lappend gates $rail
+    }
+    if {$dummies > 0} {
+        set last [expr {[llength $columns] - 1}]
+        foreach {side inner} [list L [lindex $columns $dummies] \
+                                   R [lindex $columns [expr {$last - $dummies}]]] {
+            ara::add_device frag D$side$tag [dict create type $type model $model \
+                d $inner g $rail s $rail b $bulk w $wum l $lum nf 1]
+            if {$dummies > 1} {
+                ara::add_device frag D$side${tag}X [dict create type $type model $model \
+                    d $rail g $rail s $rail b $bulk w $wum l $lum nf [expr {$dummies - 1}]]
+            }
+        }
+    }
+
+    # diffusion, gates and poly
+    set sd [ara::sd_width $l]
+    set pitch [expr {$sd + $l}]
+    set count [llength $gates]
+    set length [expr {$count * $pitch + $sd}]
+    set endcap [ara::r poly,endcap]
+    set padrow [expr {$w + [ara::r polycont,${type}diff_space]}]
+    ara::add frag $type,diff 0 0 $length $w
+    for {set i 0} {$i < $count} {incr i} {
+        set gx1 [expr {$i * $pitch + $sd}]
+        set gx2 [expr {$gx1 + $l}]
+        ara::add frag poly $gx1 [expr {-$endcap}] $gx2 $padrow
+        ara::add frag $type,gate $gx1 0 $gx2 $w
+        set metal [ara::poly_contact frag $gx1 $gx2 $padrow]
+        ara::add_stub frag [lindex $gates $i] m1 {*}$metal up
+    }
+
+    # source and drain contacts
+    for {set i 0} {$i <= $count} {incr i} {
+        set x1 [expr {$i * $pitch}]
+        set metal [ara::diff_contact frag $type $x1 [expr {$x1 + $sd}] 0 $w]
+        ara::add_stub frag [lindex $columns $i] m1 {*}$metal down
+    }
+    return $frag
+}

@@ -1,0 +1,169 @@
+namespace eval ara {}
+
+# A fragment, in whole grid steps:
+#   shapes   {layer x1 y1 x2 y2} ...
+#   pins     {net layer x1 y1 x2 y2} ...        labelled ports
+#   tracks   {net layer x1 y1 x2 y2} ...        routing tracks, by net
+#   stubs    {net layer x1 y1 x2 y2 side} ...   wire ends that a router extends
+#   devices  name -> {type model d g s b w l nf}
+#   ports    ordered port names
+proc ara::frag {} {
+    dict create shapes {} pins {} tracks {} stubs {} devices {} ports {}
+}
+
+proc ara::rect {layer x1 y1 x2 y2} {
+    foreach v [list $x1 $y1 $x2 $y2] {
+        if {![string is integer -strict $v]} {
+            error "rectangle on $layer has a coordinate '$v' off the grid"
+        }
+    }
+    if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
+    if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    if {$x1 == $x2 || $y1 == $y2} {
+        error "rectangle on $layer has no area: $x1 $y1 $x2 $y2"
+    }
+    list $layer $x1 $y1 $x2 $y2
+}
+
+proc ara::add {fragVar layer x1 y1 x2 y2} {
+    upvar 1 $fragVar frag
+    dict lappend frag shapes [ara::rect $layer $x1 $y1 $x2 $y2]
+}
+
+proc ara::add_pin {fragVar net layer x1 y1 x2 y2} {
+    upvar 1 $fragVar frag
+    lassign [ara::rect $layer $x1 $y1 $x2 $y2] layer x1 y1 x2 y2
+    dict lappend frag pins [list $net $layer $x1 $y1 $x2 $y2]
+    if {$net ni [dict get $frag ports]} {
+        dict lappend frag ports $net
+    }
+}
+
+proc ara::add_track {fragVar net layer x1 y1 x2 y2} {
+    upvar 1 $fragVar frag
+    lassign [ara::rect $layer $x1 $y1 $x2 $y2] layer x1 y1 x2 y2
+    dict lappend frag tracks [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+proc ara::add_stub {fragVar net layer x1 y1 x2 y2 side} {
+    upvar 1 $fragVar frag
+    lassign [ara::rect $layer $x1 $y1 $x2 $y2] layer x1 y1 x2 y2
+    dict lappend frag stubs [list $net $layer $x1 $y1 $x2 $y2 $side]
+}
+
+proc ara::add_device {fragVar name spec} {
+    upvar 1 $fragVar frag
+    set devices [dict get $frag devices]
+    if {[dict exists $devices $name]} {
+        set old [dict get $devices $name]
+        foreach key {type model d g s b w l} {
+            if {[dict get $old $key] ne [dict get $spec $key]} {
+                error "device $name is drawn twice with different $key"
+            }
+        }
+        dict set old nf [expr {[dict get $old nf] + [dict get $spec nf]}]
+        dict set devices $name $old
+    } else {
+        dict set devices $name $spec
+    }
+    dict set frag devices $devices
+}
+
+# Bounding box of shapes, optionally of some layers only.
+proc ara::bbox {frag {layers {}}} {
+    set first 1
+    foreach key {shapes pins tracks} {
+        foreach item [dict get $frag $key] {
+            if {$key eq "shapes"} {
+                lassign $item layer x1 y1 x2 y2
+            } else {
+                lassign $item net layer x1 y1 x2 y2
+            }
+            if {[llength $layers] && $layer ni $layers} {
+                continue
+            }
+            if {$first} {
+                lassign [list $x1 $y1 $x2 $y2] bx1 by1 bx2 by2
+                set first 0
+            } else {
+                set bx1 [expr {min($bx1, $x1)}]
+                set by1 [expr {min($by1, $y1)}]
+                set bx2 [expr {max($bx2, $x2)}]
+                set by2 [expr {max($by2, $y2)}]
+            }
+        }
+    }
+    if {$first} {
+        error "bounding box of an empty fragment"
+    }
+    list $bx1 $by1 $bx2 $by2
+}
+
+# Apply x' = sx*x + dx, y' = sy*y + dy to every rectangle of a fragment.
+proc ara::transform {frag sx sy dx dy} {
+    set out $frag
+    foreach {key offset} {shapes 1 pins 2 tracks 2 stubs 2} {
+        set moved {}
+        foreach item [dict get $frag $key] {
+            lassign [lrange $item $offset [expr {$offset + 3}]] x1 y1 x2 y2
+            set nx1 [expr {$sx * $x1 + $dx}]
+            set nx2 [expr {$sx * $x2 + $dx}]
+            set ny1 [expr {$sy * $y1 + $dy}]
+            set ny2 [expr {$sy * $y2 + $dy}]
+            set item [lreplace $item $offset [expr {$offset + 3}] \
+                [expr {min($nx1, $nx2)}] [expr {min($ny1, $ny2)}] \
+                [expr {max($nx1, $nx2)}] [expr {max($ny1, $ny2)}]]
+            if {$key eq "stubs" && $sy < 0} {
+                set side [lindex $item end]
+                set item [lreplace $item end end [dict get {up down down up} $side]]
+            }
+            lappend moved $item
+        }
+        dict set out $key $moved
+    }
+    return $out
+}
+
+proc ara::move {frag dx dy} {
+    ara::transform $frag 1 1 $dx $dy
+}
+
+proc ara::mirror_y {frag} {
+    ara::transform $frag 1 -1 0 0
+}
+
+proc ara::mirror_x {frag} {
+    ara::transform $frag -1 1 0 0
+}
+
+proc ara::merge {frag args} {
+    set out $frag
+    foreach other $args {
+        foreach key {shapes pins tracks stubs} {
+            dict set out $key [concat [dict get $out $key] [dict get $other $key]]
+        }
+        dict for {name spec} [dict get $other devices] {
+            ara::add_device out $name $spec
+        }
+        foreach port [dict get $other ports] {
+            if {$port ni [dict get $out ports]} {
+                dict lappend out ports $port
+            }
+        }
+    }
+    return $out
+}
+
+# Grow a rectangle by dx and dy on each side.
+proc ara::grow {rect dx {dy ""}} {
+    if {$dy eq ""} { set dy $dx }
+    lassign $rect x1 y1 x2 y2
+    list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# A square of the given size centred on a point, kept on the grid.
+proc ara::square {cx cy size} {
+    set x1 [expr {$cx - $size / 2}]
+    set y1 [expr {$cy - $size / 2}]
+    list $x1 $y1 [expr {$x1 + $size}] [expr {$y1 + $size}]
+}

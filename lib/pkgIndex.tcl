@@ -1,0 +1,1 @@
+package ifneeded aralayout 0.1 [list source [file join $dir aralayout.tcl]]

@@ -1,0 +1,37 @@
+# aralayout
+
+aralayout is a Tcl library of Magic layout primitives and, built from them, a
+microwatt second-order switched-capacitor sigma-delta modulator (Candy's
+(1/2, 1/2) scaling, one-bit quantizer, non-overlapping clocks) for SKY130 at
+1.8 V and SG13G2 at 1.2 V. The primitives are a common-centroid differential
+pair with dummies, a ratioed current mirror, a common-centroid MIM
+unit-capacitor array, a transmission gate and a guard ring. Each is painted
+from a kit table (`kits/<kit>/rules.tcl`), so the library never branches on
+the kit, and each writes its own SPICE subcircuit beside its layout.
+
+The design is described in `doc/`. At present the differential pair and the
+guard ring are drawn for SKY130, three parameter sets each; the other blocks
+are listed in `signoff/pending`.
+
+## Commands
+
+    make          # every layout and netlist for SKY130, into build/sky130/
+    make test     # the unit tests, then signoff run as CI does
+
+`make KIT=<kit>` builds another kit that has a table. `PDK_ROOT` must name
+the folder that holds the process kits.
+
+## Sign-off
+
+The project needs the `signoff` command. It judges DRC, LVS, extraction and
+the specification rows of each configuration in `signoff/`. Only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+failure is an open item in `signoff/pending`.
+
+## Tools and packages
+
+CI installs these Debian packages where they are missing: `make`, `time`
+and `tcl8.6` (tclsh and tcltest). It expects on the machine, with the kits
+under `PDK_ROOT`: Magic, Netgen, KLayout and `signoff`. ngspice, xschem and
+Python with numpy and scipy will be used by the benches of later blocks.
+No package named in the specification is replaced by another.
