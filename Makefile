@@ -15,9 +15,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims test unit signoff clean
+.PHONY: all prims benches test unit check-layout signoff clean
 
-all: prims
+all: prims benches
 
 # LAYOUTS AND NETLISTS
 prims: $(BUILD)/prims.done
@@ -29,8 +29,13 @@ $(BUILD)/prims.done: $(SOURCES)
 	@grep -E '^built' $(BUILD)/prims.log
 	@touch $@
 
+# BENCHES
+benches:
+
 # TESTS AND SIGN-OFF
-test: unit signoff
+test: unit check-layout signoff
+
+check-layout: prims
 
 unit: prims
 	@$(MAGIC) tests/all.tcl > build/unit.log 2>&1; status=$$?; \
