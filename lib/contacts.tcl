@@ -102,7 +102,8 @@ proc ara::via {fragVar level cx cy {lower_axis y} {upper_axis x}} {
 }
 
 # Vias from metal level `from` up to level `to`, stacked on one point. Each
-# metal between two cuts gets a pad that encloses both on every side.
+# metal gets a square pad that encloses its cuts on every side and holds
+# the metal's least area.
 proc ara::via_stack {fragVar from to cx cy} {
     upvar 1 $fragVar frag
     if {$to <= $from} {
@@ -119,9 +120,12 @@ proc ara::via_stack {fragVar from to cx cy} {
         set enc [ara::r $name,enc_dir]
         foreach metal [lrange $metals [expr {$level - 1}] $level] {
             set pad [ara::grow $cut $enc]
-            set least [ara::r $metal,width]
-            if {[lindex $pad 2] - [lindex $pad 0] < $least} {
-                set pad [ara::square $cx $cy $least]
+            set side [expr {[lindex $pad 2] - [lindex $pad 0]}]
+            set area [expr {[ara::kitvalue rule $metal,area] / [ara::kitvalue kit grid] ** 2}]
+            set least [ara::max [ara::r $metal,width] [expr {int(ceil(sqrt($area) - 1e-6))}]]
+            if {$side < $least} {
+                incr least [expr {($least - $side) % 2}]
+                set pad [ara::grow $pad [expr {($least - $side) / 2}]]
             }
             ara::add frag $metal {*}$pad
         }

@@ -5,7 +5,8 @@ namespace eval ara {}
 #   pins     {net layer x1 y1 x2 y2} ...        labelled ports
 #   tracks   {net layer x1 y1 x2 y2} ...        routing tracks, by net
 #   stubs    {net layer x1 y1 x2 y2 side} ...   wire ends that a router extends
-#   devices  name -> {type model d g s b w l nf}
+#   devices  name -> {type model d g s b w l nf}, or for a MIM unit
+#            {type mim model top bottom w l m}
 #   ports    ordered port names
 proc ara::frag {} {
     dict create shapes {} pins {} tracks {} stubs {} devices {} ports {}
@@ -56,12 +57,13 @@ proc ara::add_device {fragVar name spec} {
     set devices [dict get $frag devices]
     if {[dict exists $devices $name]} {
         set old [dict get $devices $name]
-        foreach key {type model d g s b w l} {
-            if {[dict get $old $key] ne [dict get $spec $key]} {
+        set count [expr {[dict get $spec type] eq "mim" ? "m" : "nf"}]
+        foreach key [dict keys $spec] {
+            if {$key ne $count && [dict get $old $key] ne [dict get $spec $key]} {
                 error "device $name is drawn twice with different $key"
             }
         }
-        dict set old nf [expr {[dict get $old nf] + [dict get $spec nf]}]
+        dict set old $count [expr {[dict get $old $count] + [dict get $spec $count]}]
         dict set devices $name $old
     } else {
         dict set devices $name $spec

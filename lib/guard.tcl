@@ -79,12 +79,17 @@ proc ara::guard_ring {frag kinds nets} {
                 lappend kept $track
                 continue
             }
-            set cy [expr {($ty1 + $ty2) / 2}]
-            set left [ara::via frag 1 [expr {([lindex $outer 0] + [lindex $inner 0]) / 2}] $cy y x]
-            set right [ara::via frag 1 [expr {([lindex $outer 2] + [lindex $inner 2]) / 2}] $cy y x]
-            set tx1 [expr {[lindex $left 0] - $enc}]
-            set tx2 [expr {[lindex $right 2] + $enc}]
-            ara::add frag m2 $tx1 $ty1 $tx2 $ty2
+            if {$layer eq "m1"} {
+                set tx1 [expr {([lindex $outer 0] + [lindex $inner 0]) / 2}]
+                set tx2 [expr {([lindex $outer 2] + [lindex $inner 2]) / 2}]
+            } else {
+                set cy [expr {($ty1 + $ty2) / 2}]
+                set left [ara::via frag 1 [expr {([lindex $outer 0] + [lindex $inner 0]) / 2}] $cy y x]
+                set right [ara::via frag 1 [expr {([lindex $outer 2] + [lindex $inner 2]) / 2}] $cy y x]
+                set tx1 [expr {[lindex $left 0] - $enc}]
+                set tx2 [expr {[lindex $right 2] + $enc}]
+            }
+            ara::add frag $layer $tx1 $ty1 $tx2 $ty2
             lappend kept [list $tnet $layer $tx1 $ty1 $tx2 $ty2]
         }
         dict set frag tracks $kept

@@ -25,7 +25,9 @@ set ara::required {
           via1,enc_dir m2,width m2,space via2,size via2,space via2,enc_dir m3,width
           m3,space via3,size via3,space via3,enc_dir m4,width m4,space nwell,width
           nwell,space nwell,pdiff_enc nwell,ntap_enc nwell,ndiff_space
-          nwell,ptap_space tap,width tap,diff_space}
+          nwell,ptap_space tap,width tap,diff_space via2,m3_enc via3,m4_enc
+          mim,width mim,space mim,m3_enc mim,cont_enc mim,cont_size mim,m4_enc
+          mim,via2_space mim,m3_space m1,area m2,area m3,area m4,area}
 }
 
 proc ara::ReadTable {path} {
@@ -78,6 +80,12 @@ proc ara::kit_load {name {folder ""}} {
     variable unit
     array unset unit
     foreach {key value} [array get rule] {
+        if {[string match *,area $key]} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "kit '$name': rule $key = '$value' is not an area in um2"
+            }
+            continue
+        }
         set unit($key) [ara::grid $value "rule $key"]
     }
     set kitname $name

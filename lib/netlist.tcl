@@ -11,6 +11,12 @@ proc ara::netlist {name frag} {
                     ".subckt $name [join $ports]"]
     foreach device [lsort -dictionary [dict keys [dict get $frag devices]]] {
         set spec [dict get $frag devices $device]
+        if {[dict get $spec type] eq "mim"} {
+            lappend lines [format "%s%s %s %s %s w=%s l=%s m=%d" $prefix $device \
+                [dict get $spec top] [dict get $spec bottom] [dict get $spec model] \
+                [dict get $spec w] [dict get $spec l] [dict get $spec m]]
+            continue
+        }
         set nf [dict get $spec nf]
         set w [ara::number [expr {[dict get $spec w] * $nf}]]
         lappend lines [format "%s%s %s %s %s %s %s w=%s l=%s %s=%d" $prefix $device \

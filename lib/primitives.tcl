@@ -110,3 +110,141 @@ proc ara::guarded_device {params} {
     set frag [ara::label_tracks $frag $signals]
     ara::guard_ring $frag $kinds $nets
 }
+
+# Ratioed current mirror. The reference R is diode connected; each output
+# mirrors it with the ratio of its finger count to R's. rows gives the
+# pattern of each row, so the common-centroid placement is the caller's.
+proc ara::mirror {params} {
+    set who "mirror"
+    ara::check_known $who $params {type w l ref outputs rows dummies source bulk}
+    set type [ara::need_type $who $params]
+    ara::need_length $who $params w [ara::kitvalue device $type,wmin]
+    ara::need_length $who $params l [ara::kitvalue device $type,lmin]
+    set dummies [ara::need_count $who $params dummies 0 1]
+    set ref [ara::need_net $who $params ref IN]
+    set bulk [ara::need_net $who $params bulk [ara::default_bulk $type]]
+    set source [ara::need_net $who $params source $bulk]
+    set outputs [ara::need $who $params outputs]
+    set rows [ara::need $who $params rows]
+    if {![llength $outputs] || [llength $outputs] % 2} {
+        error "$who: parameter outputs must pair each output device with its net and ratio"
+    }
+    if {![llength $rows]} {
+        error "$who: parameter rows is empty, a mirror needs at least one row"
+    }
+
+    set devices [dict create R [dict create d $ref g $ref s $source]]
+    dict for {name spec} $outputs {
+        if {$name eq "R"} {
+            error "$who: output device R clashes with the reference"
+        }
+        set net [ara::need_net "$who, output $name" $spec net]
+        set ratio [ara::need "$who, output $name" $spec ratio]
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            error "$who: output $name has ratio $ratio, which is not a positive number"
+        }
+        dict set devices $name [dict create d $net g $ref s $source]
+    }
+
+    # finger counts must give the ratios
+    set counts [dict map {name spec} $devices {expr 0}]
+    foreach pattern $rows {
+        foreach name $pattern {
+            if {![dict exists $counts $name]} {
+                error "$who: rows name device $name, which is neither R nor an output"
+            }
+            dict incr counts $name
+        }
+    }
+    set unit [dict get $counts R]
+    if {$unit == 0} {
+        error "$who: rows hold no finger of the reference R"
+    }
+    dict for {name spec} $outputs {
+        set want [expr {[dict get $spec ratio] * $unit}]
+        if {abs([dict get $counts $name] - $want) > 1e-9} {
+            error "$who: output $name has [dict get $counts $name] fingers,\
+                   and ratio [dict get $spec ratio] to R's $unit needs [ara::number $want]"
+        }
+    }
+
+    set groups {}
+    set index 0
+    foreach pattern $rows {
+        lappend groups [ara::routed_row [dict create type $type \
+            w [dict get $params w] l [dict get $params l] pattern $pattern \
+            devices $devices dummies $dummies bulk $bulk tag [incr index]]]
+    }
+    set frag [ara::stack_rows $groups]
+    set signals [list $ref]
+    dict for {name spec} $outputs {
+        lappend signals [dict get $spec net]
+    }
+    if {$source ne $bulk} {
+        lappend signals $source
+    }
+    set frag [ara::join_columns $frag $signals]
+    set frag [ara::label_tracks $frag $signals]
+    ara::guard_ring $frag [list [ara::ring_kind $type]] [list $bulk]
+}
+
+# Transmission gate: an NMOS switch driven by CLK in a p-tap ring below a
+# PMOS switch driven by CLKB in an n-well ring, joined at A and B. With
+# half_dummies, a two-finger switch gets one dummy finger, shorted and
+# driven by the other clock, on each of its sides.
+proc ara::tgate {params} {
+    set who "transmission gate"
+    ara::check_known $who $params {wn wp ln lp fingers half_dummies a b clk clkb vdd vss}
+    set fingers [ara::need_count $who $params fingers 1 1]
+    set half [ara::need_count $who $params half_dummies 0 0]
+    if {$half > 1} {
+        error "$who: parameter half_dummies = $half must be 0 or 1"
+    }
+    if {$half && $fingers != 2} {
+        error "$who: half-size dummies need a two-finger switch, not fingers = $fingers"
+    }
+    set nets {}
+    foreach {key default} {a A b B clk CLK clkb CLKB vdd VDD vss VSS} {
+        dict set nets $key [ara::need_net $who $params $key $default]
+    }
+    dict with nets {}
+
+    set halves {}
+    foreach {type on off bulk w l} [list n $clk $clkb $vss wn ln p $clkb $clk $vdd wp lp] {
+        set least [ara::kitvalue device $type,lmin]
+        if {![dict exists $params $l]} {
+            dict set params $l $least
+        }
+        ara::need_length $who $params $w [ara::kitvalue device $type,wmin]
+        ara::need_length $who $params $l $least
+        set name M[string toupper $type]
+        set devices [dict create $name [dict create d $b g $on s $a]]
+        if {$half} {
+            dict set devices H[string toupper $type]A [dict create d $a g $off s $a]
+            dict set devices H[string toupper $type]B [dict create d $b g $off s $b]
+            set pattern [list H[string toupper $type]A $name H[string toupper $type]B $name]
+        } else {
+            set pattern [lrepeat $fingers $name]
+        }
+        set row [ara::routed_row [dict create type $type w [dict get $params $w] \
+            l [dict get $params $l] pattern $pattern devices $devices dummies 0 bulk $bulk]]
+        lappend halves [ara::guard_ring $row [list [ara::ring_kind $type]] [list $bulk]]
+    }
+
+    # PMOS half above the NMOS half, clear of the p-tap ring
+    lassign $halves lower upper
+    set gap [ara::max [ara::r nwell,ptap_space] [ara::r m1,space] [ara::r m2,space]]
+    lassign [ara::bbox $lower] - - - top
+    lassign [ara::bbox $upper] - bottom
+    set frag [ara::merge $lower [ara::move $upper 0 [expr {$top + $gap - $bottom}]]]
+    set signals [list $a $b $clk $clkb]
+    set frag [ara::join_columns $frag $signals]
+    set pins [dict get $frag pins]
+    dict set frag pins {}
+    dict set frag ports {}
+    set frag [ara::label_tracks $frag $signals]
+    foreach pin $pins {
+        ara::add_pin frag {*}$pin
+    }
+    return $frag
+}

@@ -84,13 +84,14 @@ proc ara::route_band {frag side} {
     return $frag
 }
 
-# Join the tracks of each listed net that has more than one, with a
-# first-metal column to the left of everything drawn so far. Returns the
-# fragment with every track of those nets reaching its column.
+# Join the tracks of each listed net that has more than one, with a column
+# to the left of everything drawn so far: first metal for second-metal
+# tracks and second metal for first-metal ones. Returns the fragment with
+# every track of those nets reaching its column.
 proc ara::join_columns {frag nets} {
     set width [ara::r via1,size]
     set enc [ara::r via1,enc_dir]
-    set pitch [expr {$width + [ara::r m1,space]}]
+    set pitch [expr {$width + [ara::max [ara::r m1,space] [ara::r m2,space]]}]
     lassign [ara::bbox $frag] bx1
     set x2 [expr {$bx1 - [ara::r m1,space] - $enc}]
     foreach net $nets {
@@ -103,16 +104,21 @@ proc ara::join_columns {frag nets} {
         set ys {}
         set others [lsearch -all -inline -not -index 0 [dict get $frag tracks] $net]
         set moved {}
+        set column [expr {[lindex $mine 0 1] eq "m1" ? "m2" : "m1"}]
         foreach track $mine {
             lassign $track name layer tx1 ty1 tx2 ty2
             set cy [expr {($ty1 + $ty2) / 2}]
-            set cut [ara::via frag 1 $cx $cy y x]
-            ara::add frag m2 [expr {[lindex $cut 0] - $enc}] $ty1 $tx2 $ty2
+            if {$layer eq "m2"} {
+                set cut [ara::via frag 1 $cx $cy y x]
+            } else {
+                set cut [ara::via frag 1 $cx $cy x y]
+            }
+            ara::add frag $layer [expr {[lindex $cut 0] - $enc}] $ty1 $tx2 $ty2
             lappend moved [list $name $layer [expr {[lindex $cut 0] - $enc}] $ty1 $tx2 $ty2]
             lappend ys [expr {[lindex $cut 1] - $enc}] [expr {[lindex $cut 3] + $enc}]
         }
         dict set frag tracks [concat $others $moved]
-        ara::add frag m1 $x1 [::tcl::mathfunc::min {*}$ys] $x2 [ara::max {*}$ys]
+        ara::add frag $column $x1 [::tcl::mathfunc::min {*}$ys] $x2 [ara::max {*}$ys]
         set x2 [expr {$x2 - $pitch}]
     }
     return $frag

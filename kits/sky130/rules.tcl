@@ -80,6 +80,7 @@ set rule(mcon,size)           0.17
 set rule(mcon,space)          0.19
 set rule(m1,width)            0.14
 set rule(m1,space)            0.14
+set rule(m1,area)             0.083
 set rule(m1,mcon_enc)         0.03
 set rule(m1,mcon_enc_dir)     0.06
 set rule(via1,size)           0.26
@@ -87,16 +88,21 @@ set rule(via1,space)          0.06
 set rule(via1,enc_dir)        0.03
 set rule(m2,width)            0.14
 set rule(m2,space)            0.14
+set rule(m2,area)             0.0676
 set rule(via2,size)           0.28
 set rule(via2,space)          0.12
 set rule(via2,enc_dir)        0.045
+set rule(via2,m3_enc)         0.025
 set rule(m3,width)            0.30
 set rule(m3,space)            0.30
+set rule(m3,area)             0.24
 set rule(via3,size)           0.32
 set rule(via3,space)          0.08
 set rule(via3,enc_dir)        0.03
+set rule(via3,m4_enc)         0.005
 set rule(m4,width)            0.30
 set rule(m4,space)            0.30
+set rule(m4,area)             0.24
 
 # WELLS AND TAPS
 set rule(nwell,width)         0.84
@@ -109,12 +115,13 @@ set rule(tap,width)           0.29
 set rule(tap,diff_space)      0.27
 
 # MIM CAPACITOR (cap_mim_m3_1)
+# The bottom plate is the third metal; m3_space (capm.11) keeps every other
+# third-metal shape away from a plate and sets the unit pitch.
 set rule(mim,width)           1.0
 set rule(mim,space)           0.84
 set rule(mim,m3_enc)          0.14
 set rule(mim,cont_enc)        0.08
 set rule(mim,cont_size)       0.32
-set rule(mim,cont_space)      0.08
-set rule(mim,via3_space)      0.08
+set rule(mim,m4_enc)          0.005
 set rule(mim,via2_space)      0.10
 set rule(mim,m3_space)        1.34
