@@ -73,12 +73,12 @@ proc ara::finger_row {params} {
         }
     }
 
-    set columns [ara::share_diffusion $who $pattern $devices]
-    set fingers {}
-    for {set i 0} {$i < $dummies} {incr i} {
-        set columns [linsert $columns 0 $rail]
-        lappend columns $rail
-    }
+    set inner [ara::share_diffusion $who $pattern $devices]
+    set ends [dict create L $dummies R $dummies]
+    set columns [concat [lrepeat [dict get $ends L] $rail] $inner [lrepeat [dict get $ends R] $rail]]
+    set gates [concat [lrepeat [dict get $ends L] $rail] \
+                      [lmap name $pattern {dict get $devices $name g}] \
+                      [lrepeat [dict get $ends R] $rail]]
     set model [ara::kitvalue device $type,model]
     set wum [ara::um $w]
     set lum [ara::um $l]
@@ -91,21 +91,15 @@ proc ara::finger_row {params} {
             d [dict get $spec d] g [dict get $spec g] s [dict get $spec s] \
             b $bulk w $wum l $lum nf 1]
     }
-    set gates [lmap name $pattern {dict get $devices $name g}]
-    for {set i 0} {$i < $dummies} {incr i} {
-        set gates [linsert $gates 0 $rail]
-        lappend gates $rail
-    }
-    if {$dummies > 0} {
-        set last [expr {[llength $columns] - 1}]
-        foreach {side inner} [list L [lindex $columns $dummies] \
-                                   R [lindex $columns [expr {$last - $dummies}]]] {
+    foreach {side net} [list L [lindex $inner 0] R [lindex $inner end]] {
+        set count [dict get $ends $side]
+        if {$count > 0} {
             ara::add_device frag D$side$tag [dict create type $type model $model \
-                d $inner g $rail s $rail b $bulk w $wum l $lum nf 1]
-            if {$dummies > 1} {
-                ara::add_device frag D$side${tag}X [dict create type $type model $model \
-                    d $rail g $rail s $rail b $bulk w $wum l $lum nf [expr {$dummies - 1}]]
-            }
+                d $net g $rail s $rail b $bulk w $wum l $lum nf 1]
+        }
+        if {$count > 1} {
+            ara::add_device frag D$side${tag}X [dict create type $type model $model \
+                d $rail g $rail s $rail b $bulk w $wum l $lum nf [expr {$count - 1}]]
         }
     }
 

@@ -48,3 +48,8 @@ test drawn-pmos-rows {a two-row PMOS pair reads back with its own sizes} -setup 
     set found [drawn_devices dpair_ptest [ara::diffpair {type p w 1.5 l 0.35 fingers 4 rows 2}]]
     list [llength $found] [lsort -unique $found]
 } -result {12 {{sky130_fd_pr__pfet_01v8 1.500 0.350}}}
+
+test drawn-caparray-units {every MIM unit of an array, dummies included, reads back at the unit size} -setup sky130 -body {
+    set found [drawn_devices caparray_test [ara::caparray {unit 4 map {AB BA}}]]
+    list [llength $found] [lsort -unique $found]
+} -result {16 {{sky130_fd_pr__cap_mim_m3_1 4.000 4.000}}}

@@ -30,3 +30,21 @@ proc magicrc {} {
     }
     file join $::env(PDK_ROOT) [ara::kitvalue kit magicrc]
 }
+
+# Subcircuit line and sorted device lines, without comments or spacing.
+proc spice_lines {text} {
+    set header ""
+    set devices {}
+    foreach line [split $text \n] {
+        set line [join [string trim $line]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string match -nocase .subckt* $line] || [string match -nocase .ends* $line]} {
+            lappend header $line
+        } else {
+            lappend devices $line
+        }
+    }
+    list $header [lsort $devices]
+}

@@ -1,23 +1,5 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Subcircuit line and sorted device lines, without comments or spacing.
-proc spice_lines {text} {
-    set header ""
-    set devices {}
-    foreach line [split $text \n] {
-        set line [join [string trim $line]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string match -nocase .subckt* $line] || [string match -nocase .ends* $line]} {
-            lappend header $line
-        } else {
-            lappend devices $line
-        }
-    }
-    list $header [lsort $devices]
-}
-
 test netlist-small-pair {the writer's netlist of a small pair equals the hand-written one} -setup sky130 -body {
     set frag [ara::diffpair {type n w 1 l 0.5 fingers 2 rows 1}]
     expr {[spice_lines [ara::netlist dpair_small $frag]] eq [spice_lines [read_file [case_file dpair_small.spice]]]}

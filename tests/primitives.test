@@ -1,0 +1,89 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set mirror {type n w 1 l 1 outputs {O {net OUT ratio 1}} rows {{R O O R}}}
+
+# MIRROR
+test mirror-netlist {the writer's netlist of a small mirror equals the hand-written one} -setup sky130 -body {
+    set frag [ara::mirror $mirror]
+    expr {[spice_lines [ara::netlist mirror_small $frag]] eq [spice_lines [read_file [case_file mirror_small.spice]]]}
+} -result 1
+
+test mirror-ratio-short {an output one finger short of its ratio is refused} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror rows {{R O R}}]}
+} -result {mirror: output O has 1 fingers, and ratio 1 to R's 2 needs 2}
+
+test mirror-ratio-long {an output one finger over its ratio is refused} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror rows {{R O O O R}}]}
+} -result {mirror: output O has 3 fingers, and ratio 1 to R's 2 needs 2}
+
+test mirror-unknown-device {a row naming a device that is neither R nor an output} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror rows {{R O X O R}}]}
+} -result {mirror: rows name device X, which is neither R nor an output}
+
+test mirror-no-reference {rows without the reference} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror rows {{O O}} outputs {O {net OUT ratio 1}}]}
+} -result {mirror: rows hold no finger of the reference R}
+
+test mirror-bad-ratio {a ratio that is not positive} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror outputs {O {net OUT ratio 0}}]}
+} -result {mirror: output O has ratio 0, which is not a positive number}
+
+test mirror-missing-rows {a mirror without rows} -setup sky130 -body {
+    message_of {ara::mirror [dict remove $mirror rows]}
+} -result {mirror: parameter rows is missing}
+
+test mirror-ratio-counts {the 1:2:4 set holds its ratios in fingers} -setup sky130 -body {
+    set frag [ara::mirror {type p w 2 l 1
+        outputs {A {net OUT1 ratio 1} B {net OUT2 ratio 2} C {net OUT4 ratio 4}}
+        rows {{R C C B B C C A} {A C C B B C C R}}}]
+    lmap name {R A B C} {dict get $frag devices $name nf}
+} -result {2 2 4 8}
+
+# TRANSMISSION GATE
+test tgate-netlist {the writer's netlist of a minimum switch equals the hand-written one} -setup sky130 -body {
+    set frag [ara::tgate {wn 0.42 wp 0.42}]
+    expr {[spice_lines [ara::netlist tgate_small $frag]] eq [spice_lines [read_file [case_file tgate_small.spice]]]}
+} -result 1
+
+test tgate-half-dummies-fingers {half-size dummies need a two-finger switch} -setup sky130 -body {
+    message_of {ara::tgate {wn 0.84 wp 0.84 fingers 3 half_dummies 1}}
+} -result {transmission gate: half-size dummies need a two-finger switch, not fingers = 3}
+
+test tgate-half-dummies-size {each dummy is one finger, half the two-finger switch} -setup sky130 -body {
+    set frag [ara::tgate {wn 0.84 wp 0.84 fingers 2 half_dummies 1}]
+    lmap name {MN HNA HNB MP HPA HPB} {dict get $frag devices $name nf}
+} -result {2 1 1 2 1 1}
+
+test tgate-width-below-min {the PMOS width is held to the kit minimum} -setup sky130 -body {
+    message_of {ara::tgate {wn 0.42 wp 0.415}}
+} -result {transmission gate: parameter wp = 0.415 um is below the kit minimum 0.42 um}
+
+# CAPACITOR ARRAY
+test caparray-netlist {the writer's netlist of a two-unit array equals the hand-written one} -setup sky130 -body {
+    set frag [ara::caparray {unit 2 map {AB}}]
+    expr {[spice_lines [ara::netlist caparray_small $frag]] eq [spice_lines [read_file [case_file caparray_small.spice]]]}
+} -result 1
+
+test caparray-ports {the top plate comes first, then the groups in order, then VSS} -setup sky130 -body {
+    dict get [ara::caparray {unit 8 map {DDCCD DBABD DCCDD}}] ports
+} -result {TOP A B C D VSS}
+
+test caparray-ragged-map {rows of different length are refused} -setup sky130 -body {
+    message_of {ara::caparray {unit 8 map {AB ABA}}}
+} -result {capacitor array: rows of map differ in length: AB ABA}
+
+test caparray-bad-letter {a site that is not a group letter} -setup sky130 -body {
+    message_of {ara::caparray {unit 8 map {Ab}}}
+} -result {capacitor array: site 'b' in map is not a group letter A to Z}
+
+test caparray-unit-below-min {a unit one grid step under the MIM minimum width} -setup sky130 -body {
+    message_of {ara::caparray {unit 0.995 map {AB}}}
+} -result {capacitor array: parameter unit = 0.995 um is below the kit minimum 1.0 um}
+
+test caparray-buses-do-not-fit {more groups than buses under a small unit} -setup sky130 -body {
+    message_of {ara::caparray {unit 1 map {ABCDE}}}
+} -result {capacitor array: 6 buses do not fit under a unit of 1 um}
+
+test caparray-group-is-net {a group letter that is a port name elsewhere is refused} -setup sky130 -body {
+    message_of {ara::caparray {unit 8 map {AB} vss B}}
+} -result {capacitor array: a group letter clashes with the net TOP or B}
