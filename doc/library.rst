@@ -126,6 +126,52 @@ inside a ring of style ``ptap`` (NMOS, ring VSS), ``ntap`` (PMOS in an
 n-tap ring in n-well, ring VDD) or ``double`` (NMOS in a p-tap ring VSS
 inside an n-tap ring VDD). In the double ring, VDD only ties the outer well.
 
+Current mirror
+--------------
+
+``ara::mirror`` draws a diode-connected reference R and any number of
+outputs, each with its net and its ratio to R. The parameter ``rows`` gives
+the finger pattern of each row (rows alternate in orientation as in the
+pair), so the common-centroid placement is written out with the sizes; the
+procedure refuses a pattern whose finger counts do not give the ratios.
+Neighbouring fingers of different devices can only share their source, so
+in a row each device's fingers stand in adjacent pairs, except at the row
+ends. NMOS mirrors sit in a ``ptap`` ring with their sources on VSS, PMOS
+mirrors in an ``nwell`` ring with their sources on VDD (``source`` gives
+another net). Ports: the reference net (IN), the output nets in the order
+given, and the bulk.
+
+Transmission gate
+-----------------
+
+``ara::tgate`` draws an NMOS switch on CLK in a p-tap ring below a PMOS
+switch on CLKB in an n-well ring, joined at A and B by first-metal columns
+outside both rings. ``wn``, ``wp`` and ``ln``, ``lp`` size one finger
+(lengths default to the kit minimum) and ``fingers`` sets the count. With
+``half_dummies 1`` a two-finger switch gets a shorted one-finger dummy on
+each of its sides, driven by the other clock, to take up the channel charge
+that the switch releases. Ports: A, B, CLK, CLKB, VSS and VDD.
+
+Capacitor array
+---------------
+
+``ara::caparray`` draws MIM unit capacitors of side ``unit`` on a grid
+given by ``map``, one string per row from the top and one group letter per
+site, inside a ring of dummy units and a p-tap ring. The top plates of all
+active units form the common plate TOP, which the integrator's summing node
+faces; each group's bottom plates form the port of its letter. The dummies
+have both plates on VSS.
+
+The unit pitch is set by the rule that keeps other third-metal shapes
+1.34 um from a MIM (capm.11), which every bottom plate is to its
+neighbours: 9.48 um across and 9.745 um up for an 8 um unit, the second
+holding the tab below each plate. Every unit, dummy or active, has the
+same tab, via and second-metal stub down across the row's first-metal
+buses, so the wiring that touches a bottom plate is the same for each unit.
+The top plates are joined by fourth-metal straps between active units
+only; the dummy ring has its own straps, taken down to VSS beside the
+right-hand column. Ports: TOP, the groups in letter order, and VSS.
+
 Parameter sets on SKY130
 ------------------------
 
@@ -164,3 +210,39 @@ commit that added this table (``build/signoff/prims_sky130/report.json``).
      - NMOS 1 um / 0.5 um, p-tap ring inside an n-tap ring
      - 25.4
      - 6.6
+   * - ``mirror_n11``
+     - NMOS 1:1, 2 um / 1 um, ROOR
+     - 69.0
+     - 8.2
+   * - ``mirror_n14``
+     - NMOS 1:4, 2 um / 1 um, OOOORROOOO
+     - 122.9
+     - 15.8
+   * - ``mirror_p124``
+     - PMOS 1:2:4 to outputs of 1, 2 and 4 times the reference, two rows
+     - 265.7
+     - 71.5
+   * - ``tgate_min``
+     - NMOS and PMOS 0.42 um / 0.15 um
+     - 25.0
+     - 5.9
+   * - ``tgate_x4``
+     - two fingers of 0.84 um / 0.15 um each side
+     - 32.1
+     - 7.9
+   * - ``tgate_dummy``
+     - as ``tgate_x4``, with half-size dummies
+     - 56.5
+     - 14.3
+   * - ``caparray_12``
+     - 8 um units, A 4 and B 8 (integrator 1), 4 by 3 inside the dummies
+     - 2919.0
+     - 165.2
+   * - ``caparray_112``
+     - 8 um units, A 2, B 2 and C 4, 4 by 2
+     - 2353.1
+     - 129.1
+   * - ``caparray_1248``
+     - 8 um units, A 1, B 2, C 4 and D 8, 5 by 3
+     - 3382.7
+     - 208.5

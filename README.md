@@ -9,9 +9,9 @@ unit-capacitor array, a transmission gate and a guard ring. Each is painted
 from a kit table (`kits/<kit>/rules.tcl`), so the library never branches on
 the kit, and each writes its own SPICE subcircuit beside its layout.
 
-The design is described in `doc/`. At present the differential pair and the
-guard ring are drawn for SKY130, three parameter sets each; the other blocks
-are listed in `signoff/pending`.
+The design is described in `doc/`. At present the five primitives are drawn
+for SKY130, three parameter sets each; the blocks still to come are listed in
+`signoff/pending`.
 
 ## Commands
 
