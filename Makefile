@@ -30,19 +30,32 @@ $(BUILD)/prims.done: $(SOURCES)
 	@touch $@
 
 # BENCHES
-benches:
+# xschem gets a HOME of its own under build/: where HOME has no .xschem,
+# some runs exit 1 without a netlist.
+XSCHEM_HOME := build/xschem-home
+XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory'
+
+benches: $(BUILD)/benches/capratio.spice
+
+$(BUILD)/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	@$(XSCHEM) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "error: xschem wrote no netlist for $<"; exit 1; }
+	@echo "netlisted $@"
 
 # TESTS AND SIGN-OFF
 test: unit check-layout signoff
 
 check-layout: prims
 
-unit: prims
+unit: prims benches
 	@$(MAGIC) tests/all.tcl > build/unit.log 2>&1; status=$$?; \
 		grep -E '^(====|----|FAILED|listed|error|TESTS|all.tcl)' build/unit.log; exit $$status
 
 # Each configuration is timed, so that CI can print wall time and core-minutes.
-signoff: prims
+signoff: prims benches
 	@mkdir -p build/timing
 	@status=0; for config in $(CONFIGS); do \
 		/usr/bin/time -f '%e %U %S' -o build/timing/$$config.txt \

@@ -1,0 +1,5 @@
+# PROJECT SYMBOLS FIRST, THEN XSCHEM'S OWN DEVICES
+set XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+
+set netlist_type spice
