@@ -30,3 +30,17 @@ proc magicrc {} {
     }
     file join $::env(PDK_ROOT) [ara::kitvalue kit magicrc]
 }
+
+# Exit status and output, stderr included, of a program.
+proc run_program {args} {
+    if {![catch {exec {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    set status 1
+    lassign [dict get $options -errorcode] kind pid code
+    if {$kind eq "CHILDSTATUS"} {
+        set status $code
+    }
+    regsub {\n?child process exited abnormally$} $output "" output
+    list $status $output
+}
