@@ -46,6 +46,14 @@ set device(p,wmin)    0.42
 set device(n,lmin)    0.15
 set device(p,lmin)    0.15
 set device(mim,model) sky130_fd_pr__cap_mim_m3_1
+# MIM capacitance at tt, from sw_cap_mim_ca and sw_cap_mim_dw of
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice.
+# The model grows each side by dw = 0.15 um, which gives the perimeter term
+# ca * dw / 2 and leaves ca * dw * dw (0.045 fF) on every device alike.
+# The camimc and cpmimc in combined/rescap serve the MIM model of
+# libs.ref/sky130_fd_pr, which the combined library does not load.
+set device(mim,carea) 2.0e-15   ;# F/um2
+set device(mim,cperim) 0.15e-15 ;# F/um
 set device(prefix)    X
 set device(fingers)   nf
 

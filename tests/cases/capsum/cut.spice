@@ -1,0 +1,4 @@
+* Cut off before the end of its subcircuit.
+.subckt capcut TOP A B VSS
+X0 TOP A sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+X1 TOP B sky130_fd_pr__cap_mim_m3_1 w=8 l=8
