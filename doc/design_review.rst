@@ -145,6 +145,9 @@ Second review of the plan
      - serious
      - The ``capratio`` bench prints the magnitude of each ratio's error.
        Its tests use errors of +0.6 % and -0.6 %, and both must fail.
-     - Not yet covered: the ``capratio`` bench is not built. The rule stands
-       in its pending row (``prims_sky130:spec:cap_ratio``) until the
-       capacitor-array issue adds the bench and its tests.
+     - The ``capratio`` bench prints each error as a magnitude, and its
+       unit tests (``make unit``, ``capratio-plus-0.6`` and
+       ``capratio-minus-0.6``) print 0.6 for stand-in ratios 0.6 % high
+       and 0.6 % low.
+       The row stays pending (``prims_sky130:spec:cap_ratio``) until the
+       arrays are drawn and pass at every corner.

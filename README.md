@@ -15,7 +15,7 @@ are listed in `signoff/pending`.
 
 ## Commands
 
-    make          # every layout and netlist for SKY130, into build/sky130/
+    make          # every layout, netlist and bench deck for SKY130, into build/sky130/
     make test     # the unit tests, then signoff run as CI does
 
 `make KIT=<kit>` builds another kit that has a table. `PDK_ROOT` must name
@@ -32,6 +32,7 @@ failure is an open item in `signoff/pending`.
 
 CI installs these Debian packages where they are missing: `make`, `time`
 and `tcl8.6` (tclsh and tcltest). It expects on the machine, with the kits
-under `PDK_ROOT`: Magic, Netgen, KLayout and `signoff`. ngspice, xschem and
-Python with numpy and scipy will be used by the benches of later blocks.
+under `PDK_ROOT`: Magic, Netgen, KLayout, xschem, ngspice and `signoff`.
+xschem netlists the benches and ngspice runs their unit tests. Python with
+numpy and scipy will be used by the benches of later blocks.
 No package named in the specification is replaced by another.
