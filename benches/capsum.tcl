@@ -13,7 +13,8 @@ proc spice_number {text what} {
     return $value
 }
 
-# Comment lines dropped, continuation lines joined.
+# Each line as a list of its words, with comment lines dropped and
+# continuation lines joined.
 proc netlist_lines {path} {
     if {![file readable $path]} {
         error "netlist $path cannot be read"
@@ -23,17 +24,19 @@ proc netlist_lines {path} {
     close $in
     set lines {}
     foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string index [lindex $words 0] 0]
+        if {![llength $words] || $first eq "*"} {
             continue
         }
-        if {[string index $line 0] eq "+"} {
+        if {$first eq "+"} {
             if {![llength $lines]} {
                 error "netlist $path begins with a continuation line"
             }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            set words [lreplace $words 0 0 {*}[string range [lindex $words 0] 1 end]]
+            lset lines end [concat [lindex $lines end] $words]
         } else {
-            lappend lines $line
+            lappend lines $words
         }
     }
     return $lines
@@ -43,17 +46,17 @@ proc mim_capacitance {line} {
     set params {}
     foreach field [lrange $line 4 end] {
         if {![regexp {^([A-Za-z]+)=(.+)$} $field -> key value]} {
-            error "unparsed field '$field' in: $line"
+            error "unparsed field '$field' in: [join $line]"
         }
         set key [string tolower $key]
         if {$key ni {w l m mult}} {
-            error "MIM parameter $key is not known: $line"
+            error "MIM parameter $key is not known: [join $line]"
         }
         dict set params $key [spice_number $value "MIM $key"]
     }
     foreach key {w l} {
         if {![dict exists $params $key]} {
-            error "MIM without $key: $line"
+            error "MIM without $key: [join $line]"
         }
     }
     set w [dict get $params w]
@@ -89,7 +92,7 @@ proc group_capacitance {path} {
             continue
         }
         if {![llength $ports]} {
-            error "line before the subcircuit: $line"
+            error "line before the subcircuit: [join $line]"
         }
         if {$kind eq ".ends"} {
             set ended 1
@@ -99,23 +102,23 @@ proc group_capacitance {path} {
             continue
         }
         if {$ended} {
-            error "line after the subcircuit: $line"
+            error "line after the subcircuit: [join $line]"
         }
         switch -glob -- $kind {
             x* {
                 if {[llength $line] < 4 || [string tolower [lindex $line 3]] ne $model} {
-                    error "device is not a $model: $line"
+                    error "device is not a $model: [join $line]"
                 }
                 set value [mim_capacitance $line]
             }
             c* {
                 if {[llength $line] != 4} {
-                    error "unparsed capacitor: $line"
+                    error "unparsed capacitor: [join $line]"
                 }
                 set value [spice_number [lindex $line 3] "capacitance of [lindex $line 0]"]
             }
             default {
-                error "unparsed line: $line"
+                error "unparsed line: [join $line]"
             }
         }
         set pair [lsort [string tolower [lrange $line 1 2]]]
