@@ -47,6 +47,7 @@ proc spice_lines {text} {
         }
     }
     list $header [lsort $devices]
+}
 
 # Exit status and output, stderr included, of a program.
 proc run_program {args} {
