@@ -103,5 +103,50 @@ the same on every unit and does not move a ratio.
 A line the script does not read, a device other than the kit's MIM, a
 value that is not a SPICE number and a group with no capacitance to the
 common plate each stop it with an error. It is checked on a hand-computed
-three-group netlist. The comparison with the bench on the drawn arrays is
-still to be made.
+three-group netlist.
+
+Results on SKY130
+~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/prims_sky130.toml`` on the build of the commit that
+added this section gave these errors (``build/signoff/prims_sky130/spec/values.csv``),
+all within the 0.5 % of the ``cap_ratio`` row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - tt (%)
+     - slow_hot (%)
+     - fast_cold (%)
+   * - ``caparray_12`` B/A
+     - 0.0686
+     - 0.0604
+     - 0.0784
+   * - ``caparray_112`` B/A
+     - 0.0069
+     - 0.0062
+     - 0.0079
+   * - ``caparray_112`` C/A
+     - 0.0701
+     - 0.0618
+     - 0.0802
+   * - ``caparray_1248`` B/A
+     - 0.0294
+     - 0.0258
+     - 0.0335
+   * - ``caparray_1248`` C/A
+     - 0.0802
+     - 0.0706
+     - 0.0915
+   * - ``caparray_1248`` D/A
+     - 0.1142
+     - 0.1005
+     - 0.1304
+
+Every measured ratio is slightly below nominal. On the same extracted
+netlists, ``benches/capsum.tcl`` gives B/A = 1.998629 for ``caparray_12``
+(555.040 fF and 1109.319 fF to TOP), an error of 0.0686 %, against the
+bench's 0.0686 % at tt. For ``caparray_1248`` it gives 1.999413, 3.996794
+and 7.990866, errors of 0.0294 %, 0.0802 % and 0.1142 %, again equal to the
+bench at tt to the digits shown.
