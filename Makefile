@@ -35,7 +35,12 @@ benches:
 # TESTS AND SIGN-OFF
 test: unit check-layout signoff
 
+# The layouts are listed by the shell, after prims has made them.
 check-layout: prims
+	@mkdir -p $(BUILD)/check
+	@ARA_KIT=$(KIT) ARA_RUN=$(BUILD)/check ARA_LAYOUTS="$$(echo $(BUILD)/gds/*.gds)" \
+		$(MAGIC) verify/check_layout.tcl > $(BUILD)/check.log 2>&1; status=$$?; \
+		grep -E '^(FAIL|error|checked|no matched|LAYOUT CHECK)' $(BUILD)/check.log; exit $$status
 
 unit: prims
 	@$(MAGIC) tests/all.tcl > build/unit.log 2>&1; status=$$?; \

@@ -1,0 +1,19 @@
+set verify_dir [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $verify_dir] lib]
+package require aralayout
+source [file join $verify_dir layout.tcl]
+
+set status 1
+if {[catch {
+    foreach name {ARA_KIT ARA_LAYOUTS ARA_RUN} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set status [ara::verify::main $env(ARA_KIT) $env(ARA_LAYOUTS) $env(ARA_RUN)]
+} message]} {
+    puts "error: $message"
+    set status 1
+}
+puts [expr {$status ? "LAYOUT CHECK FAIL" : "LAYOUT CHECK PASS"}]
+exit $status
