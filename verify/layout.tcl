@@ -619,8 +619,9 @@ proc ara::verify::check_array {view} {
                 set dummy [expr {$top eq $rail && $bottom eq $rail}]
             }
         }
-        # centres are kept doubled so that they stay whole numbers
-        lappend units [list [expr {$x1 + $x2}] [expr {$y1 + $y2}] $dummy]
+        # centres and sizes are kept doubled so that they stay whole numbers
+        lappend units [list [expr {$x1 + $x2}] [expr {$y1 + $y2}] $dummy \
+                            [expr {2 * ($x2 - $x1)}] [expr {2 * ($y2 - $y1)}]]
     }
 
     set place {}
@@ -633,8 +634,10 @@ proc ara::verify::check_array {view} {
                 set pitch [expr {$b - $a}]
             }
         }
+        # sites closer than a unit is wide would overlap
+        set size [tcl::mathfunc::min {*}[lmap unit $units {lindex $unit [expr {$axis + 3}]}]]
         foreach centre $centres {
-            if {$pitch && ($centre - $first) % $pitch} {
+            if {$pitch && (($centre - $first) % $pitch || $pitch < $size)} {
                 return [list "capacitor units do not sit on a regular grid of sites"]
             }
         }
