@@ -194,14 +194,14 @@ proc gds_record {type datatype {body ""}} {
     binary format Scca* [expr {4 + [string length $body]}] $type $datatype $body
 }
 
-# A library whose one cell places a cell that the library lacks.
-proc gds_dangling {path} {
+# A library of one cell that places one other cell.
+proc gds_placing {path cell child} {
     set stamp [string repeat "\0" 24]
     set data [gds_record 0x00 2 [binary format S 600]]
     append data [gds_record 0x01 2 $stamp] [gds_record 0x02 6 lib] \
         [gds_record 0x03 5 [string repeat "\0" 16]] [gds_record 0x05 2 $stamp] \
-        [gds_record 0x06 6 dpair_dangling] [gds_record 0x0A 0] \
-        [gds_record 0x12 6 absent] [gds_record 0x10 3 [binary format II 0 0]] \
+        [gds_record 0x06 6 $cell] [gds_record 0x0A 0] \
+        [gds_record 0x12 6 $child] [gds_record 0x10 3 [binary format II 0 0]] \
         [gds_record 0x11 0] [gds_record 0x07 0] [gds_record 0x04 0]
     set out [open $path wb]
     puts -nonewline $out $data
@@ -326,6 +326,18 @@ test layout-check-dummy-floating {an end finger whose gate is off the rail is no
     }]]
 } -result {1 {FAIL dpair_ck_float: row 1 has no dummy finger at its left end} {LAYOUT CHECK FAIL}}
 
+test layout-check-dummy-alias {a floating gate labelled with the rail's name is not taken for a dummy} -setup sky130 -body {
+    set frag [ara::diffpair $small_n]
+    lassign [lindex [shapes_of $frag n,gate] 0] x1 y1 x2 y2
+    set factor [ara::magic_factor]
+    layout_check [list [layout dpair_ck_alias $frag {
+        wipe {polycont} {*}[lindex [shapes_of $frag polycont] 0]
+        box values [expr {$x1 * $factor}] [expr {($y2 + 10) * $factor}] \
+            [expr {$x2 * $factor}] [expr {($y2 + 11) * $factor}]
+        label VSS c [ara::layer poly]
+    }]]
+} -result {1 {FAIL dpair_ck_alias: net VSS is split into separate nodes} {LAYOUT CHECK FAIL}}
+
 test layout-check-dummy-second-row {rows are numbered from the bottom} -setup sky130 -body {
     set frag [ara::diffpair $small_p]
     set gates [lsort -integer -index 1 [shapes_of $frag p,gate]]
@@ -423,8 +435,12 @@ test layout-check-truncated {a GDS file cut short is an error} -setup sky130 -bo
 } -match glob -result {1 {error: layout */dpair_ck_cut_short.gds is not a readable GDS file: *} {LAYOUT CHECK FAIL}}
 
 test layout-check-dangling {a GDS file that places a cell it does not define is an error} -setup sky130 -body {
-    layout_check [list [gds_dangling [file join $layout_dir dangling.gds]]]
+    layout_check [list [gds_placing [file join $layout_dir dangling.gds] dpair_dangling absent]]
 } -match glob -result {1 {error: layout */dangling.gds is not a readable GDS file: cell dpair_dangling places cell absent, which the file does not define} {LAYOUT CHECK FAIL}}
+
+test layout-check-loop {a GDS file whose cell places itself is an error} -setup sky130 -body {
+    layout_check [list [gds_placing [file join $layout_dir loop.gds] dpair_loop dpair_loop]]
+} -match glob -result {1 {error: layout */loop.gds is not a readable GDS file: cells dpair_loop place each other in a loop} {LAYOUT CHECK FAIL}}
 
 test layout-check-bad-among-good {a bad file fails the run even when the others pass} -setup sky130 -body {
     layout_check [list [layout dpair_ck_n [ara::diffpair $small_n]] [file join $layout_dir absent.gds]]

@@ -114,6 +114,16 @@ proc ara::verify::gds_cells {path} {
             }
         }
     }
+    set left $cells
+    while {[dict size $left]} {
+        set tops [ara::verify::top_cells $left]
+        if {[llength $tops] == 0} {
+            error "cells [join [dict keys $left] {, }] place each other in a loop"
+        }
+        foreach top $tops {
+            dict unset left $top
+        }
+    }
     return $cells
 }
 
@@ -378,7 +388,6 @@ proc ara::verify::read_mag {path} {
 # short names, which the kit table does not hold.
 proc ara::verify::find_sections {} {
     variable keys
-    variable run
     variable sections
     set scratch ara_verify_layers
     load $scratch -silent
@@ -430,18 +439,20 @@ proc ara::verify::drawn {cell} {
     load $cell -silent
     flatten $flat
     load $flat -silent
-    set layers [ara::verify::saved $flat]
     set here [pwd]
-    cd $run
-    set failed [catch {extract all} message]
+    set failed [catch {
+        set layers [ara::verify::saved $flat]
+        cd $run
+        extract all
+    } message]
     cd $here
     load ara_verify_scratch -silent
     cellname delete $flat -noprompt
     if {$failed} {
-        error "cell $cell could not be extracted: $message"
+        error "cell $cell could not be read back: $message"
     }
 
-    set view [dict create substrate "" devices {}]
+    set view [dict create substrate "" devices {} nodes {}]
     foreach key $keys {
         set rects {}
         if {[dict exists $layers $sections($key)]} {
@@ -455,6 +466,9 @@ proc ara::verify::drawn {cell} {
     foreach line $lines {
         if {[regexp {^substrate "([^"]*)"} $line -> name]} {
             dict set view substrate $name
+            dict lappend view nodes $name
+        } elseif {[regexp {^node "([^"]*)"} $line -> name]} {
+            dict lappend view nodes $name
         } elseif {[lindex $line 0] eq "device"} {
             dict lappend view devices [ara::verify::ReadDevice $line]
         }
@@ -533,6 +547,23 @@ proc ara::verify::check_cell {cell} {
             lappend failures "no closed $tap ring around its devices (open on the $side side)"
         }
     }
+    # Dummies are told by node name, and Magic gives a label's name to
+    # every node that carries it, wired together or not.
+    set rails {}
+    foreach device [dict get $view devices] {
+        if {[dict get $device model] in [lmap type $transistors {ara::kitvalue device $type,model}]} {
+            lappend rails [dict get $device substrate]
+        }
+    }
+    if {$capacitors} {
+        lappend rails [dict get $view substrate]
+    }
+    foreach rail [lsort -unique $rails] {
+        if {[llength [lsearch -all -exact [dict get $view nodes] $rail]] > 1} {
+            lappend failures "net $rail is split into separate nodes"
+        }
+    }
+
     lappend failures {*}[ara::verify::check_rows $view $transistors]
     if {$capacitors} {
         lappend failures {*}[ara::verify::check_array $view]
@@ -577,7 +608,7 @@ proc ara::verify::check_rows {view types} {
             set axis y
             set ends {bottom top}
         }
-        set fingers [lsort -integer -command [list ara::verify::AlongAxis $axis] $fingers]
+        set fingers [lsort -command [list ara::verify::AlongAxis $axis] $fingers]
         foreach end $ends finger [list [lindex $fingers 0] [lindex $fingers end]] {
             lassign [dict get $finger nodes] gate
             if {$gate ne [dict get $finger substrate]} {
@@ -713,12 +744,13 @@ proc ara::verify::walk {cell path resultsVar} {
     }
     load $cell -silent
     select top cell
+    set children [lmap instance [lsort [instance list children]] {
+        list $instance [instance list celldef $instance]
+    }]
     set found 0
-    foreach instance [lsort [instance list children]] {
-        set child [instance list celldef $instance]
+    foreach pair $children {
+        lassign $pair instance child
         incr found [ara::verify::walk $child $path/$instance results]
-        load $cell -silent
-        select top cell
     }
     return $found
 }
@@ -733,39 +765,40 @@ proc ara::verify::check_file {path} {
     if {[catch {ara::verify::gds_cells $path} cells]} {
         error "layout $path is not a readable GDS file: $cells"
     }
-    gds flatten no
-    gds flatglob none
     gds read $path
-    set missing {}
-    foreach cell [dict keys $cells] {
-        if {$cell ni [cellname list allcells]} {
-            lappend missing $cell
-        }
-    }
-    if {[llength $missing]} {
-        error "layout $path: Magic did not read cells [join $missing {, }]"
-    }
-
-    set found 0
-    foreach top [ara::verify::top_cells $cells] {
-        incr found [ara::verify::walk $top $top results]
-    }
-    if {$found == 0} {
-        ara::verify::report "no matched primitive in [file tail $path]"
-    }
-
-    # parents first, so that no deleted cell is still placed
-    load ara_verify_scratch -silent
-    set order [ara::verify::top_cells $cells]
-    for {set i 0} {$i < [llength $order]} {incr i} {
-        foreach child [dict get $cells [lindex $order $i]] {
-            if {$child ni $order} {
-                lappend order $child
+    set failed [catch {
+        set missing {}
+        foreach cell [dict keys $cells] {
+            if {$cell ni [cellname list allcells]} {
+                lappend missing $cell
             }
         }
+        if {[llength $missing]} {
+            error "Magic did not read cells [join $missing {, }]"
+        }
+        set found 0
+        foreach top [ara::verify::top_cells $cells] {
+            incr found [ara::verify::walk $top $top results]
+        }
+        if {$found == 0} {
+            ara::verify::report "no matched primitive in [file tail $path]"
+        }
+    } message]
+
+    # Cells are deleted top down, so that the next file reads into an empty
+    # library and no deleted cell is still placed.
+    load ara_verify_scratch -silent
+    set left $cells
+    while {[dict size $left]} {
+        foreach top [ara::verify::top_cells $left] {
+            if {$top in [cellname list allcells]} {
+                cellname delete $top -noprompt
+            }
+            dict unset left $top
+        }
     }
-    foreach cell $order {
-        cellname delete $cell -noprompt
+    if {$failed} {
+        error "layout $path: $message"
     }
 }
 
@@ -786,6 +819,8 @@ proc ara::verify::main {kit layouts run_folder} {
     set run [file normalize $run_folder]
     units internal
     snap internal
+    gds flatten no
+    gds flatglob none
     ara::verify::find_sections
     foreach path $layouts {
         if {[catch {ara::verify::check_file $path} message]} {
