@@ -16,7 +16,7 @@ are listed in `signoff/pending`.
 ## Commands
 
     make          # every layout and netlist for SKY130, into build/sky130/
-    make test     # the unit tests, then signoff run as CI does
+    make test     # the unit tests and the layout check, then signoff run as CI does
 
 `make KIT=<kit>` builds another kit that has a table. `PDK_ROOT` must name
 the folder that holds the process kits.
