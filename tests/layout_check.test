@@ -376,6 +376,18 @@ test layout-check-array-faults {a missing or active unit on each side of an arra
     }]]]
 } -result {1 {FAIL caparray_ck_faults: capacitor array has no dummy unit at site (2,1) on its bottom side} {FAIL caparray_ck_faults: capacitor array has no dummy unit at site (1,2) on its left side} {FAIL caparray_ck_faults: capacitor array has no dummy unit at site (4,3) on its right side} {FAIL caparray_ck_faults: capacitor array has no dummy unit at site (3,4) on its top side} {LAYOUT CHECK FAIL}}
 
+test layout-check-array-pitch {the pitch is the smallest step, whether the wide step comes first or last} -setup sky130 -body {
+    set layouts {}
+    foreach column {2 4} {
+        set faults {}
+        for {set row 1} {$row <= 5} {incr row} {
+            dict set faults $column,$row missing
+        }
+        lappend layouts [layout caparray_ck_gap$column [cap_array 5 5 $faults]]
+    }
+    layout_check $layouts
+} -result {1 {FAIL caparray_ck_gap2: capacitor array has no dummy unit at site (2,1) on its bottom side} {FAIL caparray_ck_gap2: capacitor array has no dummy unit at site (2,5) on its top side} {FAIL caparray_ck_gap4: capacitor array has no dummy unit at site (4,1) on its bottom side} {FAIL caparray_ck_gap4: capacitor array has no dummy unit at site (4,5) on its top side} {LAYOUT CHECK FAIL}}
+
 test layout-check-array-ring {an array needs a closed p-tap ring too} -setup sky130 -body {
     set frag [cap_array 3 3]
     lassign [ring_of $frag] ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
