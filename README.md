@@ -16,7 +16,7 @@ for SKY130, three parameter sets each; the blocks still to come are listed in
 ## Commands
 
     make          # every layout, netlist and bench deck for SKY130, into build/sky130/
-    make test     # the unit tests, then signoff run as CI does
+    make test     # the unit tests and the layout check, then signoff run as CI does
 
 `make KIT=<kit>` builds another kit that has a table. `PDK_ROOT` must name
 the folder that holds the process kits.
