@@ -75,8 +75,10 @@ Plan review
        two in series leave the sampling and the OTA short of settling.
      - moderate
      - Each switch is held to at most 60 kOhm at VCM at slow_hot.
-     - Not yet covered: the transmission-gate primitives of the next issue
-       and the integrator sizing.
+     - Not yet covered. The transmission-gate primitives are drawn
+       (``tgate_min``, ``tgate_x4``, ``tgate_dummy``), but no bench holds a
+       switch to 60 kOhm yet; the integrator issue sizes the sampling
+       switches and measures them.
    * - DR-8
      - An open PMOS in the static latch droops only millivolts in a cycle,
        so ``open_latch`` could pass.
@@ -124,7 +126,11 @@ Plan review
        set a larger MIM pitch, than the first budgets held.
      - moderate
      - Current budget 5.5 uA, area about 44,000 um2.
-     - Not yet covered: the ``current`` and ``area`` rows of ``sdm_sky130``.
+     - The capacitor arrays are drawn at the capm.11 pitch (9.48 um by
+       9.745 um for an 8 um unit) and pass the kit's DRC in
+       ``signoff run signoff/prims_sky130.toml``; ``caparray_12`` holds 30
+       sites in 2,919 um2. The ``current`` and ``area`` rows of
+       ``sdm_sky130`` will cover the budgets themselves.
 
 Second review of the plan
 -------------------------
