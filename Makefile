@@ -24,7 +24,7 @@ prims: $(BUILD)/prims.done
 
 $(BUILD)/prims.done: $(SOURCES)
 	@mkdir -p $(BUILD)
-	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) $(MAGIC) cells/prims.tcl > $(BUILD)/prims.log 2>&1 \
+	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) ARA_CELLS=prims $(MAGIC) cells/build.tcl > $(BUILD)/prims.log 2>&1 \
 		|| { grep -E '^(error|built)' $(BUILD)/prims.log; exit 1; }
 	@grep -E '^built' $(BUILD)/prims.log
 	@touch $@

@@ -44,7 +44,8 @@ proc ara::sd_width {l} {
 
 # Parameters:
 #   type n|p, w and l of one finger in um, pattern (device name per finger),
-#   devices (name -> d, g and s nets), dummies per end (default 1),
+#   devices (name -> d, g and s nets, and l where a device has a length of
+#   its own), dummies per end (default 1, each as long as its neighbour),
 #   bulk net, rail net for the dummies' gates and outer diffusion
 #   (default bulk), tag added to dummy names.
 # The diffusion runs from y 0 to w with its first column at x 0. Each column
@@ -64,12 +65,20 @@ proc ara::finger_row {params} {
     if {[llength $pattern] == 0} {
         error "$who: parameter pattern is empty, a row needs at least one finger"
     }
+    set lengths {}
     foreach name $pattern {
         if {![dict exists $devices $name]} {
             error "$who: pattern names device $name, which devices does not define"
         }
+        set spec [dict get $devices $name]
         foreach terminal {d g s} {
-            ara::need_net "$who, device $name" [dict get $devices $name] $terminal
+            ara::need_net "$who, device $name" $spec $terminal
+        }
+        if {[dict exists $spec l]} {
+            lappend lengths [ara::need_length "$who, device $name" $spec l \
+                [ara::kitvalue device $type,lmin]]
+        } else {
+            lappend lengths $l
         }
     }
 
@@ -79,20 +88,24 @@ proc ara::finger_row {params} {
     set gates [concat [lrepeat [dict get $ends L] $rail] \
                       [lmap name $pattern {dict get $devices $name g}] \
                       [lrepeat [dict get $ends R] $rail]]
+    set lengths [concat [lrepeat [dict get $ends L] [lindex $lengths 0]] $lengths \
+                        [lrepeat [dict get $ends R] [lindex $lengths end]]]
     set model [ara::kitvalue device $type,model]
     set wum [ara::um $w]
-    set lum [ara::um $l]
     set frag [ara::frag]
 
     # devices, with the dummy next to each end sharing that end's net
+    set index [dict get $ends L]
     foreach name $pattern {
         set spec [dict get $devices $name]
         ara::add_device frag $name [dict create type $type model $model \
             d [dict get $spec d] g [dict get $spec g] s [dict get $spec s] \
-            b $bulk w $wum l $lum nf 1]
+            b $bulk w $wum l [ara::um [lindex $lengths $index]] nf 1]
+        incr index
     }
     foreach {side net} [list L [lindex $inner 0] R [lindex $inner end]] {
         set count [dict get $ends $side]
+        set lum [ara::um [lindex $lengths [expr {$side eq "L" ? 0 : "end"}]]]
         if {$count > 0} {
             ara::add_device frag D$side$tag [dict create type $type model $model \
                 d $net g $rail s $rail b $bulk w $wum l $lum nf 1]
@@ -103,27 +116,36 @@ proc ara::finger_row {params} {
         }
     }
 
-    # diffusion, gates and poly
-    set sd [ara::sd_width $l]
-    set pitch [expr {$sd + $l}]
+    # column widths: each column suits the gates on both its sides
     set count [llength $gates]
-    set length [expr {$count * $pitch + $sd}]
+    set widths {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set near [lrange $lengths [expr {max($i - 1, 0)}] [expr {min($i, $count - 1)}]]
+        lappend widths [ara::max {*}[lmap length $near {ara::sd_width $length}]]
+    }
+
+    # diffusion, gates and poly
     set endcap [ara::r poly,endcap]
     set padrow [expr {$w + [ara::r polycont,${type}diff_space]}]
-    ara::add frag $type,diff 0 0 $length $w
+    set x 0
+    set starts {}
     for {set i 0} {$i < $count} {incr i} {
-        set gx1 [expr {$i * $pitch + $sd}]
-        set gx2 [expr {$gx1 + $l}]
+        lappend starts $x
+        set gx1 [expr {$x + [lindex $widths $i]}]
+        set gx2 [expr {$gx1 + [lindex $lengths $i]}]
         ara::add frag poly $gx1 [expr {-$endcap}] $gx2 $padrow
         ara::add frag $type,gate $gx1 0 $gx2 $w
         set metal [ara::poly_contact frag $gx1 $gx2 $padrow]
         ara::add_stub frag [lindex $gates $i] m1 {*}$metal up
+        set x $gx2
     }
+    lappend starts $x
+    ara::add frag $type,diff 0 0 [expr {$x + [lindex $widths end]}] $w
 
     # source and drain contacts
     for {set i 0} {$i <= $count} {incr i} {
-        set x1 [expr {$i * $pitch}]
-        set metal [ara::diff_contact frag $type $x1 [expr {$x1 + $sd}] 0 $w]
+        set x1 [lindex $starts $i]
+        set metal [ara::diff_contact frag $type $x1 [expr {$x1 + [lindex $widths $i]}] 0 $w]
         ara::add_stub frag [lindex $columns $i] m1 {*}$metal down
     }
     return $frag

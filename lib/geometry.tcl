@@ -8,6 +8,8 @@ namespace eval ara {}
 #   devices  name -> {type model d g s b w l nf}, or for a MIM unit
 #            {type mim model top bottom w l m}
 #   ports    ordered port names
+#   rings    {kind net inner outer} of each guard ring, innermost first
+#   instances {cell x1 y1 x2 y2} of each placed cell, by its bounding box
 proc ara::frag {} {
     dict create shapes {} pins {} tracks {} stubs {} devices {} ports {}
 }
@@ -95,6 +97,18 @@ proc ara::bbox {frag {layers {}}} {
             }
         }
     }
+    foreach inst [ara::optional $frag instances {}] {
+        lassign $inst cell x1 y1 x2 y2
+        if {$first} {
+            lassign [list $x1 $y1 $x2 $y2] bx1 by1 bx2 by2
+            set first 0
+        } else {
+            set bx1 [expr {min($bx1, $x1)}]
+            set by1 [expr {min($by1, $y1)}]
+            set bx2 [expr {max($bx2, $x2)}]
+            set by2 [expr {max($by2, $y2)}]
+        }
+    }
     if {$first} {
         error "bounding box of an empty fragment"
     }
@@ -122,6 +136,30 @@ proc ara::transform {frag sx sy dx dy} {
             lappend moved $item
         }
         dict set out $key $moved
+    }
+    set moved {}
+    foreach ring [ara::optional $frag rings {}] {
+        lassign $ring kind net
+        set boxes {}
+        foreach {x1 y1 x2 y2} [lrange $ring 2 end] {
+            set nx1 [expr {$sx * $x1 + $dx}]
+            set nx2 [expr {$sx * $x2 + $dx}]
+            set ny1 [expr {$sy * $y1 + $dy}]
+            set ny2 [expr {$sy * $y2 + $dy}]
+            lappend boxes [expr {min($nx1, $nx2)}] [expr {min($ny1, $ny2)}] \
+                          [expr {max($nx1, $nx2)}] [expr {max($ny1, $ny2)}]
+        }
+        lappend moved [list $kind $net {*}$boxes]
+    }
+    dict set out rings $moved
+    if {[llength [ara::optional $frag instances {}]]} {
+        if {$sx != 1 || $sy != 1} {
+            error "a fragment with placed cells can only be moved, not mirrored"
+        }
+        dict set out instances [lmap inst [dict get $frag instances] {
+            lassign $inst cell x1 y1 x2 y2
+            list $cell [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        }]
     }
     return $out
 }

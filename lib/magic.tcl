@@ -41,6 +41,11 @@ proc ara::paint_frag {frag} {
             paint $name
         }
     }
+    foreach inst [ara::optional $frag instances {}] {
+        lassign $inst cell x1 y1
+        box values {*}[lmap v [list $x1 $y1 $x1 $y1] {expr {$v * $factor}}]
+        getcell $cell
+    }
     set index 0
     foreach pin [dict get $frag pins] {
         lassign $pin net key x1 y1 x2 y2
@@ -50,8 +55,9 @@ proc ara::paint_frag {frag} {
     }
 }
 
-# Draw a fragment as cell `name` and write dir/mag, dir/gds and dir/spice.
-proc ara::emit {name frag dir} {
+# Draw a fragment as cell `name` and write dir/mag, dir/gds and, unless the
+# cell's netlist comes from its schematic, dir/spice.
+proc ara::emit {name frag dir {netlist 1}} {
     if {![ara::in_magic]} {
         error "ara::emit runs inside Magic"
     }
@@ -75,8 +81,10 @@ proc ara::emit {name frag dir} {
     if {$failed} {
         error "cell $name was not saved: $message"
     }
-    set out [open [file join $dir spice $name.spice] w]
-    puts -nonewline $out [ara::netlist $name $frag]
-    close $out
+    if {$netlist} {
+        set out [open [file join $dir spice $name.spice] w]
+        puts -nonewline $out [ara::netlist $name $frag]
+        close $out
+    }
     ara::describe $frag
 }

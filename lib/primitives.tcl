@@ -111,16 +111,43 @@ proc ara::guarded_device {params} {
     ara::guard_ring $frag $kinds $nets
 }
 
-# Ratioed current mirror. The reference R is diode connected; each output
-# mirrors it with the ratio of its finger count to R's. rows gives the
-# pattern of each row, so the common-centroid placement is the caller's.
-proc ara::mirror {params} {
-    set who "mirror"
-    ara::check_known $who $params {type w l ref outputs rows dummies source bulk}
+# Matched devices of one type in rows inside a guard ring. devices gives
+# each device's d, g and s nets (and l where it differs from the row's), rows
+# the finger pattern of each row, so the common-centroid placement is the
+# caller's. ports lists the nets labelled, in netlist order, before the bulk.
+proc ara::matched {params} {
+    set who [ara::optional $params who "matched devices"]
+    ara::check_known $who $params {who type w l devices rows dummies bulk ports}
     set type [ara::need_type $who $params]
     ara::need_length $who $params w [ara::kitvalue device $type,wmin]
     ara::need_length $who $params l [ara::kitvalue device $type,lmin]
     set dummies [ara::need_count $who $params dummies 0 1]
+    set bulk [ara::need_net $who $params bulk [ara::default_bulk $type]]
+    set devices [ara::need $who $params devices]
+    set rows [ara::need $who $params rows]
+    set ports [ara::need $who $params ports]
+    if {![llength $rows]} {
+        error "$who: parameter rows is empty, it needs at least one row"
+    }
+    set groups {}
+    set index 0
+    foreach pattern $rows {
+        lappend groups [ara::routed_row [dict create type $type \
+            w [dict get $params w] l [dict get $params l] pattern $pattern \
+            devices $devices dummies $dummies bulk $bulk tag [incr index]]]
+    }
+    set frag [ara::stack_rows $groups]
+    set frag [ara::join_columns $frag $ports]
+    set frag [ara::label_tracks $frag $ports]
+    ara::guard_ring $frag [list [ara::ring_kind $type]] [list $bulk]
+}
+
+# Ratioed current mirror. The reference R is diode connected; each output
+# mirrors it with the ratio of its finger count to R's.
+proc ara::mirror {params} {
+    set who "mirror"
+    ara::check_known $who $params {type w l ref outputs rows dummies source bulk}
+    set type [ara::need_type $who $params]
     set ref [ara::need_net $who $params ref IN]
     set bulk [ara::need_net $who $params bulk [ara::default_bulk $type]]
     set source [ara::need_net $who $params source $bulk]
@@ -134,6 +161,7 @@ proc ara::mirror {params} {
     }
 
     set devices [dict create R [dict create d $ref g $ref s $source]]
+    set ports [list $ref]
     dict for {name spec} $outputs {
         if {$name eq "R"} {
             error "$who: output device R clashes with the reference"
@@ -144,6 +172,10 @@ proc ara::mirror {params} {
             error "$who: output $name has ratio $ratio, which is not a positive number"
         }
         dict set devices $name [dict create d $net g $ref s $source]
+        lappend ports $net
+    }
+    if {$source ne $bulk} {
+        lappend ports $source
     }
 
     # finger counts must give the ratios
@@ -168,24 +200,8 @@ proc ara::mirror {params} {
         }
     }
 
-    set groups {}
-    set index 0
-    foreach pattern $rows {
-        lappend groups [ara::routed_row [dict create type $type \
-            w [dict get $params w] l [dict get $params l] pattern $pattern \
-            devices $devices dummies $dummies bulk $bulk tag [incr index]]]
-    }
-    set frag [ara::stack_rows $groups]
-    set signals [list $ref]
-    dict for {name spec} $outputs {
-        lappend signals [dict get $spec net]
-    }
-    if {$source ne $bulk} {
-        lappend signals $source
-    }
-    set frag [ara::join_columns $frag $signals]
-    set frag [ara::label_tracks $frag $signals]
-    ara::guard_ring $frag [list [ara::ring_kind $type]] [list $bulk]
+    set params [dict remove $params ref outputs source]
+    ara::matched [dict merge $params [dict create who $who devices $devices ports $ports]]
 }
 
 # Transmission gate: an NMOS switch driven by CLK in a p-tap ring below a

@@ -1,7 +1,8 @@
 namespace eval ara {}
 
+# Wide enough for a via to the first metal below and one to the third above.
 proc ara::track_width {} {
-    ara::max [ara::r via1,size] [ara::r m2,width]
+    ara::max [ara::r via1,size] [ara::r via2,size] [ara::r m2,width]
 }
 
 proc ara::track_pitch {} {

@@ -1,0 +1,109 @@
+# Folded-cascode OTA: four blocks in their own guard rings, stacked from
+# the NMOS cascodes at the bottom through the tail and the input pair to
+# the PMOS cascodes at the top, joined by third-metal risers. The risers
+# of each net pair sit mirrored about the middle.
+
+# A row pattern in which each cascode stacks on its source or sink with a
+# shared diffusion, both halves mirrored: C1 S1 S2 C2 C2 S2 S1 C1.
+proc ota_stack_row {c1 s1 s2 c2 fingers} {
+    if {$fingers % 2} {
+        error "ota: $fingers fingers per device cannot be split over mirrored halves"
+    }
+    concat {*}[lrepeat [expr {$fingers / 2}] [list $c1 $s1 $s2 $c2 $c2 $s2 $s1 $c1]]
+}
+
+proc ota_blocks {sizes} {
+    dict with sizes {}
+    foreach {source cascode} {psource pcasc nsink ncasc} {
+        foreach key {w fingers} {
+            if {[dict get [set $source] $key] != [dict get [set $cascode] $key]} {
+                error "ota: $source and $cascode share a row, so their $key must agree"
+            }
+        }
+    }
+
+    set blocks {}
+    dict set blocks mirror_ota_p [ara::matched [dict create who "ota PMOS block" \
+        type p w [dict get $psource w] l [dict get $psource l] dummies $dummies bulk VDD \
+        devices [dict create \
+            M3 [dict create d F1 g VBP s VDD l [dict get $psource l]] \
+            M4 [dict create d F2 g VBP s VDD l [dict get $psource l]] \
+            M9 [dict create d OUTN g VCP s F1 l [dict get $pcasc l]] \
+            M10 [dict create d OUTP g VCP s F2 l [dict get $pcasc l]]] \
+        rows [list [ota_stack_row M9 M3 M4 M10 [dict get $psource fingers]]] \
+        ports {OUTN OUTP F1 F2 VBP VCP}]]
+    dict set blocks dpair_ota_in [ara::diffpair [dict create type n \
+        w [dict get $input w] l [dict get $input l] fingers [dict get $input fingers] \
+        rows 2 dummies $dummies dp F1 dn F2]]
+    dict set blocks mirror_ota_tail [ara::matched [dict create who "ota tail" \
+        type n w [dict get $tail w] l [dict get $tail l] dummies $dummies \
+        devices [dict create M0 [dict create d TAIL g VBN s VSS]] \
+        rows [list [lrepeat [dict get $tail fingers] M0]] ports {TAIL VBN}]]
+    dict set blocks mirror_ota_n [ara::matched [dict create who "ota NMOS block" \
+        type n w [dict get $nsink w] l [dict get $nsink l] dummies $dummies \
+        devices [dict create \
+            M5 [dict create d N5 g CMC s VSS l [dict get $nsink l]] \
+            M6 [dict create d N6 g CMC s VSS l [dict get $nsink l]] \
+            M7 [dict create d OUTN g VCN s N5 l [dict get $ncasc l]] \
+            M8 [dict create d OUTP g VCN s N6 l [dict get $ncasc l]]] \
+        rows [list [ota_stack_row M7 M5 M6 M8 [dict get $nsink fingers]]] \
+        ports {OUTN OUTP CMC VCN}]]
+    return $blocks
+}
+
+proc build_ota {dir} {
+    set blocks [ota_blocks $::sizes::ota]
+    dict for {cell frag} $blocks {
+        ara::emit $cell $frag $dir
+    }
+
+    # STACK
+    set gap [ara::grid 1.0]
+    set top [ara::frag]
+    set y 0
+    foreach cell {mirror_ota_n mirror_ota_tail dpair_ota_in mirror_ota_p} {
+        set frag [dict get $blocks $cell]
+        lassign [ara::bbox $frag] x1 y1 x2 y2
+        set dx [expr {-($x1 + $x2) / 2}]
+        set placed($cell) [ara::place top $cell $frag $dx [expr {$y - $y1}]]
+        set y [expr {$y + $y2 - $y1 + $gap}]
+    }
+    set n $placed(mirror_ota_n)
+    set t $placed(mirror_ota_tail)
+    set i $placed(dpair_ota_in)
+    set p $placed(mirror_ota_p)
+
+    # RISERS
+    # Columns k * pitch from the middle; a pin sits on each riser.
+    set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
+    set reach [ara::grid 0.5]
+    set routes [list \
+        OUTN -3 [list [ara::track_of $n OUTN] [ara::track_of $p OUTN]] \
+        OUTP  3 [list [ara::track_of $n OUTP] [ara::track_of $p OUTP]] \
+        F1   -2 [list [ara::track_of $i F1] [ara::track_of $p F1]] \
+        F2    2 [list [ara::track_of $i F2] [ara::track_of $p F2]] \
+        TAIL  0 [list [ara::track_of $t TAIL] [ara::track_of $i TAIL]] \
+        VSS  -4 [list [ara::ring_bottom [ara::ring_of $n VSS]] \
+                      [ara::ring_bottom [ara::ring_of $t VSS]] \
+                      [ara::ring_bottom [ara::ring_of $i VSS]]] \
+        INP  -1 [list [ara::track_of $i INP]] \
+        INN   1 [list [ara::track_of $i INN]] \
+        VBN   4 [list [ara::track_of $t VBN]] \
+        CMC   5 [list [ara::track_of $n CMC]] \
+        VCN  -5 [list [ara::track_of $n VCN]] \
+        VBP  -5 [list [ara::track_of $p VBP]] \
+        VCP   5 [list [ara::track_of $p VCP]] \
+        VDD   4 [list [ara::ring_bottom [ara::ring_of $p VDD]]]]
+    set pins {}
+    foreach {net column points} $routes {
+        set extra [expr {[llength $points] == 1 ? $reach : 0}]
+        dict set pins $net [ara::riser top $net [expr {$column * $pitch}] $points $extra]
+    }
+
+    # PORTS, in the schematic's order
+    foreach net {INP INN OUTP OUTN CMC VBN VBP VCN VCP VDD VSS} {
+        ara::add_pin top $net {*}[dict get $pins $net]
+    }
+    ara::emit ota $top $dir 0
+    puts "built ota"
+}

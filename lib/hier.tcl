@@ -1,0 +1,72 @@
+namespace eval ara {}
+
+# Place a cell drawn from child as an instance in the parent, moved by dx
+# and dy. Returns the child moved, whose tracks and rings the parent routes
+# to; the child's shapes stay in the child's cell.
+proc ara::place {fragVar cell child dx dy} {
+    upvar 1 $fragVar frag
+    set moved [ara::move $child $dx $dy]
+    dict lappend frag instances [list $cell {*}[ara::bbox $moved]]
+    return $moved
+}
+
+# The track of a net in a placed child; index picks one of several.
+proc ara::track_of {child net {index 0}} {
+    set found [lsearch -all -inline -index 0 [dict get $child tracks] $net]
+    if {$index >= [llength $found]} {
+        error "no track $index of net $net in the placed cell"
+    }
+    lrange [lindex $found $index] 1 end
+}
+
+proc ara::ring_of {child net} {
+    set ring [lsearch -inline -index 1 [ara::optional $child rings {}] $net]
+    if {$ring eq ""} {
+        error "no guard ring of net $net in the placed cell"
+    }
+    return $ring
+}
+
+proc ara::riser_width {} {
+    ara::max [ara::r m3,width] [expr {[ara::r via2,size] + 2 * [ara::r via2,m3_enc]}] \
+             [expr {[ara::r via3,size] + 2 * [ara::r via3,enc_dir]}]
+}
+
+# A third-metal riser at x joining a net's points, each a track
+# {layer x1 y1 x2 y2} reached by a via from second metal, or a ring band
+# reached by a stack from first metal. Returns the riser's rectangle.
+proc ara::riser {fragVar net x points {reach 0}} {
+    upvar 1 $fragVar frag
+    set width [ara::riser_width]
+    set half [expr {$width / 2}]
+    set ys {}
+    foreach point $points {
+        lassign $point layer x1 y1 x2 y2
+        set cy [expr {($y1 + $y2) / 2}]
+        if {$layer eq "m2"} {
+            set enc [ara::r via2,enc_dir]
+            set cut [ara::square $x $cy [ara::r via2,size]]
+            if {[lindex $cut 0] - $enc < $x1 || [lindex $cut 2] + $enc > $x2} {
+                error "riser of $net at [ara::um $x] um misses its track"
+            }
+            ara::via frag 2 $x $cy x y
+        } elseif {$layer eq "m1"} {
+            # the riser is the third metal, so no pad is padded out to its area
+            ara::via_stack frag 1 2 $x $cy
+            ara::via frag 2 $x $cy x y
+        } else {
+            error "riser of $net cannot reach $layer"
+        }
+        lappend ys $cy
+    }
+    set y1 [expr {[::tcl::mathfunc::min {*}$ys] - $half - $reach}]
+    set y2 [expr {[ara::max {*}$ys] + $half + $reach}]
+    ara::add frag m3 [expr {$x - $half}] $y1 [expr {$x - $half + $width}] $y2
+    list m3 [expr {$x - $half}] $y1 [expr {$x - $half + $width}] $y2
+}
+
+# The bottom band of a ring, as a first-metal point for a riser.
+proc ara::ring_bottom {ring} {
+    lassign $ring kind net ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
+    list m1 $ox1 $oy1 $ox2 $iy1
+}
