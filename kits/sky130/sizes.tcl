@@ -19,3 +19,23 @@ set prims {
     caparray_112  {caparray {unit 8 map {CBAC CABC}}}
     caparray_1248 {caparray {unit 8 map {DDCCD DBABD DCCDD}}}
 }
+
+# INTEGRATOR OTA
+# Folded cascode: NMOS input pair M1/M2 on tail M0, PMOS sources M3/M4 and
+# cascodes M9/M10, NMOS cascodes M7/M8 on sinks M5/M6, whose gates are the
+# common-mode control CMC. w and l are one finger's, fingers counts each
+# device. A source or sink shares its row with its cascode, so the two
+# have the same w.
+set ota {
+    input   {type n w 5 l 2 fingers 4}
+    tail    {type n w 2 l 2 fingers 2}
+    psource {type p w 2 l 4 fingers 2}
+    pcasc   {type p w 2 l 0.5 fingers 2}
+    ncasc   {type n w 1 l 0.5 fingers 2}
+    nsink   {type n w 1 l 2 fingers 2}
+    dummies 1
+    itail   0.9e-6
+    ibranch 0.2e-6
+    vmargin 0.2
+    cload   0.6e-12
+}
