@@ -1,0 +1,144 @@
+source [file join [file dirname [file normalize [info script]]] .. lib kit.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib params.tcl]
+
+namespace eval ara {
+    variable sizes {}
+    variable tables_error ""
+}
+
+# KIT AND SIZING TABLES
+proc ara::ReadSizes {ara_sizes_path} {
+    source $ara_sizes_path
+    set out {}
+    foreach name [info locals] {
+        if {$name ne "ara_sizes_path" && ![array exists $name]} {
+            dict set out $name [set $name]
+        }
+    }
+    return $out
+}
+
+# ARA_KIT names the kit, sky130 unless set. ARA_SIZES names another sizing
+# table, to try sizes without editing the kit's own. ARA_TABLES names
+# another folder of kit tables, which the tests use for kits of their own.
+proc ara::load_tables {} {
+    global env
+    variable root
+    variable sizes
+    set name sky130
+    if {[info exists env(ARA_KIT)] && $env(ARA_KIT) ne ""} {
+        set name $env(ARA_KIT)
+    }
+    set folder [file join $root kits]
+    if {[info exists env(ARA_TABLES)] && $env(ARA_TABLES) ne ""} {
+        set folder [file normalize $env(ARA_TABLES)]
+    }
+    ara::kit_load $name $folder
+
+    if {[info exists env(ARA_SIZES)] && $env(ARA_SIZES) ne ""} {
+        set path [file normalize $env(ARA_SIZES)]
+        if {![file readable $path]} {
+            error "sizing table [file tail $path] is missing"
+        }
+    } else {
+        set path [file join $folder $name sizes.tcl]
+        if {![file readable $path]} {
+            error "kit '$name' has no sizing table: $name/sizes.tcl is missing from [file tail $folder]/"
+        }
+    }
+    if {[catch {ara::ReadSizes $path} table]} {
+        error "kit '$name': its sizing table does not load: $table"
+    }
+    set sizes $table
+}
+
+# A kit that does not load leaves no mark until a device is netlisted, so
+# that xschem still opens and netlists schematics without kit devices.
+if {[catch ara::load_tables message]} {
+    set ara::tables_error $message
+}
+
+# DEVICE LINES
+# In batch, a device that cannot be sized stops xschem at once. xschem
+# writes the netlist only at its end, so none is left behind. With a
+# display the editor stays open, and the device line carries the error.
+proc ara::Stop {message} {
+    global has_x
+    puts stderr "error: $message"
+    if {[info exists has_x]} {
+        return "error: $message"
+    }
+    exit 1
+}
+
+# A kit that did not load is reported by ara::fet.
+proc ara::prefix {} {
+    variable tables_error
+    if {$tables_error ne ""} {
+        return ""
+    }
+    ara::kitvalue device prefix
+}
+
+# Model, total width, length and fingers of one device. The role is looked
+# up in the sizing table's dictionary named after the schematic, so a
+# device in ota.sch takes its size from the ota dictionary.
+proc ara::fet {type name dummy args} {
+    set cell [file rootname [file tail [xschem get current_name]]]
+    if {[catch {ara::FetSize $type $cell $name $dummy $args} line]} {
+        return [ara::Stop "$cell.sch: $line"]
+    }
+    return $line
+}
+
+proc ara::FetSize {type cell name dummy role} {
+    variable tables_error
+    variable sizes
+    if {$tables_error ne ""} {
+        error $tables_error
+    }
+    if {![llength $role]} {
+        error "device $name has no role"
+    }
+    if {[llength $role] > 1} {
+        error "device $name: role '[join $role]' is not one word"
+    }
+    set role [lindex $role 0]
+    if {$dummy ni {true false}} {
+        error "device $name: dummy = '$dummy' must be true or false"
+    }
+    if {![dict exists $sizes $cell]} {
+        error "the sizing table has no $cell dictionary"
+    }
+    set table [dict get $sizes $cell]
+    if {[catch {dict size $table}]} {
+        error "the $cell sizing table is not a dictionary"
+    }
+    if {![dict exists $table $role]} {
+        error "device $name: the $cell sizing table has no role $role"
+    }
+    set params [dict get $table $role]
+    set who "$cell role $role"
+    if {[catch {dict size $params}]} {
+        error "$who: '$params' is not a list of parameters"
+    }
+    ara::check_known $who $params {type w l fingers}
+    if {[ara::need_type $who $params] ne $type} {
+        error "$who is type [dict get $params type], device $name is type $type"
+    }
+    ara::need_length $who $params w [ara::kitvalue device $type,wmin]
+    ara::need_length $who $params l [ara::kitvalue device $type,lmin]
+    set fingers [ara::need_count $who $params fingers]
+
+    # Each end of a row holds one dummy finger, as drawn in the schematic.
+    if {$dummy} {
+        set dummies [ara::need_count $cell $table dummies 0]
+        if {$dummies != 1} {
+            error "$cell: dummies = $dummies, but the schematic draws one dummy at each row end"
+        }
+        set fingers 1
+    }
+    set w [ara::number [expr {[dict get $params w] * $fingers}]]
+    format "%s w=%s l=%s %s=%d" [ara::kitvalue device $type,model] $w \
+        [ara::number [dict get $params l]] [ara::kitvalue device fingers] $fingers
+}
