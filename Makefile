@@ -15,9 +15,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims benches test unit check-layout signoff clean
+.PHONY: all prims benches schematics test unit check-layout signoff clean
 
-all: prims benches
+all: prims benches schematics
 
 # LAYOUTS AND NETLISTS
 prims: $(BUILD)/prims.done
@@ -45,6 +45,25 @@ $(BUILD)/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@test -s $@ || { cat $(@D)/$*.log; echo "error: xschem wrote no netlist for $<"; exit 1; }
 	@echo "netlisted $@"
 
+# SCHEMATICS
+# A cell is netlisted as a subcircuit with the ports of its symbol, and its
+# devices take their sizes from the tables of the kit in ARA_KIT. Without
+# -r, xschem sends its output to /dev/null when that is not a terminal, and
+# the message of a device that cannot be sized would be lost.
+XSCHEM_CELL := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+schematics: $(BUILD)/spice/ota.spice
+
+$(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/tables.tcl \
+		lib/kit.tcl lib/params.tcl $(wildcard kits/$(KIT)/*.tcl)
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	@ARA_KIT=$(KIT) $(XSCHEM_CELL) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1 \
+		|| { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "error: xschem wrote no netlist for $<"; exit 1; }
+	@echo "netlisted $@"
+
 # TESTS AND SIGN-OFF
 test: unit check-layout signoff
 
@@ -55,7 +74,7 @@ check-layout: prims
 		$(MAGIC) verify/check_layout.tcl > $(BUILD)/check.log 2>&1; status=$$?; \
 		grep -E '^(FAIL|error|checked|no matched|LAYOUT CHECK)' $(BUILD)/check.log; exit $$status
 
-unit: prims benches
+unit: prims benches schematics
 	@$(MAGIC) tests/all.tcl > build/unit.log 2>&1; status=$$?; \
 		grep -E '^(====|----|FAILED|listed|error|TESTS|all.tcl)' build/unit.log; exit $$status
 
