@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] .. .. .. kits sky130 sizes.tcl]
+dict set ota input {type n w 0.415 l 2 fingers 4}

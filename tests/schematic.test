@@ -1,0 +1,190 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+# Netlist a schematic with xschem as the Makefile does, into
+# build/test/schematic/NAME, with the kit variables given and no others.
+# Returns the exit status, the error lines and the netlist ("" if none).
+proc schematic_run {name {settings {}} {schematic ""}} {
+    if {$schematic eq ""} {
+        set schematic [file join $::project_dir xschem ota.sch]
+    }
+    set dir [file join $::project_dir build test schematic $name]
+    file delete -force $dir
+    file mkdir [file join $dir home .xschem]
+    set variables {}
+    foreach {key value} $settings {
+        if {$key in {ARA_TABLES ARA_SIZES}} {
+            set value [file join $::tests_dir cases $value]
+        }
+        lappend variables $key=$value
+    }
+    lassign [run_program env -u ARA_KIT -u ARA_SIZES -u ARA_TABLES HOME=[file join $dir home] \
+        {*}$variables xschem -n -s -q -x -r \
+        --rcfile [file join $::project_dir xschem xschemrc] \
+        --tcl {set undo_type memory; set top_is_subckt 1} \
+        -o $dir -N netlist.spice $schematic] status output
+    set errors [lsearch -all -inline [split $output \n] error:*]
+    set netlist ""
+    if {[file exists [file join $dir netlist.spice]]} {
+        set netlist [read_file [file join $dir netlist.spice]]
+    }
+    list $status [join $errors \n] $netlist
+}
+
+# Status and error of a run that should fail, and whether it left a netlist.
+proc schematic_error {name settings {schematic ""}} {
+    lassign [schematic_run $name $settings $schematic] status errors netlist
+    list $status $errors [expr {$netlist ne ""}]
+}
+
+proc sizes_error {name} {
+    schematic_error $name [list ARA_SIZES sizes/$name.tcl]
+}
+
+proc device_line {netlist name} {
+    lsearch -inline [lindex [spice_lines $netlist] 1] "$name *"
+}
+
+# THE OTA ON SKY130
+test schematic-ota {the OTA netlist that make writes equals the hand-written one} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice ota.spice]]
+} -result [spice_lines [read_file [case_file ota.spice]]]
+
+test schematic-default-kit {without ARA_KIT the schematic is netlisted for sky130} -body {
+    lassign [schematic_run default {}] code errors netlist
+    list $code $errors [spice_lines $netlist]
+} -result [list 0 {} [spice_lines [read_file [case_file ota.spice]]]]
+
+# NAMES FROM THE KIT TABLE
+# The relabel kit is SKY130 with other model names, instance prefix and
+# finger parameter.
+test schematic-kit-names {model, prefix and finger parameter come from the kit table} -body {
+    lassign [schematic_run relabel {ARA_TABLES kits ARA_KIT relabel}] code errors netlist
+    set kinds [lsort -unique [lmap line [lindex [spice_lines $netlist] 1] {
+        list [string index $line 0] [lindex $line 5] [lindex [split [lindex $line end] =] 0]
+    }]]
+    list $code $kinds [device_line $netlist MM1] [device_line $netlist MM9]
+} -result {0 {{M test_nfet ng} {M test_pfet ng}} {MM1 F1 INP TAIL VSS test_nfet w=20 l=2 ng=4} {MM9 OUTN VCP F1 VDD test_pfet w=4 l=0.5 ng=2}}
+
+# KIT AND SIZING TABLES THAT DO NOT LOAD
+test schematic-nokit {a kit without a table stops the netlist} -body {
+    schematic_error nokit {ARA_KIT nokit}
+} -result {1 {error: ota.sch: kit 'nokit' has no table: nokit/rules.tcl is missing from kits/} 0}
+
+test schematic-kit-garbled {a kit name that is not a plain word stops the netlist} -body {
+    schematic_error kit_garbled {ARA_KIT ../kits/sky130}
+} -result {1 {error: ota.sch: kit name '../kits/sky130' is not a plain word} 0}
+
+test schematic-kit-broken {a kit table that is not valid Tcl stops the netlist} -body {
+    schematic_error kit_broken {ARA_TABLES kits ARA_KIT broken}
+} -match glob -result {1 {error: ota.sch: kit 'broken': its table does not load: *} 0}
+
+test schematic-no-sizes {a kit without a sizing table stops the netlist} -body {
+    schematic_error no_sizes {ARA_TABLES kits ARA_KIT nosizes}
+} -result {1 {error: ota.sch: kit 'nosizes' has no sizing table: nosizes/sizes.tcl is missing from kits/} 0}
+
+test schematic-sizes-absent {a sizing table given in ARA_SIZES that does not exist stops the netlist} -body {
+    sizes_error absent
+} -result {1 {error: ota.sch: sizing table absent.tcl is missing} 0}
+
+test schematic-sizes-garbled {a sizing table that is not valid Tcl stops the netlist} -body {
+    sizes_error garbled
+} -match glob -result {1 {error: ota.sch: kit 'sky130': its sizing table does not load: missing close-brace*} 0}
+
+test schematic-no-dictionary {a sizing table without the ota dictionary stops the netlist} -body {
+    sizes_error no_ota
+} -result {1 {error: ota.sch: the sizing table has no ota dictionary} 0}
+
+test schematic-dictionary-garbled {an ota dictionary with an odd number of words stops the netlist} -body {
+    sizes_error ota_garbled
+} -result {1 {error: ota.sch: the ota sizing table is not a dictionary} 0}
+
+# ROLES
+test schematic-missing-role {a role missing from the sizing table is named} -body {
+    sizes_error no_input
+} -result {1 {error: ota.sch: device M1: the ota sizing table has no role input} 0}
+
+test schematic-role-type {a PMOS role of type n is refused on the PMOS symbol} -body {
+    sizes_error psource_n
+} -result {1 {error: ota.sch: ota role psource is type n, device M3 is type p} 0}
+
+test schematic-role-garbled {a role entry with an odd number of words is refused} -body {
+    sizes_error role_garbled
+} -result {1 {error: ota.sch: ota role input: 'type n w 5 l' is not a list of parameters} 0}
+
+test schematic-role-unknown {a role entry with an unknown parameter is refused} -body {
+    sizes_error unknown
+} -result {1 {error: ota.sch: ota role input: unknown parameter m (known: type, w, l, fingers)} 0}
+
+test schematic-role-no-length {a role entry without l is refused} -body {
+    sizes_error l_missing
+} -result {1 {error: ota.sch: ota role input: parameter l is missing} 0}
+
+# SIZES AND THEIR LIMITS
+test schematic-width-garbled {a width that is not a number is refused} -body {
+    sizes_error w_garbled
+} -result {1 {error: ota.sch: ota role input: parameter w = 5u is not a length in um} 0}
+
+test schematic-width-off-grid {a width between grid steps is refused} -body {
+    sizes_error w_off_grid
+} -result {1 {error: ota.sch: ota role input: parameter w = 5.002 um is not on the 0.005 um grid} 0}
+
+test schematic-width-below {an NMOS width one grid step below the kit minimum is refused} -body {
+    sizes_error w_below
+} -result {1 {error: ota.sch: ota role input: parameter w = 0.415 um is below the kit minimum 0.42 um} 0}
+
+test schematic-length-below {a PMOS length one grid step below the kit minimum is refused} -body {
+    sizes_error l_below
+} -result {1 {error: ota.sch: ota role pcasc: parameter l = 0.145 um is below the kit minimum 0.15 um} 0}
+
+test schematic-limits {the kit minimum width and length and one finger are taken} -body {
+    lassign [schematic_run limits {ARA_SIZES sizes/limits.tcl}] code errors netlist
+    list $code $errors [device_line $netlist XM1] [device_line $netlist XM9] \
+        [device_line $netlist XDA1] [device_line $netlist XDP1]
+} -result {0 {} {XM1 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1} {XM9 OUTN VCP F1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1} {XDA1 F1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1} {XDP1 OUTN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1}}
+
+test schematic-fingers-zero {zero fingers are refused} -body {
+    sizes_error fingers_zero
+} -result {1 {error: ota.sch: ota role input: parameter fingers = 0 must be a whole number of at least 1} 0}
+
+test schematic-fingers-garbled {a finger count that is not whole is refused} -body {
+    sizes_error fingers_garbled
+} -result {1 {error: ota.sch: ota role input: parameter fingers = 2.5 must be a whole number of at least 1} 0}
+
+# DUMMIES
+test schematic-dummies-two {two dummies a row end, which the schematic does not draw, are refused} -body {
+    sizes_error dummies_two
+} -result {1 {error: ota.sch: ota: dummies = 2, but the schematic draws one dummy at each row end} 0}
+
+test schematic-dummies-missing {a sizing table without dummies is refused} -body {
+    sizes_error no_dummies
+} -result {1 {error: ota.sch: ota: parameter dummies is missing} 0}
+
+# INSTANCES
+test schematic-instance-no-role {an instance without a role is refused} -body {
+    schematic_error no_role {} [case_file schematic/norole.sch]
+} -result {1 {error: norole.sch: device M1 has no role} 0}
+
+test schematic-instance-two-roles {an instance whose role is two words is refused} -body {
+    schematic_error two_roles {} [case_file schematic/tworoles.sch]
+} -result {1 {error: tworoles.sch: device M1: role 'input tail' is not one word} 0}
+
+test schematic-instance-dummy-garbled {a dummy flag other than true or false is refused} -body {
+    schematic_error dummy_garbled {} [case_file schematic/baddummy.sch]
+} -result {1 {error: baddummy.sch: device D1: dummy = 'yes' must be true or false} 0}
+
+test schematic-no-cell-dictionary {a schematic with no dictionary of its name is refused} -body {
+    schematic_error single {} [case_file schematic/single.sch]
+} -result {1 {error: single.sch: the sizing table has no single dictionary} 0}
+
+# MAKE
+# The rule is run on a build folder of the test's own, so the built netlist
+# stays as it is.
+test schematic-make-fails {make fails and leaves no netlist when a device cannot be sized} -body {
+    set build [file join build test schematic make]
+    file delete -force [file join $::project_dir $build]
+    lassign [run_program env -u MAKEFLAGS -u MAKELEVEL \
+        ARA_SIZES=[case_file sizes/no_input.tcl] \
+        make -C $::project_dir BUILD=$build $build/spice/ota.spice] code output
+    list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
+        [file exists [file join $::project_dir $build spice ota.spice]]
+} -result {1 {{error: ota.sch: device M1: the ota sizing table has no role input}} 0}
