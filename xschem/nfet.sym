@@ -21,7 +21,5 @@ B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@name} 25 -25 0 0 0.2 0.2 {}
-T {@role} 25 7.5 0 0 0.2 0.2 {}
-T {D} 25 -42.5 0 0 0.15 0.15 {}
-T {S} 25 32.5 0 0 0.15 0.15 {}
+T {@name} -7.5 -35 0 1 0.2 0.2 {}
+T {@role} -7.5 15 0 1 0.2 0.2 {}
