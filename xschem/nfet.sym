@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=nmos
-format="tcleval([ara::prefix]@name @pinlist [ara::fet n @name @dummy @role ])"
+format="@tcleval([ara::prefix])@name @pinlist @tcleval([ara::nfet])"
 template="name=M1 dummy=false"
 }
 V {}

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="tcleval([ara::prefix]@name @pinlist [ara::fet p @name @dummy @role ])"
+format="@tcleval([ara::prefix])@name @pinlist @tcleval([ara::pfet])"
 template="name=M1 dummy=false"
 }
 V {}

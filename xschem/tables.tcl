@@ -54,8 +54,8 @@ proc ara::load_tables {} {
 
 # A kit that does not load leaves no mark until a device is netlisted, so
 # that xschem still opens and netlists schematics without kit devices.
-if {[catch ara::load_tables message]} {
-    set ara::tables_error $message
+if {[catch ara::load_tables ara::tables_error] == 0} {
+    set ara::tables_error ""
 }
 
 # DEVICE LINES
@@ -80,12 +80,27 @@ proc ara::prefix {} {
     ara::kitvalue device prefix
 }
 
-# Model, total width, length and fingers of one device. The role is looked
-# up in the sizing table's dictionary named after the schematic, so a
-# device in ota.sch takes its size from the ota dictionary.
-proc ara::fet {type name dummy args} {
+# Model, total width, length and fingers of one device. xschem runs the
+# @tcleval() tokens of the symbols' format with instname set, and a token
+# may hold no spaces, so the instance is read from the caller. The role is
+# looked up in the sizing table's dictionary named after the schematic, so
+# a device in ota.sch takes its size from the ota dictionary.
+proc ara::nfet {} {
+    ara::fet n [uplevel 1 {set instname}]
+}
+
+proc ara::pfet {} {
+    ara::fet p [uplevel 1 {set instname}]
+}
+
+proc ara::fet {type name} {
     set cell [file rootname [file tail [xschem get current_name]]]
-    if {[catch {ara::FetSize $type $cell $name $dummy $args} line]} {
+    set role [xschem getprop instance $name role]
+    set dummy [xschem getprop instance $name dummy]
+    if {$dummy eq ""} {
+        set dummy false
+    }
+    if {[catch {ara::FetSize $type $cell $name $dummy $role} line]} {
         return [ara::Stop "$cell.sch: $line"]
     }
     return $line
@@ -97,13 +112,12 @@ proc ara::FetSize {type cell name dummy role} {
     if {$tables_error ne ""} {
         error $tables_error
     }
-    if {![llength $role]} {
+    if {[string trim $role] eq ""} {
         error "device $name has no role"
     }
-    if {[llength $role] > 1} {
-        error "device $name: role '[join $role]' is not one word"
+    if {![regexp {^[A-Za-z0-9_]+$} $role]} {
+        error "device $name: role '$role' is not one word"
     }
-    set role [lindex $role 0]
     if {$dummy ni {true false}} {
         error "device $name: dummy = '$dummy' must be true or false"
     }
