@@ -54,6 +54,19 @@ test schematic-default-kit {without ARA_KIT the schematic is netlisted for sky13
     list $code $errors [spice_lines $netlist]
 } -result [list 0 {} [spice_lines [read_file [case_file ota.spice]]]]
 
+test schematic-hierarchy {the OTA placed in a parent schematic is sized as on its own} -body {
+    lassign [schematic_run hierarchy {} [case_file schematic/ota_top.sch]] code errors netlist
+    set first [string first ".subckt ota " $netlist]
+    set last [string first ".ends" $netlist $first]
+    list $code $errors [spice_lines [string range $netlist $first $last+4]]
+} -result [list 0 {} [spice_lines [read_file [case_file ota.spice]]]]
+
+test schematic-net-brackets {a net named D[1] reaches the netlist as it is} -body {
+    lassign [schematic_run brackets {ARA_SIZES sizes/busnet.tcl} [case_file schematic/busnet.sch]] \
+        code errors netlist
+    list $code $errors [device_line $netlist XM1]
+} -result {0 {} {XM1 D[1] G S B sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2}}
+
 # NAMES FROM THE KIT TABLE
 # The relabel kit is SKY130 with other model names, instance prefix and
 # finger parameter.
