@@ -1,0 +1,201 @@
+Schematics
+==========
+
+The cell schematics in ``xschem/`` are drawn with the project's own device
+symbols, ``nfet.sym`` and ``pfet.sym``, whose terminals are d, g, s and b.
+An instance carries its name and a role, and nothing else. The model, the
+instance prefix, the finger parameter and every size are looked up when the
+schematic is netlisted, so one schematic serves every kit that has tables.
+
+Kit and sizing tables
+---------------------
+
+``xschem/xschemrc`` sources ``xschem/tables.tcl``. It loads the kit table
+``kits/<kit>/rules.tcl`` with ``ara::kit_load`` from ``lib/kit.tcl`` and
+reads the sizing table ``kits/<kit>/sizes.tcl``. The kit is named by the
+environment variable ``ARA_KIT`` and is ``sky130`` when it is not set. The
+Makefile sets it from ``KIT``.
+
+The format of both symbols holds two ``@tcleval()`` tokens, one before the
+instance name and one after the nets, so the net names never pass through
+Tcl. ``ara::prefix`` gives the instance prefix, and ``ara::nfet`` or
+``ara::pfet`` reads the instance's ``role`` and ``dummy`` attributes with
+``xschem getprop`` and gives the rest of the line from the loaded tables.
+The role is looked up in the dictionary of the sizing table that is named
+after the schematic, so a device in ``ota.sch`` takes its size from
+``ota``, also where the OTA is placed in another schematic. A role holds
+``type``, ``w`` and ``l`` of one finger in um, and ``fingers``. The line is
+written as::
+
+    <device(prefix)><name> d g s b <device(n,model) or device(p,model)> w=<w * fingers> l=<l> <device(fingers)>=<fingers>
+
+On SKY130 this gives, for example,
+``XM1 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4``. An instance
+with ``dummy=true`` is one finger with the w and l of its role. The
+schematic draws one dummy at each end of a row, so the ``dummies`` entry of
+the dictionary must be 1.
+
+The sizes are checked as the layout library checks them. The netlist
+stops when the kit has no table or its table does not load, when the
+sizing table is missing, does not load or has no dictionary for the
+schematic, and when an instance has no role or one the dictionary lacks.
+It also stops for a role of the other device type, an unknown or missing
+parameter, a length that is not a number, is off the kit grid or is below
+the kit's minimum width or length, and a finger count that is not a whole
+number of at least 1. Every message begins with the schematic's name and
+names the device or role at fault, where there is one. In batch, xschem then exits with status 1 before it
+writes the netlist. In the editor it stays open, and the device line
+carries the message, which no simulator accepts.
+
+Two more variables serve trials and tests. ``ARA_SIZES`` names a sizing
+table to use in place of the kit's own, and ``ARA_TABLES`` names a folder
+of kit tables in place of ``kits/``.
+
+Netlisting
+----------
+
+``make`` netlists each cell schematic into ``build/<kit>/spice/<cell>.spice``
+(``make schematics`` does only that). The netlist is a ``.subckt`` with the
+ports in the order of the cell's symbol, and it holds no testbench lines.
+xschem runs with a HOME of its own, as for the benches, and with ``-r``,
+because without it xschem sends its messages to ``/dev/null`` when they do
+not go to a terminal. The rule fails when xschem fails or writes no
+netlist.
+
+Folded-cascode OTA
+------------------
+
+``ota`` is the single-stage folded-cascode OTA of the integrators. The NMOS
+input pair M1 and M2 on the tail M0 steers current out of the folding nodes
+F1 and F2, which the PMOS sources M3 and M4 feed. The PMOS cascodes M9 and
+M10 carry the rest to the outputs, and the NMOS cascodes M7 and M8 take it
+down to the sinks M5 and M6. The sinks' gates are the common-mode control
+CMC, a pin of its own, because the switched-capacitor common-mode network
+belongs to the integrator (Design review findings, Plan review, DR-2).
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - gates of M1 and M2
+   * - OUTP, OUTN
+     - out
+     - drains of M10 and M8, and of M9 and M7
+   * - CMC
+     - in
+     - common-mode control, gates of the sinks M5 and M6
+   * - VBN
+     - in
+     - tail bias, gate of M0
+   * - VBP
+     - in
+     - source bias, gates of M3 and M4
+   * - VCN
+     - in
+     - NMOS cascode bias, gates of M7 and M8
+   * - VCP
+     - in
+     - PMOS cascode bias, gates of M9 and M10
+   * - VDD, VSS
+     - inout
+     - supplies
+
+The layout draws a dummy finger at each end of each row, and LVS compares
+them, so the schematic holds them too. The sizes below are those of
+``build/sky130/spice/ota.spice`` as ``make`` wrote it on the commit that
+added this table, with w the total width.
+
+.. list-table:: Devices on SKY130
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - d g s b
+     - w (um)
+     - l (um)
+     - nf
+   * - M1, M2
+     - ``input``
+     - F1 INP TAIL VSS, F2 INN TAIL VSS
+     - 20
+     - 2
+     - 4
+   * - M0
+     - ``tail``
+     - TAIL VBN VSS VSS
+     - 4
+     - 2
+     - 2
+   * - M3, M4
+     - ``psource``
+     - F1 VBP VDD VDD, F2 VBP VDD VDD
+     - 4
+     - 4
+     - 2
+   * - M9, M10
+     - ``pcasc``
+     - OUTN VCP F1 VDD, OUTP VCP F2 VDD
+     - 4
+     - 0.5
+     - 2
+   * - M7, M8
+     - ``ncasc``
+     - OUTN VCN N5 VSS, OUTP VCN N6 VSS
+     - 2
+     - 0.5
+     - 2
+   * - M5, M6
+     - ``nsink``
+     - N5 CMC VSS VSS, N6 CMC VSS VSS
+     - 2
+     - 2
+     - 2
+   * - DP1, DP2
+     - ``pcasc``, dummy
+     - OUTN VDD VDD VDD
+     - 2
+     - 0.5
+     - 1
+   * - DN1, DN2
+     - ``ncasc``, dummy
+     - OUTN VSS VSS VSS
+     - 1
+     - 0.5
+     - 1
+   * - DA1, DA2
+     - ``input``, dummy
+     - F1 VSS VSS VSS
+     - 5
+     - 2
+     - 1
+   * - DB1, DB2
+     - ``input``, dummy
+     - F2 VSS VSS VSS
+     - 5
+     - 2
+     - 1
+   * - DT1, DT2
+     - ``tail``, dummy
+     - TAIL VSS VSS VSS
+     - 2
+     - 2
+     - 1
+
+Tests
+-----
+
+``tests/schematic.test`` runs in ``make unit``. The netlist that ``make``
+writes for the OTA must equal ``tests/cases/ota.spice``, which was written
+by hand from the circuit above. A run without ``ARA_KIT`` must give the
+same netlist. A test kit that is SKY130 with other model names, the prefix
+M and the finger parameter ng shows that all three come from the kit
+table. The OTA placed in a parent schematic gives the same subcircuit, and a net
+named ``D[1]`` reaches the netlist as it is. The other cases each break one
+table or instance and expect the message and no netlist: the kit
+``nokit``, a garbled kit name and kit table, a missing, garbled or
+incomplete sizing table, a missing role, each size one grid step past its
+limit and at it, and ``make`` itself on a missing role.
