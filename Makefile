@@ -49,7 +49,8 @@ $(BUILD)/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # A cell is netlisted as a subcircuit with the ports of its symbol, and its
 # devices take their sizes from the tables of the kit in ARA_KIT. Without
 # -r, xschem sends its output to /dev/null when that is not a terminal, and
-# the message of a device that cannot be sized would be lost.
+# the message of a device that cannot be sized would be lost. xschem writes
+# a "?" for a format whose Tcl fails, and exits 0.
 XSCHEM_CELL := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -62,6 +63,8 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xs
 	@ARA_KIT=$(KIT) $(XSCHEM_CELL) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1 \
 		|| { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "error: xschem wrote no netlist for $<"; exit 1; }
+	@! grep -nE '(^| )\?$$' $@ || { rm -f $@; \
+		echo "error: $<: xschem could not evaluate the device lines above"; exit 1; }
 	@echo "netlisted $@"
 
 # TESTS AND SIGN-OFF

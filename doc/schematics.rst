@@ -60,7 +60,9 @@ ports in the order of the cell's symbol, and it holds no testbench lines.
 xschem runs with a HOME of its own, as for the benches, and with ``-r``,
 because without it xschem sends its messages to ``/dev/null`` when they do
 not go to a terminal. The rule fails when xschem fails or writes no
-netlist.
+netlist. It also fails, and removes the netlist, when a line ends in a
+lone ``?``, which is what xschem writes for a format whose Tcl fails,
+while it still exits 0.
 
 Folded-cascode OTA
 ------------------
@@ -198,4 +200,5 @@ named ``D[1]`` reaches the netlist as it is. The other cases each break one
 table or instance and expect the message and no netlist: the kit
 ``nokit``, a garbled kit name and kit table, a missing, garbled or
 incomplete sizing table, a missing role, each size one grid step past its
-limit and at it, and ``make`` itself on a missing role.
+limit and at it, and ``make`` itself on a missing role and on a netlist
+with a ``?`` from a stand-in for xschem.

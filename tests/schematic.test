@@ -201,3 +201,12 @@ test schematic-make-fails {make fails and leaves no netlist when a device cannot
     list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
         [file exists [file join $::project_dir $build spice ota.spice]]
 } -result {1 {{error: ota.sch: device M1: the ota sizing table has no role input}} 0}
+
+test schematic-make-question {make fails and removes a netlist in which xschem wrote a "?"} -body {
+    set build [file join build test schematic make_question]
+    file delete -force [file join $::project_dir $build]
+    lassign [run_program env -u MAKEFLAGS -u MAKELEVEL make -C $::project_dir BUILD=$build \
+        "XSCHEM_CELL=tclsh [case_file schematic/question_xschem.tcl]" $build/spice/ota.spice] code output
+    list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
+        [file exists [file join $::project_dir $build spice ota.spice]]
+} -result {1 {{error: xschem/ota.sch: xschem could not evaluate the device lines above}} 0}

@@ -77,22 +77,32 @@ proc ara::prefix {} {
     if {$tables_error ne ""} {
         return ""
     }
-    ara::kitvalue device prefix
+    if {[catch {ara::kitvalue device prefix} prefix]} {
+        return [ara::Stop $prefix]
+    }
+    return $prefix
 }
 
 # Model, total width, length and fingers of one device. xschem runs the
 # @tcleval() tokens of the symbols' format with instname set, and a token
-# may hold no spaces, so the instance is read from the caller. The role is
-# looked up in the sizing table's dictionary named after the schematic, so
-# a device in ota.sch takes its size from the ota dictionary.
+# may hold no spaces, so the instance is read from the caller. Any error
+# goes through ara::Stop, because xschem turns one into a silent "?".
 proc ara::nfet {} {
-    ara::fet n [uplevel 1 {set instname}]
+    if {[catch {ara::fet n [uplevel 1 {set instname}]} line]} {
+        return [ara::Stop $line]
+    }
+    return $line
 }
 
 proc ara::pfet {} {
-    ara::fet p [uplevel 1 {set instname}]
+    if {[catch {ara::fet p [uplevel 1 {set instname}]} line]} {
+        return [ara::Stop $line]
+    }
+    return $line
 }
 
+# The role is looked up in the sizing table's dictionary named after the
+# schematic, so a device in ota.sch takes its size from the ota dictionary.
 proc ara::fet {type name} {
     set cell [file rootname [file tail [xschem get current_name]]]
     set role [xschem getprop instance $name role]
@@ -101,7 +111,7 @@ proc ara::fet {type name} {
         set dummy false
     }
     if {[catch {ara::FetSize $type $cell $name $dummy $role} line]} {
-        return [ara::Stop "$cell.sch: $line"]
+        error "$cell.sch: $line"
     }
     return $line
 }
