@@ -54,8 +54,8 @@ of kit tables in place of ``kits/``.
 Netlisting
 ----------
 
-``make`` netlists each cell schematic into ``build/<kit>/spice/<cell>.spice``
-(``make schematics`` does only that). The netlist is a ``.subckt`` with the
+``make`` netlists the cell schematics that its ``schematics`` target lists,
+now only ``ota``, into ``build/<kit>/spice/<cell>.spice``. The netlist is a ``.subckt`` with the
 ports in the order of the cell's symbol, and it holds no testbench lines.
 xschem runs with a HOME of its own, as for the benches, and with ``-r``,
 because without it xschem sends its messages to ``/dev/null`` when they do
