@@ -1,6 +1,6 @@
 KIT ?= sky130
 BUILD := build/$(KIT)
-CONFIGS := prims_$(KIT)
+CONFIGS := prims_$(KIT) sdm_$(KIT)
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must point at the folder that holds the process kits)
@@ -15,9 +15,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims benches schematics test unit check-layout signoff clean
+.PHONY: all prims ota benches schematics test unit check-layout signoff clean
 
-all: prims benches schematics
+all: prims ota benches schematics
 
 # LAYOUTS AND NETLISTS
 prims: $(BUILD)/prims.done
@@ -27,6 +27,15 @@ $(BUILD)/prims.done: $(SOURCES)
 	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) ARA_CELLS=prims $(MAGIC) cells/build.tcl > $(BUILD)/prims.log 2>&1 \
 		|| { grep -E '^(error|built)' $(BUILD)/prims.log; exit 1; }
 	@grep -E '^built' $(BUILD)/prims.log
+	@touch $@
+
+ota: $(BUILD)/ota.done
+
+$(BUILD)/ota.done: $(SOURCES)
+	@mkdir -p $(BUILD)
+	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) ARA_CELLS=ota $(MAGIC) cells/build.tcl > $(BUILD)/ota.log 2>&1 \
+		|| { grep -E '^(error|built)' $(BUILD)/ota.log; exit 1; }
+	@grep -E '^built' $(BUILD)/ota.log
 	@touch $@
 
 # BENCHES
@@ -71,7 +80,7 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xs
 test: unit check-layout signoff
 
 # The layouts are listed by the shell, after prims has made them.
-check-layout: prims
+check-layout: prims ota
 	@mkdir -p $(BUILD)/check
 	@ARA_KIT=$(KIT) ARA_RUN=$(BUILD)/check ARA_LAYOUTS="$$(echo $(BUILD)/gds/*.gds)" \
 		$(MAGIC) verify/check_layout.tcl > $(BUILD)/check.log 2>&1; status=$$?; \
@@ -82,7 +91,7 @@ unit: prims benches schematics
 		grep -E '^(====|----|FAILED|listed|error|TESTS|all.tcl)' build/unit.log; exit $$status
 
 # Each configuration is timed, so that CI can print wall time and core-minutes.
-signoff: prims benches
+signoff: all
 	@mkdir -p build/timing
 	@status=0; for config in $(CONFIGS); do \
 		/usr/bin/time -f '%e %U %S' -o build/timing/$$config.txt \
