@@ -1,7 +1,7 @@
 # Folded-cascode OTA: four blocks in their own guard rings, stacked from
 # the NMOS cascodes at the bottom through the tail and the input pair to
 # the PMOS cascodes at the top, joined by third-metal risers. The risers
-# of each net pair sit mirrored about the middle.
+# of each differential pair of nets sit mirrored about the middle.
 
 # A row pattern in which each cascode stacks on its source or sink with a
 # shared diffusion, both halves mirrored: C1 S1 S2 C2 C2 S2 S1 C1.
@@ -74,30 +74,32 @@ proc build_ota {dir} {
     set p $placed(mirror_ota_p)
 
     # RISERS
-    # Columns k * pitch from the middle; a pin sits on each riser.
-    set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
+    # Mirrored nets first, so that they find columns near the middle; a pin
+    # sits on each riser.
     set reach [ara::grid 0.5]
     set routes [list \
-        OUTN -3 [list [ara::track_of $n OUTN] [ara::track_of $p OUTN]] \
-        OUTP  3 [list [ara::track_of $n OUTP] [ara::track_of $p OUTP]] \
-        F1   -2 [list [ara::track_of $i F1] [ara::track_of $p F1]] \
-        F2    2 [list [ara::track_of $i F2] [ara::track_of $p F2]] \
-        TAIL  0 [list [ara::track_of $t TAIL] [ara::track_of $i TAIL]] \
-        VSS  -4 [list [ara::ring_bottom [ara::ring_of $n VSS]] \
-                      [ara::ring_bottom [ara::ring_of $t VSS]] \
-                      [ara::ring_bottom [ara::ring_of $i VSS]]] \
-        INP  -1 [list [ara::track_of $i INP]] \
-        INN   1 [list [ara::track_of $i INN]] \
-        VBN   4 [list [ara::track_of $t VBN]] \
-        CMC   5 [list [ara::track_of $n CMC]] \
-        VCN  -5 [list [ara::track_of $n VCN]] \
-        VBP  -5 [list [ara::track_of $p VBP]] \
-        VCP   5 [list [ara::track_of $p VCP]] \
-        VDD   4 [list [ara::ring_bottom [ara::ring_of $p VDD]]]]
+        [list OUTN [list [ara::track_of $n OUTN] [ara::track_of $p OUTN]] OUTP] \
+        [list OUTP [list [ara::track_of $n OUTP] [ara::track_of $p OUTP]] OUTN] \
+        [list F1 [list [ara::track_of $i F1] [ara::track_of $p F1]] F2] \
+        [list F2 [list [ara::track_of $i F2] [ara::track_of $p F2]] F1] \
+        [list INP [list [ara::track_of $i INP]] INN] \
+        [list INN [list [ara::track_of $i INN]] INP] \
+        [list TAIL [list [ara::track_of $t TAIL] [ara::track_of $i TAIL]]] \
+        [list VSS [list [ara::ring_bottom [ara::ring_of $n VSS]] \
+                        [ara::ring_bottom [ara::ring_of $t VSS]] \
+                        [ara::ring_bottom [ara::ring_of $i VSS]]]] \
+        [list VBN [list [ara::track_of $t VBN]]] \
+        [list CMC [list [ara::track_of $n CMC]]] \
+        [list VCN [list [ara::track_of $n VCN]]] \
+        [list VBP [list [ara::track_of $p VBP]]] \
+        [list VCP [list [ara::track_of $p VCP]]] \
+        [list VDD [list [ara::ring_bottom [ara::ring_of $p VDD]]]]]
+    set columns [ara::riser_columns $routes $reach]
     set pins {}
-    foreach {net column points} $routes {
+    foreach route $routes {
+        lassign $route net points
         set extra [expr {[llength $points] == 1 ? $reach : 0}]
-        dict set pins $net [ara::riser top $net [expr {$column * $pitch}] $points $extra]
+        dict set pins $net [ara::riser top $net [dict get $columns $net] $points $extra]
     }
 
     # PORTS, in the schematic's order

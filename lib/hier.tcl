@@ -70,3 +70,89 @@ proc ara::ring_bottom {ring} {
     lassign $ring kind net ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
     list m1 $ox1 $oy1 $ox2 $iy1
 }
+
+# Where a riser may stand on one of its points: inside the track, or inside
+# the ring band, with room for its via.
+proc ara::riser_room {point} {
+    lassign $point layer x1 y1 x2 y2
+    if {$layer eq "m2"} {
+        set margin [expr {[ara::r via2,size] / 2 + [ara::r via2,enc_dir]}]
+    } else {
+        set margin [expr {[ara::r via1,size] / 2 + [ara::r via1,enc_dir] + [ara::r m1,space]}]
+    }
+    list [expr {$x1 + $margin}] [expr {$x2 - $margin}]
+}
+
+# Columns for risers. routes is a list of {net points partner}: a net with a
+# partner stands mirrored to it about x 0, the others as near x 0 as they
+# can. A riser may not come within a pitch of another whose span it
+# overlaps. Returns net -> x.
+proc ara::riser_columns {routes reach} {
+    set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
+    set half [expr {[ara::riser_width] / 2}]
+    set span {}
+    set room {}
+    foreach route $routes {
+        lassign $route net points
+        set low -inf
+        set high inf
+        set ys {}
+        foreach point $points {
+            lassign [ara::riser_room $point] left right
+            set low [expr {max($low, $left)}]
+            set high [expr {min($high, $right)}]
+            lassign $point layer x1 y1 x2 y2
+            lappend ys [expr {($y1 + $y2) / 2}]
+        }
+        set extra [expr {[llength $points] == 1 ? $reach : 0}]
+        dict set span $net [list [expr {[::tcl::mathfunc::min {*}$ys] - $half - $extra}] \
+                                 [expr {[ara::max {*}$ys] + $half + $extra}]]
+        dict set room $net [list $low $high]
+    }
+
+    set placed {}
+    set done {}
+    foreach route $routes {
+        lassign $route net points partner
+        if {$net in $done} {
+            continue
+        }
+        set found 0
+        for {set k 0} {$k < 100 && !$found} {incr k} {
+            if {$partner ne ""} {
+                if {$k == 0} continue
+                set tries [list [list $net [expr {-$k * $pitch}] $partner [expr {$k * $pitch}]]]
+            } else {
+                set tries [list [list $net [expr {-$k * $pitch}]] [list $net [expr {$k * $pitch}]]]
+            }
+            foreach try $tries {
+                set fits 1
+                foreach {name x} $try {
+                    lassign [dict get $room $name] low high
+                    lassign [dict get $span $name] y1 y2
+                    if {$x < $low || $x > $high} {
+                        set fits 0
+                    }
+                    dict for {other spot} $placed {
+                        lassign $spot ox oy1 oy2
+                        if {abs($x - $ox) < $pitch && $y1 < $oy2 && $oy1 < $y2} {
+                            set fits 0
+                        }
+                    }
+                }
+                if {$fits} {
+                    foreach {name x} $try {
+                        dict set placed $name [list $x {*}[dict get $span $name]]
+                        lappend done $name
+                    }
+                    set found 1
+                    break
+                }
+            }
+        }
+        if {!$found} {
+            error "no column for the riser of $net"
+        }
+    }
+    dict map {net spot} $placed {lindex $spot 0}
+}
