@@ -86,7 +86,7 @@ proc ara::riser_room {point} {
 # Columns for risers. routes is a list of {net points partner}: a net with a
 # partner stands mirrored to it about x 0, the others as near x 0 as they
 # can. A riser may not come within a pitch of another whose span it
-# overlaps. Returns net -> x.
+# overlaps. Those with the least room are placed first. Returns net -> x.
 proc ara::riser_columns {routes reach} {
     set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
     set half [expr {[ara::riser_width] / 2}]
@@ -110,9 +110,20 @@ proc ara::riser_columns {routes reach} {
         dict set room $net [list $low $high]
     }
 
+    set order {}
+    foreach route $routes {
+        lassign $route net points partner
+        lassign [dict get $room $net] low high
+        set width [expr {$high - $low}]
+        if {$partner ne ""} {
+            lassign [dict get $room $partner] low high
+            set width [expr {min($width, $high - $low)}]
+        }
+        lappend order [list $width $route]
+    }
     set placed {}
     set done {}
-    foreach route $routes {
+    foreach route [lmap item [lsort -integer -index 0 $order] {lindex $item 1}] {
         lassign $route net points partner
         if {$net in $done} {
             continue
