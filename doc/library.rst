@@ -32,11 +32,17 @@ is given, and its inner diffusion is shared with the end device. The dummy
 is therefore an off transistor from the end net to the rail and appears in
 the netlist.
 
+A device may have a gate length of its own within a row, so that a
+cascode can share its diffusion with the source or sink below it; each
+column is then as wide as the shorter of the gates beside it needs.
+
 Each stub is carried to a second-metal track of its net, one track per net,
 below the row for sources and drains and above it for gates. Rows are
 stacked with every other row mirrored, so that the gate tracks of a pair of
 rows face each other. A net with tracks in several rows is joined by a
 first-metal column at the left. Ports are labelled on their first track.
+Tracks are as wide as the larger of the vias to the first and third metal,
+so that a cell built from primitives can reach any track from above.
 
 Guard rings are closed tap bands with a contact strip, li and first metal
 all the way round. Tracks of a ring's net are carried onto the ring at both
@@ -126,6 +132,15 @@ inside a ring of style ``ptap`` (NMOS, ring VSS), ``ntap`` (PMOS in an
 n-tap ring in n-well, ring VDD) or ``double`` (NMOS in a p-tap ring VSS
 inside an n-tap ring VDD). In the double ring, VDD only ties the outer well.
 
+Matched devices
+---------------
+
+``ara::matched`` is the general block: devices with their d, g and s nets
+(and a gate length where it differs), the finger pattern of each row, and
+the nets to label as ports. Rows alternate in orientation as in the pair,
+with dummies at the ends and a guard ring of the type's kind. The mirror
+is a case of it, and the OTA builds its blocks from it.
+
 Current mirror
 --------------
 
@@ -172,12 +187,25 @@ The top plates are joined by fourth-metal straps between active units
 only; the dummy ring has its own straps, taken down to VSS beside the
 right-hand column. Ports: TOP, the groups in letter order, and VSS.
 
+Cells from primitives
+---------------------
+
+A larger cell places each primitive as an instance (``ara::place``), so
+that its cell name stays visible to the layout check, and joins them with
+third-metal risers (``ara::riser``). A riser drops onto a second-metal
+track by a via, or onto a guard ring's first metal by a via stack.
+``ara::riser_columns`` chooses the columns: a pair of nets stands mirrored
+about the cell's middle, the others as near the middle as they fit, and a
+riser keeps a pitch from every other whose span it overlaps. Those with the
+least room choose first, so the cell follows changes of size in the
+sizing table.
+
 Parameter sets on SKY130
 ------------------------
 
 The sets are in ``kits/sky130/sizes.tcl``. Area and wiring capacitance are
 the figures of ``signoff run signoff/prims_sky130.toml`` on the build of the
-commit that added this table (``build/signoff/prims_sky130/report.json``).
+commit that last changed this table (``build/signoff/prims_sky130/report.json``).
 
 .. list-table::
    :header-rows: 1

@@ -53,3 +53,9 @@ test drawn-caparray-units {every MIM unit of an array, dummies included, reads b
     set found [drawn_devices caparray_test [ara::caparray {unit 4 map {AB BA}}]]
     list [llength $found] [lsort -unique $found]
 } -result {16 {{sky130_fd_pr__cap_mim_m3_1 4.000 4.000}}}
+
+test drawn-two-lengths {a row with a cascode on its source reads back with both lengths} -setup sky130 -body {
+    set frag [ara::matched {type n w 1 l 2 rows {{C S S C}} ports {OUT VC}
+        devices {S {d X g G s VSS} C {d OUT g VC s X l 0.5}}}]
+    lsort -unique [drawn_devices rows_test $frag]
+} -result {{sky130_fd_pr__nfet_01v8 1.000 0.500} {sky130_fd_pr__nfet_01v8 1.000 2.000}}

@@ -1,0 +1,84 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+# Riser routes on made-up tracks: a track is {m2 x1 y1 x2 y2} in grid steps.
+proc track {x1 x2 y} {
+    list m2 $x1 $y $x2 [expr {$y + 56}]
+}
+
+test columns-overlap {two risers whose spans overlap stand a pitch apart} -setup sky130 -body {
+    set columns [ara::riser_columns [list \
+        [list A [list [track -2000 2000 0] [track -2000 2000 4000]]] \
+        [list B [list [track -2000 2000 1000] [track -2000 2000 3000]]]] 0]
+    set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
+    list [dict get $columns A] [expr {abs([dict get $columns B] - [dict get $columns A]) >= $pitch}]
+} -result {0 1}
+
+test columns-apart {risers whose spans do not overlap may share a column} -setup sky130 -body {
+    set columns [ara::riser_columns [list \
+        [list A [list [track -2000 2000 0] [track -2000 2000 1000]]] \
+        [list B [list [track -2000 2000 3000] [track -2000 2000 4000]]]] 0]
+    list [dict get $columns A] [dict get $columns B]
+} -result {0 0}
+
+test columns-mirrored {a pair of nets stands mirrored about the middle} -setup sky130 -body {
+    set columns [ara::riser_columns [list \
+        [list P [list [track -2000 2000 0] [track -2000 2000 4000]] N] \
+        [list N [list [track -2000 2000 0] [track -2000 2000 4000]] P]] 0]
+    expr {[dict get $columns P] == -[dict get $columns N] && [dict get $columns P] != 0}
+} -result 1
+
+test columns-narrow-first {the riser with least room keeps the middle} -setup sky130 -body {
+    set columns [ara::riser_columns [list \
+        [list WIDE [list [track -3000 3000 0] [track -3000 3000 4000]]] \
+        [list NARROW [list [track -60 60 2000]]]] 0]
+    list [dict get $columns NARROW] [expr {[dict get $columns WIDE] != 0}]
+} -result {0 1}
+
+test columns-no-room {a track too short for any free column is an error} -setup sky130 -body {
+    message_of {ara::riser_columns [list \
+        [list A [list [track -60 60 0] [track -60 60 4000]]] \
+        [list B [list [track -60 60 2000]]]] 0}
+} -result {no column for the riser of B}
+
+test riser-misses-track {a riser placed off its track is an error} -setup sky130 -body {
+    set frag [ara::frag]
+    message_of {ara::riser frag A 5000 [list [track -2000 2000 0]]}
+} -result {riser of A at 25 um misses its track}
+
+test place-carries-tracks {a placed cell's tracks and rings move with it} -setup sky130 -body {
+    set child [ara::guarded_device {ring ptap w 1 l 0.5}]
+    set parent [ara::frag]
+    set moved [ara::place parent guard $child 1000 2000]
+    set before [lindex [lsearch -inline -index 0 [dict get $child tracks] G] 2]
+    set after [lindex [lsearch -inline -index 0 [dict get $moved tracks] G] 2]
+    set ring [ara::ring_of $moved VSS]
+    list [expr {$after - $before}] [llength [dict get $parent instances]] [lindex $ring 1]
+} -result {1000 1 VSS}
+
+# PER-DEVICE LENGTH
+test row-lengths {each device keeps its own gate length in one row} -setup sky130 -body {
+    set frag [ara::finger_row {type n w 1 l 2 bulk VSS dummies 1
+        pattern {C S S C} devices {S {d X g G s VSS} C {d OUT g VC s X l 0.5}}}]
+    lmap name {S C DL DR} {dict get $frag devices $name l}
+} -result {2 0.5 0.5 0.5}
+
+test row-length-below-min {a device length under the kit minimum is refused} -setup sky130 -body {
+    message_of {ara::finger_row {type n w 1 l 2 bulk VSS
+        pattern {S} devices {S {d X g G s VSS l 0.1}}}}
+} -result {finger row, device S: parameter l = 0.1 um is below the kit minimum 0.15 um}
+
+# OTA SIZING
+test ota-rows-agree {a source and its cascode share a row, so their widths must agree} -setup sky130 -body {
+    source [file join $::project_dir cells ota.tcl]
+    namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
+    set sizes [dict set ::sizes::ota pcasc w 3]
+    message_of {ota_blocks $sizes}
+} -result {ota: psource and pcasc share a row, so their w must agree}
+
+test ota-odd-fingers {an odd finger count cannot be split over mirrored halves} -setup sky130 -body {
+    source [file join $::project_dir cells ota.tcl]
+    namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
+    set sizes [dict set ::sizes::ota nsink fingers 3]
+    dict set sizes ncasc fingers 3
+    message_of {ota_blocks $sizes}
+} -result {ota: 3 fingers per device cannot be split over mirrored halves}
