@@ -216,52 +216,52 @@ commit that last changed this table (``build/signoff/prims_sky130/report.json``)
      - Wiring (fF)
    * - ``dpair_n_abba``
      - NMOS 2 um / 0.5 um, 2 fingers a side, ABBA in one row
-     - 54.9
-     - 7.6
+     - 56.3
+     - 7.7
    * - ``dpair_p_2row``
      - PMOS 2 um / 1 um, 4 fingers a side, ABBA over BAAB
-     - 188.6
-     - 52.3
+     - 193.6
+     - 53.3
    * - ``dpair_n_long``
      - NMOS 2 um / 4 um, 8 fingers a side in two rows
-     - 751.3
-     - 86.5
+     - 771.8
+     - 87.0
    * - ``guard_ptap``
      - NMOS 1 um / 0.5 um in a p-tap ring
-     - 10.9
+     - 11.1
      - 1.5
    * - ``guard_ntap``
      - PMOS 1 um / 0.5 um in an n-tap ring in n-well
-     - 11.8
+     - 12.0
      - 3.9
    * - ``guard_double``
      - NMOS 1 um / 0.5 um, p-tap ring inside an n-tap ring
-     - 25.4
+     - 25.7
      - 6.6
    * - ``mirror_n11``
      - NMOS 1:1, 2 um / 1 um, ROOR
-     - 69.0
-     - 8.2
+     - 70.4
+     - 8.3
    * - ``mirror_n14``
      - NMOS 1:4, 2 um / 1 um, OOOORROOOO
-     - 122.9
-     - 15.8
+     - 125.4
+     - 15.9
    * - ``mirror_p124``
      - PMOS 1:2:4 to outputs of 1, 2 and 4 times the reference, two rows
-     - 265.7
-     - 71.5
+     - 272.8
+     - 72.7
    * - ``tgate_min``
      - NMOS and PMOS 0.42 um / 0.15 um
-     - 25.0
-     - 5.9
+     - 25.4
+     - 6.0
    * - ``tgate_x4``
      - two fingers of 0.84 um / 0.15 um each side
-     - 32.1
-     - 7.9
+     - 32.5
+     - 8.0
    * - ``tgate_dummy``
      - as ``tgate_x4``, with half-size dummies
-     - 56.5
-     - 14.3
+     - 57.6
+     - 14.5
    * - ``caparray_12``
      - 8 um units, A 4 and B 8 (integrator 1), 4 by 3 inside the dummies
      - 2919.0
