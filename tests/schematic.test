@@ -189,6 +189,25 @@ test schematic-no-cell-dictionary {a schematic with no dictionary of its name is
     schematic_error single {} [case_file schematic/single.sch]
 } -result {1 {error: single.sch: the sizing table has no single dictionary} 0}
 
+# TESTBENCH DEVICES AND TABLE VALUES
+test schematic-table-attribute {a device with table=ota is sized from the ota dictionary in any schematic} -body {
+    lassign [schematic_run tabled {} [case_file schematic/tabled.sch]] code errors netlist
+    list $code $errors [device_line $netlist XM1] [device_line $netlist XM2] \
+        [lsearch -inline [split $netlist \n] .param*]
+} -result {0 {} {XM1 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2} {XM2 D G S B sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2} {.param itail=0.9e-6}}
+
+test schematic-table-missing {a table attribute naming no dictionary is refused} -body {
+    schematic_error table_missing {} [case_file schematic/tablemissing.sch]
+} -result {1 {error: tablemissing.sch: the sizing table has no nosuch dictionary} 0}
+
+test schematic-value-missing {a table value that the dictionary lacks is refused} -body {
+    schematic_error value_missing {ARA_SIZES sizes/no_itail.tcl} [case_file schematic/tabled.sch]
+} -result {1 {error: tabled.sch: the ota sizing table has no itail} 0}
+
+test schematic-value-garbled {a table value that is not a number is refused} -body {
+    schematic_error value_garbled {ARA_SIZES sizes/itail_garbled.tcl} [case_file schematic/tabled.sch]
+} -result {1 {error: tabled.sch: ota itail = 0.9uA is not a number} 0}
+
 # MAKE
 # The rule is run on a build folder of the test's own, so the built netlist
 # stays as it is.

@@ -103,17 +103,57 @@ proc ara::pfet {} {
 
 # The role is looked up in the sizing table's dictionary named after the
 # schematic, so a device in ota.sch takes its size from the ota dictionary.
+# A testbench has no dictionary of its own, so its devices name one in
+# their table attribute.
 proc ara::fet {type name} {
-    set cell [file rootname [file tail [xschem get current_name]]]
+    set schematic [file rootname [file tail [xschem get current_name]]]
+    set table [xschem getprop instance $name table]
+    if {$table eq ""} {
+        set table $schematic
+    }
     set role [xschem getprop instance $name role]
     set dummy [xschem getprop instance $name dummy]
     if {$dummy eq ""} {
         set dummy false
     }
-    if {[catch {ara::FetSize $type $cell $name $dummy $role} line]} {
-        error "$cell.sch: $line"
+    if {[catch {ara::FetSize $type $table $name $dummy $role} line]} {
+        error "$schematic.sch: $line"
     }
     return $line
+}
+
+# TABLE VALUES IN TESTBENCHES
+# A number from a sizing dictionary, such as a bias current, written into
+# a testbench by a tcleval() attribute.
+proc ara::sizevalue {table key} {
+    set schematic [file rootname [file tail [xschem get current_name]]]
+    if {[catch {ara::SizeValue $table $key} value]} {
+        return [ara::Stop "$schematic.sch: $value"]
+    }
+    return $value
+}
+
+proc ara::SizeValue {table key} {
+    variable tables_error
+    variable sizes
+    if {$tables_error ne ""} {
+        error $tables_error
+    }
+    if {![dict exists $sizes $table]} {
+        error "the sizing table has no $table dictionary"
+    }
+    set entries [dict get $sizes $table]
+    if {[catch {dict size $entries}]} {
+        error "the $table sizing table is not a dictionary"
+    }
+    if {![dict exists $entries $key]} {
+        error "the $table sizing table has no $key"
+    }
+    set value [dict get $entries $key]
+    if {![string is double -strict $value]} {
+        error "$table $key = $value is not a number"
+    }
+    return $value
 }
 
 proc ara::FetSize {type cell name dummy role} {
