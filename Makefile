@@ -42,16 +42,21 @@ $(BUILD)/ota.done: $(SOURCES)
 # xschem gets a HOME of its own under build/: where HOME has no .xschem,
 # some runs exit 1 without a netlist.
 XSCHEM_HOME := build/xschem-home
-XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
+XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory'
 
-benches: $(BUILD)/benches/capratio.spice
+benches: $(BUILD)/benches/capratio.spice $(BUILD)/benches/ota_tb.spice
 
-$(BUILD)/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# A testbench with kit devices or sizing-table values is sized as the cell
+# schematics are, so it takes the same kit and fails on a "?" line too.
+$(BUILD)/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/tables.tcl \
+		$(wildcard xschem/*.sch) lib/kit.tcl lib/params.tcl $(wildcard kits/$(KIT)/*.tcl)
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	@rm -f $@
-	@$(XSCHEM) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@ARA_KIT=$(KIT) $(XSCHEM) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "error: xschem wrote no netlist for $<"; exit 1; }
+	@! grep -nE '(^| )\?$$' $@ || { rm -f $@; \
+		echo "error: $<: xschem could not evaluate the lines above"; exit 1; }
 	@echo "netlisted $@"
 
 # SCHEMATICS
