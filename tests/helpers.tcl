@@ -62,3 +62,44 @@ proc run_program {args} {
     regsub {\n?child process exited abnormally$} $output "" output
     list $status $output
 }
+
+# Lines of the built ota deck after its title, without the deck's copy of
+# the ota subcircuit, which signoff leaves out too.
+proc deck_body {lines} {
+    set body {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.subckt\s+ota\s} $line]} {
+            set inside 1
+        }
+        if {!$inside} {
+            lappend body $line
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        }
+    }
+    return $body
+}
+
+# A run folder as signoff leaves it: the built ota deck with the level-1
+# stand-ins of tests/cases/ota_bench for the kit devices, and the OTA's
+# schematic netlist as cells.spice. gmin is 1e-18 S, because ngspice's
+# default 1e-12 S at each junction is not small beside the level-1
+# devices' output resistance of 20 GOhm.
+proc level1_run_folder {test name} {
+    set dir [file join $::project_dir build test $test $name]
+    file delete -force $dir
+    file mkdir $dir
+    set lines [split [read_file [file join $::project_dir build sky130 benches ota_tb.spice]] \n]
+    set out [open [file join $dir run.sp] w]
+    puts $out [lindex $lines 0]
+    puts $out ".option gmin=1e-18"
+    puts $out ".param vdd=1.8"
+    puts $out ".include [case_file ota_bench/devices.spice]"
+    puts $out ".include cells.spice"
+    puts $out [join [deck_body $lines] \n]
+    close $out
+    file copy [file join $::project_dir build sky130 spice ota.spice] [file join $dir cells.spice]
+    return $dir
+}

@@ -11,8 +11,7 @@ set ota_nominal {
 
 # Run the built ota deck on a stand-in OTA from tests/cases/ota_bench, with
 # the supply and the stand-in's values as parameters after the title line,
-# where signoff puts its own. The deck's copy of the ota subcircuit is left
-# out, as signoff leaves it out. Returns the exit status, the figures
+# where signoff puts its own. Returns the exit status, the figures
 # printed and the whole output.
 proc ota_run {name files {params {}}} {
     set deck [file join $::project_dir build sky130 benches ota_tb.spice]
@@ -28,18 +27,7 @@ proc ota_run {name files {params {}}} {
     foreach file [concat devices.spice $files] {
         puts $out ".include [case_file [file join ota_bench $file]]"
     }
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.subckt\s+ota\s} $line]} {
-            set inside 1
-        }
-        if {!$inside} {
-            puts $out $line
-        }
-        if {$inside && [regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        }
-    }
+    puts $out [join [deck_body $lines] \n]
     close $out
 
     set here [pwd]
