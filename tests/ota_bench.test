@@ -98,6 +98,17 @@ test ota-bench-past-sweep {a gain still at 60 dB at +-vdd prints no figure} -bod
     ota_error past_sweep ota_tanh.spice {vneg 10 vpos 10}
 } -result {1 {} {error: the gain is still at least 60 dB at an output of -1 x vdd}}
 
+# The walk steps by vdd/20 = 90 mV, so a dip narrower than that between
+# two steps is not seen.
+test ota-bench-narrow-dip {a 22 mV dip below 60 dB at 0.5 V ends the window} -body {
+    lassign [ota_figures narrow_dip ota_dip.spice] status figures
+    list $status [dict get $figures swing_neg_v] [dict get $figures swing_pos_v]
+} -result {0 -0.875 0.489}
+
+test ota-bench-inverted {an OTA whose outputs are swapped prints no figure} -body {
+    ota_error inverted ota_tanh.spice {a0 -10000}
+} -result {1 {} {error: OUTP - OUTN falls as INP - INN rises, so the OTA's outputs are swapped}}
+
 # THE COMMON-MODE LOOP
 test ota-bench-cm-inside {outputs held 9 mV above VCM are taken} -body {
     lassign [ota_figures cm_inside ota_tanh.spice {cmk 0 cm0 0.909}] status figures

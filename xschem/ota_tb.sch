@@ -115,6 +115,8 @@ meas ac phase_ugb find phase_deg at=ugb_hz
 set point = $curplot
 setplot $results
 let dc_gain_db = \{$point\}.gain_db[0]
+let dc_gain = real((\{$point\}.v(outp) - \{$point\}.v(outn)) / \{$point\}.v(vid))
+let dc_gain = dc_gain[0]
 let ugb_mhz = \{$point\}.ugb_hz / 1e6
 let phase_margin_deg = 180 + \{$point\}.phase_ugb
 
@@ -122,9 +124,13 @@ let phase_margin_deg = 180 + \{$point\}.phase_ugb
 * A failed analysis or measure leaves its vector undefined, so the let
 * fails and ok stays 0.
 let ok = 0
-let ok = length(\{$point\}.frequency) gt 1 and ugb_mhz gt 0 and phase_margin_deg lt 360 and tail_v gt -1 and supply_ua gt -1e9
+let ok = length(\{$point\}.frequency) gt 1 and length(supply) eq 1 and length(vcm) eq 1 and length(vod_zero) eq 1 and length(tail_v) eq 1 and length(vocm_v) eq 1 and length(supply_ua) eq 1 and length(dc_gain_db) eq 1 and length(dc_gain) eq 1 and length(ugb_mhz) eq 1 and length(phase_margin_deg) eq 1
 if ok eq 0
   echo \\"error: the operating point or the AC analysis at zero output failed\\"
+  quit 1
+end
+if dc_gain le 0
+  echo \\"error: OUTP - OUTN falls as INP - INN rises, so the OTA's outputs are swapped\\"
   quit 1
 end
 if abs(vocm_v - vcm) gt 10m
