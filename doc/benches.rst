@@ -5,12 +5,19 @@ The benches are xschem testbenches in ``xschem/``. ``make benches`` netlists
 each one into a plain ngspice deck under ``build/<kit>/benches/``, and
 signoff runs the deck on the extracted cells at every corner of the locked
 limits. A deck names the cells and takes its supply from ``{vdd}``. It
-carries no models and no cell definitions, because signoff supplies both.
+carries no models, because signoff supplies them with the cells. Where a
+testbench places a cell that has a schematic, such as ``ota``, xschem also
+writes that schematic's subcircuit into the deck. signoff drops this copy
+and simulates the extracted cell, and the unit tests drop it too.
 
 xschem reads the project's own ``xschem/xschemrc``, which finds the array
 symbols in ``xschem/`` and xschem's own devices. The Makefile runs it with a
 HOME of its own under ``build/``, so the netlist never depends on the
-user's HOME.
+user's HOME. A testbench may hold kit devices drawn with ``nfet.sym`` and
+``pfet.sym`` and values from the sizing table (see Schematics, Testbench
+devices and table values), so the benches are netlisted with ``ARA_KIT``
+set from ``KIT``, as the cell schematics are. The rule fails, and removes
+the deck, when a line ends in a lone ``?``.
 
 Capacitor ratio bench
 ---------------------
@@ -150,3 +157,367 @@ netlists, ``benches/capsum.tcl`` gives B/A = 1.998629 for ``caparray_12``
 bench's 0.0686 % at tt. For ``caparray_1248`` it gives 1.999413, 3.996794
 and 7.990866, errors of 0.0294 %, 0.0802 % and 0.1142 %, again equal to the
 bench at tt to the digits shown.
+
+OTA bench
+---------
+
+The ``ota`` bench (``xschem/ota_tb.sch``) measures the integrator OTA as
+the integrators use it, at the one bias of the sizing table. Both
+integrators use that bias, so the bench prints one gain and the ``gain`` row
+is judged on it. The extracted ``ota`` drives ``cload`` (0.6 pF) on each
+output, and both inputs sit at VCM = vdd/2.
+
+Two loops close around the OTA:
+
+- BCMC drives the common-mode control CMC from the output common mode,
+  as ``0.5 vdd (1 + tanh(1000 (Vocm - VCM)))``. The gain is about 900 and
+  the output stays between the rails, so the operating point converges.
+  The switched-capacitor common-mode network of the integrators is open
+  in .op, .ac and .dc and is not part of the bench.
+- BVID sets the differential input to ``V(T) - (V(OUTP) - V(OUTN))``, a
+  unity-gain loop that makes the outputs follow the source VT. The inputs
+  are ``VCM + V(VID)/2`` and ``VCM - V(VID)/2``.
+
+The gain is always taken as the ratio of the output difference to the
+OTA's own input difference V(VID), which is the open-loop gain whatever the
+loop does. The outputs have no resistive load, because the integrator has
+none at DC.
+
+Until the bias block is drawn, the bias comes from a stand-in network of
+diode-connected devices in the testbench. Each is drawn with the project's
+device symbols and sized by a role of the ``ota`` dictionary, and its ideal
+current source takes its value from the same dictionary. The network has
+its own supply, so the OTA's supply source carries the OTA's current alone.
+The bias block will replace this network, and the figures below will be
+run again then.
+
+.. list-table:: Stand-in bias
+   :header-rows: 1
+
+   * - Net
+     - Diode (role)
+     - Current
+     - Source of the diode
+   * - VBN
+     - NMOS ``tail``
+     - ``itail`` = 0.9 uA
+     - VSS
+   * - VBP
+     - PMOS ``psource``
+     - ``itail``/2 + ``ibranch`` = 0.65 uA
+     - VDD
+   * - VCN
+     - NMOS ``ncasc``
+     - ``ibranch`` = 0.2 uA
+     - ``vmargin`` = 0.2 V above VSS, from an ideal source
+   * - VCP
+     - PMOS ``pcasc``
+     - ``ibranch``
+     - ``vmargin`` below VDD, from an ideal source
+
+Figures
+~~~~~~~
+
+The deck prints, each as ``name = number``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured
+   * - ``dc_gain_db``
+     - dB
+     - gain at 1 mHz in an AC analysis at zero output
+   * - ``swing_neg_v``, ``swing_pos_v``
+     - V
+     - lower and upper edge of the output difference around zero in which
+       the DC gain is at least 60 dB
+   * - ``tail_v``
+     - V
+     - V(TAIL) - VSS at zero output, probed as ``v(xdut.tail)``
+   * - ``vocm_v``
+     - V
+     - output common mode at zero output
+   * - ``ugb_mhz``
+     - MHz
+     - frequency at which the gain falls to 0 dB, into ``cload``
+   * - ``phase_margin_deg``
+     - degrees
+     - 180 plus the phase of the gain at ``ugb_mhz``
+   * - ``supply_ua``
+     - uA
+     - current of the OTA's supply source, without the bias network
+
+The AC analysis runs from 1 mHz to 1 GHz at 100 points a decade. The ``ugb_hz``
+and ``phase_ugb`` lines that ngspice prints for its measures are
+intermediate values.
+
+The output range is found with operating points, not with a DC sweep. An
+open-loop sweep of the input in microvolt steps stalled ngspice at
+slow_hot and fast_cold on the extracted netlist, because the outputs ran
+into the rails. Here BVID sets the input that each output needs, so every
+point is an ordinary operating point, followed by a 1 mHz AC analysis for
+its gain. Each side is walked out from zero with VT in steps of vdd/20
+until the gain falls below 60 dB, and the last step is then halved ten
+times. The edge printed is the output difference of the last point at or
+above 60 dB, which lies about vdd/20480 (0.09 mV at 1.8 V) or less inside
+the true edge. The walk takes at most 20 steps and 10 halvings a side, on one
+thread.
+
+The run stops with exit status 1 before it prints any figure when:
+
+- an operating point, an AC analysis or a measure fails
+- the gain at DC is negative, which means swapped outputs
+- the output common mode is more than 10 mV from VCM, because the loop
+  cannot hold it
+- the gain at zero output is below 60 dB, so the window does not contain
+  zero or the gain never reaches 60 dB
+- the gain is still at least 60 dB at an output difference of vdd on
+  either side, where the walk ends
+
+While designing, one corner is run with::
+
+    signoff sim signoff/sdm_sky130.toml ota --corner tt
+
+Tests
+~~~~~
+
+The unit tests (``make unit``, ``tests/ota_bench.test``) run the built deck
+in ngspice on behavioural stand-in OTAs from ``tests/cases/ota_bench``. The
+bias network's devices are level-1 stand-ins there. The main stand-in's
+output difference is ``v tanh(a0 vid / v)``, with its own ``v`` on each
+side, so its gain is ``a0 (1 - (vod / v)^2)`` and its edges follow from
+``a0`` and ``v`` by hand. One pole comes from 1 GOhm at each output and
+``cload``. The runs give:
+
+- edges -0.8 V and +1.0 V at a0 = 10000 print -0.800 and 1.000, 80.00 dB,
+  2.653 MHz and 90.0 degrees, the values worked out by hand, and the
+  stand-in's tail voltage, common mode and supply current
+- the mirrored stand-in prints -1.000 and 0.800
+- at vdd = 1.62 V the edges stay and the common mode is 0.810 V
+- a gain 0.1 dB above 60 dB prints its window of -0.107 V to 0.107 V
+- a gain 0.1 dB short of 60 dB everywhere, a window from 0.315 V to
+  0.885 V that does not contain zero, a gain still at 60 dB at vdd,
+  swapped outputs and outputs held 11 mV from VCM each stop the run with
+  their message and no figure, and outputs held 9 mV from VCM are taken
+- a missing ota, a missing file, a stand-in without TAIL, one with a port
+  missing, one cut off before its end and one that no operating point
+  can be found for beyond 0.3 V each stop the run
+- ``make`` fails and leaves no deck for a missing table value and for a
+  ``?`` line
+
+A dip below 60 dB that is narrower than one step of the walk and falls
+between two steps is not seen. The stand-in with a 22 mV dip at 0.5 V
+prints 0.875 V for the upper edge, where 0.489 V is right. The case stays
+in as a listed miss.
+
+Results on SKY130
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/sdm_sky130.toml ota`` on the build of the commit that
+added this section gave these figures
+(``build/signoff/sdm_sky130.sim.ota/spec/ota/<corner>/run.log``). The
+``gain`` row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``dc_gain_db``
+     - 75.09
+     - 70.90
+     - 79.70
+   * - ``swing_neg_v``
+     - -1.241
+     - -1.013
+     - -1.466
+   * - ``swing_pos_v``
+     - 1.241
+     - 1.013
+     - 1.466
+   * - ``tail_v``
+     - 0.339
+     - 0.298
+     - 0.373
+   * - ``vocm_v``
+     - 0.900
+     - 0.810
+     - 0.990
+   * - ``ugb_mhz``
+     - 2.58
+     - 2.11
+     - 3.33
+   * - ``phase_margin_deg``
+     - 74.6
+     - 75.8
+     - 73.8
+   * - ``supply_ua``
+     - 1.269
+     - 1.257
+     - 1.281
+
+The tail keeps at least 0.298 V across its device at every corner, and the
+common-mode loop holds the outputs within 0.5 mV of VCM.
+
+Gain from gm and output resistance
+----------------------------------
+
+``benches/ota_gmro.tcl`` is a second method for the DC gain. It takes the
+run folder that ``signoff sim`` leaves for one corner, reruns signoff's
+deck (``run.sp``) with a control block of its own that takes the operating
+point, and prints gm, gmbs and gds of the devices::
+
+    signoff sim signoff/sdm_sky130.toml ota --corner tt
+    tclsh benches/ota_gmro.tcl build/signoff/sdm_sky130.sim.ota/spec/ota/tt
+
+The extracted devices are renumbered and split into fingers, and
+extraction does not tell drain from source. Each device is therefore found
+in ``cells.spice`` by its gate and the two nets of its channel, and the
+fingers of a device are summed.
+
+.. list-table:: Devices of one side
+   :header-rows: 1
+
+   * - Role
+     - Gate
+     - Channel (INP side)
+     - Channel (INN side)
+   * - input
+     - INP, INN
+     - f1, tail
+     - f2, tail
+   * - source
+     - VBP
+     - VDD, f1
+     - VDD, f2
+   * - pcasc
+     - VCP
+     - f1, OUTN
+     - f2, OUTP
+   * - ncasc
+     - VCN
+     - OUTN, n5
+     - OUTP, n6
+   * - sink
+     - CMC
+     - n5, VSS
+     - n6, VSS
+
+The gain of a side is ``gm1 k (Rup || Rdown)``, with
+
+- ``Rup = 1/gds9 + (1 + gm9'/gds9) / (gds1 + gds3)``
+- ``Rdown = 1/gds7 + (1 + gm7'/gds7) / gds5``
+- ``k = (gm9' + gds9) / (gm9' + gds9 + gds1 + gds3)``, the share of the
+  input device's current that the cascode takes from the folding node
+
+where ``gm'`` is gm + gmbs. This is the low-frequency gain of the half
+circuit, with the tail as a virtual ground for the differential signal. The differential gain is the mean of the two sides.
+
+At tt the script gives, for each side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm1 (uS)
+     - k
+     - Rup (MOhm)
+     - Rdown (MOhm)
+     - Rout (MOhm)
+     - Gain
+   * - 10.673
+     - 0.9475
+     - 718.3
+     - 2615.2
+     - 563.5
+     - 5699 (75.12 dB)
+
+The bench gives 75.09 dB on the same run, 0.03 dB less. A copy of that
+tt deck with ``.option gmin=1e-18`` added, run by hand, gives 75.12 dB, so
+the difference is ngspice's 1 pS gmin at each junction, which the formula
+leaves out. The PMOS branch sets the output resistance, because the
+cascode M9 sees only 1/(gds1 + gds3) at the folding node.
+
+The script is tested (``tests/ota_gmro.test``) on a hand-written extraction
+with fingers apart, drain and source either way round, a tail device and
+dummies, and on hand-set conductances whose gain (2502625, 127.97 dB) was
+worked out by hand. On level-1 stand-ins with gmin at 1e-18 S it gives the
+bench's own gain within 0.01 dB. A role with no device, a netlist or
+``run.sp`` that is missing, a ``run.sp`` without a control block, a value
+that ngspice did not print or that is not a number, and an ngspice error
+each stop it with a message.
+
+Noise
+-----
+
+``benches/ota_noise.tcl`` reruns signoff's deck of one corner, as
+``ota_gmro.tcl`` does, with a noise analysis of the output difference
+against VT from 1 Hz to 1 kHz at 100 points a decade::
+
+    tclsh benches/ota_noise.tcl build/signoff/sdm_sky130.sim.ota/spec/ota/tt
+
+The loop of BVID gives the OTA's own noise the same transfer to the
+outputs, A/(1 + A), as VT has, so the noise that ngspice refers to VT is
+the OTA's input-referred noise. ngspice integrates each noise source of
+each device over the band and refers it to the input (its noise2 plot).
+Flicker noise is the sum of the ``1overf`` sources. Every other source is
+counted as thermal noise: the channel noise ``id``, the resistances ``rd``,
+``rs``, ``rg`` and ``rb*``, and the gate-current shot noise ``ig*``, which
+is zero here. Sources add as powers. The script stops when the sources
+do not add up to ngspice's own total within 0.1 %.
+
+``signoff sim signoff/sdm_sky130.toml ota --corner tt`` and the script, on
+the build of the commit that added this section, gave, input-referred
+from 1 Hz to 1 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Thermal (uV rms)
+     - Flicker (uV rms)
+   * - sinks M5, M6 (gate CMC)
+     - 1.46
+     - 18.54
+   * - input M1 (gate INP)
+     - 1.45
+     - 9.86
+   * - input M2 (gate INN)
+     - 1.45
+     - 9.86
+   * - sources M3, M4 (gate VBP)
+     - 1.36
+     - 8.80
+   * - cascodes M9, M10 (gate VCP)
+     - 0.04
+     - 0.64
+   * - cascodes M7, M8 (gate VCN)
+     - 0.01
+     - 0.36
+   * - whole OTA
+     - 2.86
+     - 24.82
+   * - stand-in bias network
+     - below 0.001
+     - below 0.001
+
+The total is 24.99 uV rms. The plan's in-band thermal budget is about
+16 uV rms for kT/C and about as much again for the OTA. The OTA's thermal
+noise takes 2.9 uV rms of its share, but its flicker noise alone is
+24.8 uV rms in the band, and more than half of that power comes from the
+sinks M5 and M6, which have the smallest gate area of the OTA. How the
+flicker noise is booked in the noise budget is open. These figures are
+the continuous-time noise in the signal band. The sampled thermal noise
+of the switched-capacitor integrator, which folds the OTA's noise from its
+whole bandwidth, is not part of this run.
+
+The script is tested (``tests/ota_noise.test``) on hand-written ngspice
+output, where the groups and the sums by gate are worked out by hand. A
+total 0.11 % off the sum of the sources stops it and one 0.09 % off is
+taken. A source or a device total left out of the output, a value that is
+not a number, a missing total and a device that the netlist does not hold
+each stop it. On level-1 stand-ins, whose channel noise is 8kT gm/3, it
+gives 1.02 uV rms of thermal noise, the hand value from the devices' gm.

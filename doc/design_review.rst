@@ -25,8 +25,10 @@ Plan review
        a starved amplifier.
      - serious
      - NMOS input pairs in the OTA and the preamp on both kits.
-     - Not yet covered. The ``ota`` bench of the OTA issue prints the tail
-       voltage at every corner, and the gain row must hold at fast_cold.
+     - The ``ota`` bench prints the tail voltage at every corner: 0.339 V
+       at tt, 0.298 V at slow_hot and 0.373 V at fast_cold, and the
+       ``gain`` row is met at fast_cold with 79.70 dB (Benches, OTA bench,
+       Results on SKY130). The bias is still the bench's stand-in.
    * - DR-2
      - A switched-capacitor common-mode loop inside ``ota`` leaves .op, .ac
        and .dc without an operating point, and the outputs go to a rail.
@@ -34,8 +36,10 @@ Plan review
      - The OTA brings its common-mode control out as a pin; the integrator
        holds the switched-capacitor network, and the benches close the loop
        with a controlled source.
-     - Not yet covered. The ``ota`` bench of the OTA issue prints the output
-       common mode; the modulator transients exercise the real network.
+     - The ``ota`` bench closes the loop with a controlled source, prints
+       the output common mode, within 0.5 mV of VCM at every corner, and
+       stops when it is more than 10 mV off. Not yet covered: the
+       modulator transients with the real network.
    * - DR-3
      - An in-band fit of the noise slope misses the NTF by up to 69 dB/decade
        on an ideal loop at 4096 cycles.

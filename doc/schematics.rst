@@ -51,6 +51,24 @@ Two more variables serve trials and tests. ``ARA_SIZES`` names a sizing
 table to use in place of the kit's own, and ``ARA_TABLES`` names a folder
 of kit tables in place of ``kits/``.
 
+Testbench devices and table values
+----------------------------------
+
+A testbench has no dictionary of its own in the sizing table. Its devices
+name the dictionary to be sized from in a ``table`` attribute, and a device
+with ``table=ota`` and ``role=tail`` is sized as ``M0`` of the OTA in any
+schematic. Without the attribute the dictionary is named after the
+schematic, as above.
+
+A testbench takes a number from the table with ``ara::sizevalue``, in a
+``tcleval()`` attribute. The ``ota`` bench writes its bias currents, margin
+and load this way::
+
+    tcleval(.param itail=[ara::sizevalue ota itail] ... cload=[ara::sizevalue ota cload])
+
+The netlist stops, with a message that names the testbench, when the
+dictionary or the entry is missing or the entry is not a number.
+
 Netlisting
 ----------
 
@@ -201,4 +219,7 @@ table or instance and expect the message and no netlist: the kit
 ``nokit``, a garbled kit name and kit table, a missing, garbled or
 incomplete sizing table, a missing role, each size one grid step past its
 limit and at it, and ``make`` itself on a missing role and on a netlist
-with a ``?`` from a stand-in for xschem.
+with a ``?`` from a stand-in for xschem. A device with ``table=ota`` in
+another schematic is sized from ``ota`` and an ``ara::sizevalue`` attribute
+gives the table's number. A ``table`` that names no dictionary, a missing
+entry and an entry that is not a number each stop the netlist.
