@@ -349,12 +349,12 @@ added this section gave these figures
      - 0.990
    * - ``ugb_mhz``
      - 2.58
-     - 2.11
+     - 2.10
      - 3.33
    * - ``phase_margin_deg``
-     - 74.6
-     - 75.8
-     - 73.8
+     - 74.7
+     - 75.9
+     - 74.0
    * - ``supply_ua``
      - 1.269
      - 1.257
