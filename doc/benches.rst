@@ -170,8 +170,9 @@ output, and both inputs sit at VCM = vdd/2.
 Two loops close around the OTA:
 
 - BCMC drives the common-mode control CMC from the output common mode,
-  as ``0.5 vdd (1 + tanh(1000 (Vocm - VCM)))``. The gain is about 900 and
-  the output stays between the rails, so the operating point converges.
+  as ``0.5 vdd (1 + tanh(1000 (Vocm - VCM)))``. Its gain is at most
+  500 vdd (900 at 1.8 V) and its output stays between the rails, so the
+  operating point converges.
   The switched-capacitor common-mode network of the integrators is open
   in .op, .ac and .dc and is not part of the bench.
 - BVID sets the differential input to ``V(T) - (V(OUTP) - V(OUTN))``, a
