@@ -316,10 +316,10 @@ in as a listed miss.
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/sdm_sky130.toml ota`` on the build of the commit that
-added this section gave these figures
-(``build/signoff/sdm_sky130.sim.ota/spec/ota/<corner>/run.log``). The
-``gain`` row is met at every corner.
+``signoff run signoff/sdm_sky130.toml`` on the build of the commit that
+last changed this table gave these figures
+(``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``), with the NMOS
+sinks 6 um long. The ``gain`` row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -329,17 +329,17 @@ added this section gave these figures
      - slow_hot
      - fast_cold
    * - ``dc_gain_db``
-     - 75.09
-     - 70.90
-     - 79.70
+     - 75.89
+     - 71.38
+     - 81.02
    * - ``swing_neg_v``
-     - -1.241
-     - -1.013
-     - -1.466
+     - -1.246
+     - -1.017
+     - -1.471
    * - ``swing_pos_v``
-     - 1.241
-     - 1.013
-     - 1.466
+     - 1.246
+     - 1.017
+     - 1.471
    * - ``tail_v``
      - 0.339
      - 0.298
@@ -353,9 +353,9 @@ added this section gave these figures
      - 2.10
      - 3.33
    * - ``phase_margin_deg``
-     - 74.7
-     - 75.9
-     - 74.0
+     - 74.6
+     - 75.8
+     - 73.8
    * - ``supply_ua``
      - 1.269
      - 1.257
@@ -418,7 +418,8 @@ The gain of a side is ``gm1 k (Rup || Rdown)``, with
 where ``gm'`` is gm + gmbs. This is the low-frequency gain of the half
 circuit, with the tail as a virtual ground for the differential signal. The differential gain is the mean of the two sides.
 
-At tt the script gives, for each side:
+At tt, on the same run as the results above, the script gives for each
+side:
 
 .. list-table::
    :header-rows: 1
@@ -431,15 +432,16 @@ At tt the script gives, for each side:
      - Gain
    * - 10.673
      - 0.9475
-     - 718.3
-     - 2615.2
-     - 563.5
-     - 5699 (75.12 dB)
+     - 718.2
+     - 4453.6
+     - 618.5
+     - 6255 (75.92 dB)
 
-The bench gives 75.09 dB on the same run, 0.03 dB less. A copy of that
-tt deck with ``.option gmin=1e-18`` added, run by hand, gives 75.12 dB, so
-the difference is ngspice's 1 pS gmin at each junction, which the formula
-leaves out. The PMOS branch sets the output resistance, because the
+The bench gives 75.89 dB on the same run, 0.03 dB less. On the earlier
+sizes (sinks 2 um long), where the two gave 75.12 dB and 75.09 dB, a copy
+of the tt deck with ``.option gmin=1e-18`` added, run by hand, gave
+75.12 dB, so the difference is ngspice's 1 pS gmin at each junction, which
+the formula leaves out. The PMOS branch sets the output resistance, because the
 cascode M9 sees only 1/(gds1 + gds3) at the folding node.
 
 The script is tested (``tests/ota_gmro.test``) on a hand-written extraction
@@ -470,9 +472,9 @@ counted as thermal noise: the channel noise ``id``, the resistances ``rd``,
 is zero here. Sources add as powers. The script stops when the sources
 do not add up to ngspice's own total within 0.1 %.
 
-``signoff sim signoff/sdm_sky130.toml ota --corner tt`` and the script, on
-the build of the commit that added this section, gave, input-referred
-from 1 Hz to 1 kHz:
+The script on the tt run of ``signoff run signoff/sdm_sky130.toml``, on the
+build of the commit that last changed this table (sinks 6 um long), gave,
+input-referred from 1 Hz to 1 kHz:
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +484,7 @@ from 1 Hz to 1 kHz:
      - Flicker (uV rms)
    * - sinks M5, M6 (gate CMC)
      - 1.46
-     - 18.54
+     - 8.68
    * - input M1 (gate INP)
      - 1.45
      - 9.86
@@ -497,20 +499,23 @@ from 1 Hz to 1 kHz:
      - 0.64
    * - cascodes M7, M8 (gate VCN)
      - 0.01
-     - 0.36
+     - 0.21
    * - whole OTA
      - 2.86
-     - 24.82
+     - 18.65
    * - stand-in bias network
      - below 0.001
      - below 0.001
 
-The total is 24.99 uV rms. The plan's in-band thermal budget is about
+The total is 18.86 uV rms. The plan's in-band thermal budget is about
 16 uV rms for kT/C and about as much again for the OTA. The OTA's thermal
-noise takes 2.9 uV rms of its share, but its flicker noise alone is
-24.8 uV rms in the band, and more than half of that power comes from the
-sinks M5 and M6, which have the smallest gate area of the OTA. How the
-flicker noise is booked in the noise budget is open. These figures are
+noise takes 2.9 uV rms of its share and its flicker noise 18.6 uV rms,
+which is above the share. With the sinks 2 um long the flicker noise was
+24.8 uV rms, more than half of its power from the sinks (18.54 uV rms),
+so the sinks were made 6 um long; the input pair (9.86 uV rms a side) and
+the PMOS sources (8.80 uV rms) now share it about equally. With kT/C the
+in-band noise comes to about 25 uV rms, 80 dB below a -3 dBFS sine with
+FS = 0.5 V. How the flicker noise is booked in the noise budget is open. These figures are
 the continuous-time noise in the signal band. The sampled thermal noise
 of the switched-capacitor integrator, which folds the OTA's noise from its
 whole bandwidth, is not part of this run.

@@ -27,7 +27,7 @@ Plan review
      - NMOS input pairs in the OTA and the preamp on both kits.
      - The ``ota`` bench prints the tail voltage at every corner: 0.339 V
        at tt, 0.298 V at slow_hot and 0.373 V at fast_cold, and the
-       ``gain`` row is met at fast_cold with 79.70 dB (Benches, OTA bench,
+       ``gain`` row is met at fast_cold with 81.02 dB (Benches, OTA bench,
        Results on SKY130). The bias is still the bench's stand-in.
    * - DR-2
      - A switched-capacitor common-mode loop inside ``ota`` leaves .op, .ac

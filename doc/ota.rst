@@ -71,7 +71,7 @@ Every size and current is in the ``ota`` dictionary of
    * - M5, M6
      - NMOS sinks
      - 1
-     - 2
+     - 6
      - 2
 
 The tail carries 0.9 uA and each output branch 0.2 uA, so each folding
@@ -83,13 +83,37 @@ least 0.3 uA before the output parasitics are counted. 0.45 uA a side
 leaves room for them.
 
 The input pair is 40 um2 a side because its flicker noise falls inside
-the 1 kHz band. The sources and sinks are long (4 um and 2 um) for output
-resistance, and the cascodes short (0.5 um) to keep the capacitance at the
-folding nodes and outputs low; this puts the DC gain in the upper part of
-the plan's 66 dB to 72 dB aim rather than far above it. The cascode gates
-are set so that each source and sink keeps vmargin (0.2 V) across it,
-which leaves the outputs free from about 0.35 V above VSS to 0.35 V below
-VDD.
+the 1 kHz band. The NMOS sinks are 6 um long for the same reason: at 2 um
+they gave more than half of the OTA's in-band flicker noise power, and at
+6 um they give about as much as the input pair or the PMOS sources
+(Benches, Noise). The PMOS sources are 4 um long for output resistance;
+longer, they would need more than vmargin across them at 0.65 uA. The
+cascodes are short (0.5 um) to keep the capacitance at the folding nodes
+and outputs low. The cascode gates are set so that each source and sink
+keeps vmargin (0.2 V) across it.
+
+The ``ota`` bench on the extracted cell (Benches, OTA bench) gives a DC
+gain of 71.4 dB at slow_hot to 81.0 dB at fast_cold, above the plan's
+66 dB to 72 dB aim at tt and fast_cold. The PMOS branch sets the output
+resistance (718 MOhm against 4,454 MOhm for the NMOS branch at tt). The
+gain stays at least 60 dB over a differential output of +-1.02 V at
+slow_hot, against the 1.6 FS plus 10 % (+-0.88 V with FS = 0.5 V) that the
+first integrator needs. The unity-gain bandwidth into 0.6 pF is 2.10 MHz
+at slow_hot with 75.8 degrees of phase margin, and the OTA draws 1.26 uA
+to 1.28 uA.
+
+The gain fault
+--------------
+
+The ``short_input_pair`` fault cuts the input pair to the kit's minimum
+length in the sizing table. The plan expected the gain to fall by 10 dB to
+15 dB, because the short input devices would set the folding-node
+resistance. On this design it falls by 7.5 dB at tt, to 68.4, 65.7 and
+73.0 dB at tt, slow_hot and fast_cold, because the PMOS folding sources
+load the folding node about as much as the input devices do at their
+designed length. The gain row still holds, so the fault is not caught; it
+stays open in ``signoff/pending`` with these figures, and the design is not
+made weaker to catch it.
 
 Layout
 ------

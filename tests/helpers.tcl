@@ -87,7 +87,7 @@ proc deck_body {lines} {
 # schematic netlist as cells.spice. gmin is 1e-18 S, because ngspice's
 # default 1e-12 S at each junction is not small beside the level-1
 # devices' output resistance of 20 GOhm.
-proc level1_run_folder {test name} {
+proc level1_run_folder {test name {cells ""}} {
     set dir [file join $::project_dir build test $test $name]
     file delete -force $dir
     file mkdir $dir
@@ -100,6 +100,9 @@ proc level1_run_folder {test name} {
     puts $out ".include cells.spice"
     puts $out [join [deck_body $lines] \n]
     close $out
-    file copy [file join $::project_dir build sky130 spice ota.spice] [file join $dir cells.spice]
+    if {$cells eq ""} {
+        set cells [file join $::project_dir build sky130 spice ota.spice]
+    }
+    file copy $cells [file join $dir cells.spice]
     return $dir
 }

@@ -60,7 +60,7 @@ test noise-unknown-device {a source of an OTA device that the netlist does not h
 # 1.031e-15 V^2/Hz at 27 C, or 1.015 uV rms from 1 Hz to 1 kHz. The
 # cascodes add less than 0.01 uV.
 test noise-level1 {on level-1 stand-ins the OTA's thermal noise is the hand value} -body {
-    set dir [level1_run_folder ota_noise level1]
+    set dir [level1_run_folder ota_noise level1 [case_file ota_noise/level1_ota.spice]]
     lassign [run_program tclsh [file join $::project_dir benches ota_noise.tcl] $dir \
         [file join $dir work]] code output
     regexp -line {^OTA thermal\s+(\S+) uV rms$} $output -> thermal

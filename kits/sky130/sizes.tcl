@@ -32,7 +32,7 @@ set ota {
     psource {type p w 2 l 4 fingers 2}
     pcasc   {type p w 2 l 0.5 fingers 2}
     ncasc   {type n w 1 l 0.5 fingers 2}
-    nsink   {type n w 1 l 2 fingers 2}
+    nsink   {type n w 1 l 6 fingers 2}
     dummies 1
     itail   0.9e-6
     ibranch 0.2e-6
