@@ -39,3 +39,49 @@ set ota {
     vmargin 0.2
     cload   0.6e-12
 }
+
+# QUANTIZER
+# Preamp with positive feedback and its offset stored on the input
+# capacitors in p2, a dynamic latch that decides when p1 falls, and a NAND
+# static latch. w and l are one finger's, fingers counts each device. The
+# diode and cross-coupled loads share w, so the feedback factor is
+# l(diode) / l(cross) = 4 / 4.705 = 0.850.
+set quantizer {
+    input      {type n w 2 l 2 fingers 2}
+    tail       {type n w 2 l 4 fingers 1}
+    diode      {type p w 0.5 l 4 fingers 2}
+    cross      {type p w 0.5 l 4.705 fingers 2}
+    feedback   {type n w 0.42 l 0.15 fingers 1}
+    switch_n   {type n w 0.84 l 0.15 fingers 1}
+    switch_p   {type p w 0.84 l 0.15 fingers 1}
+    latch_in   {type n w 2 l 1 fingers 2}
+    latch_n    {type n w 1 l 0.5 fingers 1}
+    latch_tail {type n w 1 l 0.15 fingers 1}
+    latch_p    {type p w 1 l 0.5 fingers 1}
+    precharge  {type p w 0.42 l 0.15 fingers 1}
+    nand_n     {type n w 0.42 l 0.15 fingers 1}
+    nand_p     {type p w 0.42 l 0.15 fingers 1}
+    cap_unit   8
+    dummies    1
+    ipre       0.5e-6
+}
+
+# Approach A of the offset study: the same preamp without offset storage,
+# sized for the split budget, with a reset switch across its outputs in p2.
+set quantizer_split {
+    input      {type n w 20 l 14 fingers 1}
+    tail       {type n w 2 l 4 fingers 1}
+    diode      {type p w 4 l 20 fingers 1}
+    cross      {type p w 3.4 l 20 fingers 1}
+    reset_n    {type n w 0.42 l 0.15 fingers 1}
+    reset_p    {type p w 0.42 l 0.15 fingers 1}
+    latch_in   {type n w 4 l 1 fingers 1}
+    latch_n    {type n w 1 l 0.5 fingers 1}
+    latch_tail {type n w 1 l 0.15 fingers 1}
+    latch_p    {type p w 1 l 0.5 fingers 1}
+    precharge  {type p w 0.42 l 0.15 fingers 1}
+    nand_n     {type n w 0.42 l 0.15 fingers 1}
+    nand_p     {type p w 0.42 l 0.15 fingers 1}
+    dummies    1
+    ipre       0.5e-6
+}
