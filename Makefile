@@ -15,9 +15,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims ota benches schematics test unit check-layout signoff clean
+.PHONY: all prims ota quantizer benches schematics test unit check-layout signoff clean
 
-all: prims ota benches schematics
+all: prims ota quantizer benches schematics
 
 # LAYOUTS AND NETLISTS
 prims: $(BUILD)/prims.done
@@ -30,12 +30,14 @@ $(BUILD)/prims.done: $(SOURCES)
 	@touch $@
 
 ota: $(BUILD)/ota.done
+quantizer: $(BUILD)/quantizer.done
 
-$(BUILD)/ota.done: $(SOURCES)
+# Each block from primitives is built by cells/NAME.tcl in a Magic run of its own.
+$(BUILD)/ota.done $(BUILD)/quantizer.done: $(BUILD)/%.done: $(SOURCES)
 	@mkdir -p $(BUILD)
-	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) ARA_CELLS=ota $(MAGIC) cells/build.tcl > $(BUILD)/ota.log 2>&1 \
-		|| { grep -E '^(error|built)' $(BUILD)/ota.log; exit 1; }
-	@grep -E '^built' $(BUILD)/ota.log
+	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) ARA_CELLS=$* $(MAGIC) cells/build.tcl > $(BUILD)/$*.log 2>&1 \
+		|| { grep -E '^(error|built)' $(BUILD)/$*.log; exit 1; }
+	@grep -E '^built' $(BUILD)/$*.log
 	@touch $@
 
 # BENCHES
@@ -85,7 +87,7 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xs
 test: unit check-layout signoff
 
 # The layouts are listed by the shell, after prims has made them.
-check-layout: prims ota
+check-layout: prims ota quantizer
 	@mkdir -p $(BUILD)/check
 	@ARA_KIT=$(KIT) ARA_RUN=$(BUILD)/check ARA_LAYOUTS="$$(echo $(BUILD)/gds/*.gds)" \
 		$(MAGIC) verify/check_layout.tcl > $(BUILD)/check.log 2>&1; status=$$?; \

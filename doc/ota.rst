@@ -154,4 +154,4 @@ see the same wiring. Every port has a pin on its riser in the top cell.
 The cell passes DRC, LVS against the xschem netlist, and extraction in
 ``signoff run signoff/sdm_sky130.toml``, and the layout check finds the
 guard ring and end dummies of each of its four blocks. Its area is
-1,175 um2.
+1,568 um2 (the same run, with the NMOS sinks 6 um long).

@@ -182,3 +182,86 @@ proc ara::caparray {params} {
     set frag [ara::label_tracks $frag $signals]
     ara::guard_ring $frag {ptap} [list $vss]
 }
+
+# MIM capacitors side by side, each with plates of its own: caps gives each
+# capacitor's top and bottom net, in order. Both plates reach second-metal
+# tracks in a band above the capacitors, the bottom plate by a third-metal
+# tab at the outer side of the unit and the top plate by a fourth-metal
+# strap and a via stack, so that nothing else in third metal comes within
+# m3_space of a MIM. The tracks carry the ports.
+proc ara::capacitors {params} {
+    set who "capacitors"
+    ara::check_known $who $params {unit caps vss}
+    set unit [ara::need_length $who $params unit [ara::kitvalue rule mim,width]]
+    set caps [ara::need $who $params caps]
+    set vss [ara::need_net $who $params vss VSS]
+    if {![llength $caps] || [llength $caps] % 2} {
+        error "$who: parameter caps must pair each capacitor with its top and bottom nets"
+    }
+    set enc [ara::r mim,m3_enc]
+    set keep [ara::r mim,m3_space]
+    set cont [ara::r mim,cont_enc]
+    set m4enc [ara::r mim,m4_enc]
+    set width [ara::riser_width]
+    set pitch [expr {$unit + 2 * $enc + $keep + $width}]
+    set model [ara::kitvalue device mim,model]
+    set uum [ara::um $unit]
+    set count [expr {[llength $caps] / 2}]
+
+    # band of tracks, clear of every MIM by m3_space and a via pad
+    set pad [ara::max [expr {[ara::r via3,size] + 2 * [ara::r via3,enc_dir]}] \
+        [expr {int(ceil(sqrt([ara::kitvalue rule m3,area]) / [ara::kitvalue kit grid] - 1e-6))}]]
+    set base [expr {$unit + $keep + $pad}]
+    set track_pitch [ara::track_pitch]
+    set frag [ara::frag]
+    set ports {}
+    set index 0
+    set stubs {}
+    dict for {name spec} $caps {
+        set top [ara::need_net "$who, capacitor $name" $spec top]
+        set bottom [ara::need_net "$who, capacitor $name" $spec bottom]
+        set x0 [expr {$index * $pitch}]
+        ara::add frag mim $x0 0 [expr {$x0 + $unit}] $unit
+        ara::add frag m3 [expr {$x0 - $enc}] [expr {-$enc}] [expr {$x0 + $unit + $enc}] [expr {$unit + $enc}]
+        ara::add frag mimcont [expr {$x0 + $cont}] $cont [expr {$x0 + $unit - $cont}] [expr {$unit - $cont}]
+        ara::add frag m4 [expr {$x0 + $cont - $m4enc}] [expr {$cont - $m4enc}] \
+            [expr {$x0 + $unit - $cont + $m4enc}] [expr {$unit - $cont + $m4enc}]
+        ara::add_device frag $name [dict create type mim model $model \
+            top $top bottom $bottom w $uum l $uum m 1]
+
+        # the first capacitor's tab is on its left, the others' on their right
+        if {$index == 0} {
+            set tab [expr {$x0 - $enc + $width / 2}]
+        } else {
+            set tab [expr {$x0 + $unit + $enc - $width / 2}]
+        }
+        lappend stubs [list $bottom $tab m3] [list $top [expr {$x0 + $unit / 2}] m4]
+        lappend ports $top $bottom
+        incr index
+    }
+
+    set left [expr {-$enc}]
+    set right [expr {($count - 1) * $pitch + $unit + $enc}]
+    set k 0
+    foreach stub $stubs {
+        lassign $stub net x layer
+        set ty1 [expr {$base + $k * $track_pitch}]
+        set ty2 [expr {$ty1 + [ara::track_width]}]
+        set cy [expr {($ty1 + $ty2) / 2}]
+        ara::add frag m2 $left $ty1 $right $ty2
+        ara::add_track frag $net m2 $left $ty1 $right $ty2
+        set half [expr {$width / 2}]
+        if {$layer eq "m3"} {
+            ara::add frag m3 [expr {$x - $half}] [expr {$unit + $enc}] [expr {$x + $half}] [expr {$cy + $half}]
+            ara::via frag 2 $x $cy x y
+        } else {
+            ara::add frag m4 [expr {$x - $half}] [expr {$unit - $cont}] [expr {$x + $half}] [expr {$cy + $half}]
+            # the second metal stays as narrow as the track
+            ara::via frag 2 $x $cy x y
+            ara::via_stack frag 3 4 $x $cy
+        }
+        incr k
+    }
+    set frag [ara::label_tracks $frag $ports]
+    ara::guard_ring $frag {ptap} [list $vss]
+}

@@ -65,10 +65,28 @@ proc ara::riser {fragVar net x points {reach 0}} {
     list m3 [expr {$x - $half}] $y1 [expr {$x - $half + $width}] $y2
 }
 
-# The bottom band of a ring, as a first-metal point for a riser.
+# The third-metal rectangles of placed cells, as obstacles for risers.
+proc ara::obstacles {args} {
+    set boxes {}
+    foreach child $args {
+        foreach shape [dict get $child shapes] {
+            if {[lindex $shape 0] eq "m3"} {
+                lappend boxes [lrange $shape 1 end]
+            }
+        }
+    }
+    return $boxes
+}
+
+# The bottom or top band of a ring, as a first-metal point for a riser.
 proc ara::ring_bottom {ring} {
     lassign $ring kind net ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
     list m1 $ox1 $oy1 $ox2 $iy1
+}
+
+proc ara::ring_top {ring} {
+    lassign $ring kind net ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
+    list m1 $ox1 $iy2 $ox2 $oy2
 }
 
 # Where a riser may stand on one of its points: inside the track, or inside
@@ -86,8 +104,10 @@ proc ara::riser_room {point} {
 # Columns for risers. routes is a list of {net points partner}: a net with a
 # partner stands mirrored to it about x 0, the others as near x 0 as they
 # can. A riser may not come within a pitch of another whose span it
-# overlaps. Those with the least room are placed first. Returns net -> x.
-proc ara::riser_columns {routes reach} {
+# overlaps, nor within the third metal's spacing of an obstacle {x1 y1 x2
+# y2} (the third metal of the placed cells). Those with the least room are
+# placed first. Returns net -> x.
+proc ara::riser_columns {routes reach {obstacles {}}} {
     set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
     set half [expr {[ara::riser_width] / 2}]
     set span {}
@@ -147,6 +167,14 @@ proc ara::riser_columns {routes reach} {
                     dict for {other spot} $placed {
                         lassign $spot ox oy1 oy2
                         if {abs($x - $ox) < $pitch && $y1 < $oy2 && $oy1 < $y2} {
+                            set fits 0
+                        }
+                    }
+                    set space [ara::r m3,space]
+                    foreach box $obstacles {
+                        lassign $box bx1 by1 bx2 by2
+                        if {$x - $half - $space < $bx2 && $bx1 < $x + $half + $space
+                                && $y1 - $space < $by2 && $by1 < $y2 + $space} {
                             set fits 0
                         }
                     }

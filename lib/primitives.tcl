@@ -32,10 +32,12 @@ proc ara::stack_rows {groups} {
     return $frag
 }
 
+# A finger row with its tracks; span (um) is the least length of a track.
 proc ara::routed_row {params} {
-    set row [ara::finger_row $params]
-    set row [ara::route_band $row down]
-    ara::route_band $row up
+    set span [ara::grid [ara::optional $params span 0] span]
+    set row [ara::finger_row [dict remove $params span]]
+    set row [ara::route_band $row down $span]
+    ara::route_band $row up $span
 }
 
 # Common-centroid differential pair. Each row holds fingers/rows fingers of
@@ -114,10 +116,12 @@ proc ara::guarded_device {params} {
 # Matched devices of one type in rows inside a guard ring. devices gives
 # each device's d, g and s nets (and l where it differs from the row's), rows
 # the finger pattern of each row, so the common-centroid placement is the
-# caller's. ports lists the nets labelled, in netlist order, before the bulk.
+# caller's. widths gives a row a finger width other than w, span the least
+# length of its tracks. ports lists the nets labelled, in netlist order,
+# before the bulk.
 proc ara::matched {params} {
     set who [ara::optional $params who "matched devices"]
-    ara::check_known $who $params {who type w l devices rows dummies bulk ports}
+    ara::check_known $who $params {who type w l devices rows widths span dummies bulk ports}
     set type [ara::need_type $who $params]
     ara::need_length $who $params w [ara::kitvalue device $type,wmin]
     ara::need_length $who $params l [ara::kitvalue device $type,lmin]
@@ -129,15 +133,33 @@ proc ara::matched {params} {
     if {![llength $rows]} {
         error "$who: parameter rows is empty, it needs at least one row"
     }
+    set widths [ara::optional $params widths {}]
+    if {[llength $widths] && [llength $widths] != [llength $rows]} {
+        error "$who: parameter widths gives [llength $widths] widths for [llength $rows] rows"
+    }
     set groups {}
     set index 0
     foreach pattern $rows {
-        lappend groups [ara::routed_row [dict create type $type \
-            w [dict get $params w] l [dict get $params l] pattern $pattern \
-            devices $devices dummies $dummies bulk $bulk tag [incr index]]]
+        set w [dict get $params w]
+        if {[llength $widths]} {
+            set w [lindex $widths $index]
+        }
+        lappend groups [ara::routed_row [dict create type $type w $w \
+            l [dict get $params l] pattern $pattern devices $devices dummies $dummies \
+            bulk $bulk tag [incr index] span [ara::optional $params span 0]]]
+    }
+    # every net in more than one row is joined, port or not
+    set nets {}
+    dict for {name spec} $devices {
+        foreach terminal {d g s} {
+            set net [dict get $spec $terminal]
+            if {$net ne $bulk && $net ni $nets} {
+                lappend nets $net
+            }
+        }
     }
     set frag [ara::stack_rows $groups]
-    set frag [ara::join_columns $frag $ports]
+    set frag [ara::join_columns $frag $nets]
     set frag [ara::label_tracks $frag $ports]
     ara::guard_ring $frag [list [ara::ring_kind $type]] [list $bulk]
 }

@@ -12,8 +12,8 @@ proc ara::track_pitch {} {
 # Extend every stub on one side (up or down) to a track of its net, with a
 # wire as wide as the via. Tracks are stacked away from the row in the order
 # their nets first appear from the left, and all tracks of the band span the
-# same length.
-proc ara::route_band {frag side} {
+# same length, at least span about the middle of the stubs.
+proc ara::route_band {frag side {span 0}} {
     set mine {}
     set rest {}
     foreach stub [dict get $frag stubs] {
@@ -77,8 +77,13 @@ proc ara::route_band {frag side} {
     }
     set x1 [::tcl::mathfunc::min {*}$left]
     set x2 [ara::max {*}$right]
-    dict for {net span} $tracks {
-        lassign $span y1 y2
+    if {$x2 - $x1 < $span} {
+        set middle [expr {($x1 + $x2) / 2}]
+        set x1 [expr {$middle - $span / 2}]
+        set x2 [expr {$x1 + $span}]
+    }
+    dict for {net extent} $tracks {
+        lassign $extent y1 y2
         ara::add frag m2 $x1 $y1 $x2 $y2
         ara::add_track frag $net m2 $x1 $y1 $x2 $y2
     }
