@@ -59,3 +59,31 @@ test drawn-two-lengths {a row with a cascode on its source reads back with both 
         devices {S {d X g G s VSS} C {d OUT g VC s X l 0.5}}}]
     lsort -unique [drawn_devices rows_test $frag]
 } -result {{sky130_fd_pr__nfet_01v8 1.000 0.500} {sky130_fd_pr__nfet_01v8 1.000 2.000}}
+
+# Source/drain nodes of each transistor that Magic extracts from a drawn cell.
+proc drawn_channels {cell frag} {
+    drawn_devices $cell $frag
+    set dir [file join $::project_dir build test drawn]
+    set channels {}
+    foreach line [split [read_file [file join $dir $cell.ext]] \n] {
+        if {[lindex $line 0] ne "device"} {
+            continue
+        }
+        set nodes [lmap field [lrange $line 9 end] {
+            if {[string is double -strict $field] || [string match *,* $field]} continue
+            set field
+        }]
+        lappend channels [lsort [lrange $nodes 2 3]]
+    }
+    return $channels
+}
+
+test drawn-internal-net {a net that is no port but spans two rows is one node} -setup sky130 -body {
+    set frag [ara::matched {type n w 1 l 1 dummies 0 rows {{A B} {B A}} ports {X Y}
+        devices {A {d X g G1 s T} B {d Y g G2 s T}}}]
+    set shared {}
+    foreach channel [drawn_channels quad_test $frag] {
+        lappend shared {*}$channel
+    }
+    llength [lsort -unique $shared]
+} -result 3

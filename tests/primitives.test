@@ -87,3 +87,42 @@ test caparray-buses-do-not-fit {more groups than buses under a small unit} -setu
 test caparray-group-is-net {a group letter that is a port name elsewhere is refused} -setup sky130 -body {
     message_of {ara::caparray {unit 8 map {AB} vss B}}
 } -result {capacitor array: a group letter clashes with the net TOP or B}
+
+# CAPACITORS WITH PLATES OF THEIR OWN
+test capacitors-netlist {each capacitor keeps its own top and bottom plate, top first} -setup sky130 -body {
+    set frag [ara::capacitors {unit 2 caps {C1 {top G1 bottom A1} C2 {top G2 bottom A2}}}]
+    list [dict get $frag ports] [lrange [split [ara::netlist caps $frag] \n] 2 3]
+} -result {{G1 A1 G2 A2 VSS} {{XC1 G1 A1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1} {XC2 G2 A2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1}}}
+
+test capacitors-unpaired {a capacitor without its nets is refused} -setup sky130 -body {
+    message_of {ara::capacitors {unit 2 caps {C1}}}
+} -result {capacitors: parameter caps must pair each capacitor with its top and bottom nets}
+
+test capacitors-no-bottom {a capacitor without a bottom net names it} -setup sky130 -body {
+    message_of {ara::capacitors {unit 2 caps {C1 {top G1}}}}
+} -result {capacitors, capacitor C1: parameter bottom is missing}
+
+test matched-widths-count {a width for each row, or none} -setup sky130 -body {
+    message_of {ara::matched {type n w 1 l 1 rows {{A} {A}} widths {1} ports {X}
+        devices {A {d X g G s VSS}}}}
+} -result {matched devices: parameter widths gives 1 widths for 2 rows}
+
+test matched-span {tracks reach the least span asked for} -setup sky130 -body {
+    set frag [ara::matched {type n w 1 l 1 rows {{A}} dummies 0 span 10 ports {X G}
+        devices {A {d X g G s VSS}}}]
+    lassign [ara::track_of $frag G] layer x1 y1 x2 y2
+    expr {$x2 - $x1 >= [ara::grid 10]}
+} -result 1
+
+# QUANTIZER SIZING
+test quantizer-odd-input {an odd input finger count cannot form the quad} -setup sky130 -body {
+    source [file join $::project_dir cells quantizer.tcl]
+    namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
+    message_of {quantizer_blocks [dict set ::sizes::quantizer input fingers 3]}
+} -result {quantizer: the input pair needs an even finger count for a quad}
+
+test quantizer-loads-agree {diode and cross-coupled loads share a row, so their w must agree} -setup sky130 -body {
+    source [file join $::project_dir cells quantizer.tcl]
+    namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
+    message_of {quantizer_blocks [dict set ::sizes::quantizer cross w 0.6]}
+} -result {quantizer: diode and cross-coupled loads share a row, with the same w and an even finger count}
