@@ -68,7 +68,8 @@ $(BUILD)/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc 
 XSCHEM_CELL := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-schematics: $(BUILD)/spice/ota.spice
+schematics: $(BUILD)/spice/ota.spice $(BUILD)/spice/quantizer.spice $(BUILD)/spice/quantizer_split.spice \
+	$(BUILD)/spice/split/quantizer.spice
 
 $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/tables.tcl \
 		lib/kit.tcl lib/params.tcl $(wildcard kits/$(KIT)/*.tcl)
@@ -80,6 +81,16 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xs
 	@! grep -nE '(^| )\?$$' $@ || { rm -f $@; \
 		echo "error: $<: xschem could not evaluate the device lines above"; exit 1; }
 	@echo "netlisted $@"
+
+# Approach A of the offset study under the cell's name, so that signoff can
+# simulate it in place of the quantizer:
+#   signoff sim signoff/sdm_$(KIT).toml quant --schematic \
+#       -D quantizer_netlist=$(BUILD)/spice/split/quantizer.spice
+$(BUILD)/spice/split/quantizer.spice: $(BUILD)/spice/quantizer_split.spice
+	@mkdir -p $(@D)
+	@sed 's/^\.subckt quantizer_split /.subckt quantizer /' $< > $@
+	@grep -q '^\.subckt quantizer ' $@ || { rm -f $@; echo "error: $< has no .subckt quantizer_split"; exit 1; }
+	@echo "renamed $@"
 
 # TESTS AND SIGN-OFF
 test: unit check-layout signoff

@@ -229,3 +229,68 @@ test schematic-make-question {make fails and removes a netlist in which xschem w
     list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
         [file exists [file join $::project_dir $build spice ota.spice]]
 } -result {1 {{error: xschem/ota.sch: xschem could not evaluate the device lines above}} 0}
+
+# THE QUANTIZER
+proc quantizer_error {name settings {cell quantizer}} {
+    schematic_error $name $settings [file join $::project_dir xschem $cell.sch]
+}
+
+test schematic-quantizer {the quantizer netlist that make writes equals the hand-written one} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice quantizer.spice]]
+} -result [spice_lines [read_file [case_file quantizer.spice]]]
+
+test schematic-quantizer-split {the netlist of approach A equals the hand-written one} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice quantizer_split.spice]]
+} -result [spice_lines [read_file [case_file quantizer_split.spice]]]
+
+test schematic-quantizer-study {the study's copy of approach A is the same subcircuit under the cell's name} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice split quantizer.spice]]
+} -result [spice_lines [string map {".subckt quantizer_split " ".subckt quantizer "} \
+    [read_file [case_file quantizer_split.spice]]]]
+
+test schematic-quantizer-missing-role {a role missing from the quantizer dictionary is named} -body {
+    quantizer_error quantizer_no_input {ARA_SIZES sizes/no_quantizer_input.tcl}
+} -result {1 {error: quantizer.sch: device M1: the quantizer sizing table has no role input} 0}
+
+test schematic-quantizer-split-missing-role {a role missing from the quantizer_split dictionary is named} -body {
+    quantizer_error split_no_reset {ARA_SIZES sizes/no_reset_n.tcl} quantizer_split
+} -result {1 {error: quantizer_split.sch: device RN: the quantizer_split sizing table has no role reset_n} 0}
+
+# MIM UNITS
+test schematic-mim-kit-names {the MIM model and the prefix come from the kit table} -body {
+    lassign [schematic_run quantizer_relabel {ARA_TABLES kits ARA_KIT relabel} \
+        [file join $::project_dir xschem quantizer.sch]] code errors netlist
+    list $code $errors [device_line $netlist MC1] [device_line $netlist MC2]
+} -result {0 {} {MC1 G1 A1 test_mim w=8 l=8} {MC2 G2 A2 test_mim w=8 l=8}}
+
+test schematic-mim-missing {a MIM role missing from the dictionary is named} -body {
+    quantizer_error no_cap_unit {ARA_SIZES sizes/no_cap_unit.tcl}
+} -result {1 {error: quantizer.sch: device C1: the quantizer sizing table has no role cap_unit} 0}
+
+test schematic-mim-least {a unit as wide as the kit's narrowest MIM is taken} -body {
+    lassign [schematic_run cap_unit_least {ARA_SIZES sizes/cap_unit_least.tcl} \
+        [file join $::project_dir xschem quantizer.sch]] code errors netlist
+    list $code $errors [device_line $netlist XC1]
+} -result {0 {} {XC1 G1 A1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1}}
+
+test schematic-mim-below {a unit one grid step narrower than the kit's MIM width is refused} -body {
+    quantizer_error cap_unit_below {ARA_SIZES sizes/cap_unit_below.tcl}
+} -result {1 {error: quantizer.sch: quantizer: parameter cap_unit = 0.995 um is below the kit's MIM width 1.0 um} 0}
+
+test schematic-mim-off-grid {a unit between grid steps is refused} -body {
+    quantizer_error cap_unit_off_grid {ARA_SIZES sizes/cap_unit_off_grid.tcl}
+} -result {1 {error: quantizer.sch: quantizer: parameter cap_unit = 8.002 um is not on the 0.005 um grid} 0}
+
+test schematic-mim-garbled {a unit that is not a number is refused} -body {
+    quantizer_error cap_unit_garbled {ARA_SIZES sizes/cap_unit_garbled.tcl}
+} -result {1 {error: quantizer.sch: quantizer: parameter cap_unit = 8u is not a length in um} 0}
+
+test schematic-quantizer-make-fails {make fails and leaves no netlist when a quantizer role is missing} -body {
+    set build [file join build test schematic make_quantizer]
+    file delete -force [file join $::project_dir $build]
+    lassign [run_program env -u MAKEFLAGS -u MAKELEVEL \
+        ARA_SIZES=[case_file sizes/no_cap_unit.tcl] \
+        make -C $::project_dir BUILD=$build $build/spice/quantizer.spice] code output
+    list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
+        [file exists [file join $::project_dir $build spice quantizer.spice]]
+} -result {1 {{error: quantizer.sch: device C1: the quantizer sizing table has no role cap_unit}} 0}

@@ -101,6 +101,55 @@ proc ara::pfet {} {
     return $line
 }
 
+# MIM unit capacitor: top plate, bottom plate, model, width and length.
+proc ara::mim {} {
+    if {[catch {ara::Mim [uplevel 1 {set instname}]} line]} {
+        return [ara::Stop $line]
+    }
+    return $line
+}
+
+# A MIM instance's role names an entry of the dictionary that holds the
+# side of a square unit in um, such as cap_unit in the quantizer's.
+proc ara::Mim {name} {
+    variable tables_error
+    variable sizes
+    set schematic [file rootname [file tail [xschem get current_name]]]
+    set table [xschem getprop instance $name table]
+    if {$table eq ""} {
+        set table $schematic
+    }
+    set role [xschem getprop instance $name role]
+    if {[catch {
+        if {$tables_error ne ""} {
+            error $tables_error
+        }
+        if {[string trim $role] eq ""} {
+            error "device $name has no role"
+        }
+        if {![regexp {^[A-Za-z0-9_]+$} $role]} {
+            error "device $name: role '$role' is not one word"
+        }
+        if {![dict exists $sizes $table]} {
+            error "the sizing table has no $table dictionary"
+        }
+        set entries [dict get $sizes $table]
+        if {[catch {dict size $entries}]} {
+            error "the $table sizing table is not a dictionary"
+        }
+        if {![dict exists $entries $role]} {
+            error "device $name: the $table sizing table has no role $role"
+        }
+        ara::need_length $table [list $role [dict get $entries $role]] $role \
+            [ara::kitvalue rule mim,width] "the kit's MIM width"
+        set side [ara::number [dict get $entries $role]]
+        format "%s w=%s l=%s" [ara::kitvalue device mim,model] $side $side
+    } line]} {
+        error "$schematic.sch: $line"
+    }
+    return $line
+}
+
 # The role is looked up in the sizing table's dictionary named after the
 # schematic, so a device in ota.sch takes its size from the ota dictionary.
 # A testbench has no dictionary of its own, so its devices name one in

@@ -5,3 +5,4 @@ set device(n,model)   test_nfet
 set device(p,model)   test_pfet
 set device(prefix)    M
 set device(fingers)   ng
+set device(mim,model) test_mim

@@ -1,0 +1,190 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Split-budget quantizer of the offset study: no offset storage, a reset switch across the preamp outputs in p2. Sizes come from the quantizer_split dictionary.} -400 -640 0 0 0.4 0.4 {}
+T {Preamp and reset switch} 0 -180 0 0 0.3 0.3 {}
+C {nfet.sym} 0 -80 0 0 {name=M1 role=input}
+C {lab_pin.sym} 20 -110 0 1 {name=l1 lab=ON}
+C {lab_pin.sym} -20 -80 0 0 {name=l2 lab=INP}
+C {lab_pin.sym} 20 -50 0 1 {name=l3 lab=TAIL}
+C {lab_pin.sym} 20 -80 0 1 {name=l4 lab=VSS}
+C {nfet.sym} 200 -80 0 0 {name=M2 role=input}
+C {lab_pin.sym} 220 -110 0 1 {name=l5 lab=OP}
+C {lab_pin.sym} 180 -80 0 0 {name=l6 lab=INN}
+C {lab_pin.sym} 220 -50 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 220 -80 0 1 {name=l8 lab=VSS}
+C {nfet.sym} 400 -80 0 0 {name=MT role=tail}
+C {lab_pin.sym} 420 -110 0 1 {name=l9 lab=TAIL}
+C {lab_pin.sym} 380 -80 0 0 {name=l10 lab=VBNQ}
+C {lab_pin.sym} 420 -50 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 -80 0 1 {name=l12 lab=VSS}
+C {nfet.sym} 600 -80 0 0 {name=RN role=reset_n}
+C {lab_pin.sym} 620 -110 0 1 {name=l13 lab=ON}
+C {lab_pin.sym} 580 -80 0 0 {name=l14 lab=P2}
+C {lab_pin.sym} 620 -50 0 1 {name=l15 lab=OP}
+C {lab_pin.sym} 620 -80 0 1 {name=l16 lab=VSS}
+C {pfet.sym} 800 -80 0 0 {name=RP role=reset_p}
+C {lab_pin.sym} 820 -50 0 1 {name=l17 lab=ON}
+C {lab_pin.sym} 780 -80 0 0 {name=l18 lab=P2B}
+C {lab_pin.sym} 820 -110 0 1 {name=l19 lab=OP}
+C {lab_pin.sym} 820 -80 0 1 {name=l20 lab=AVDD}
+T {Diode and cross-coupled loads} 0 40 0 0 0.3 0.3 {}
+C {pfet.sym} 0 140 0 0 {name=MD1 role=diode}
+C {lab_pin.sym} 20 170 0 1 {name=l21 lab=ON}
+C {lab_pin.sym} -20 140 0 0 {name=l22 lab=ON}
+C {lab_pin.sym} 20 110 0 1 {name=l23 lab=AVDD}
+C {lab_pin.sym} 20 140 0 1 {name=l24 lab=AVDD}
+C {pfet.sym} 200 140 0 0 {name=MD2 role=diode}
+C {lab_pin.sym} 220 170 0 1 {name=l25 lab=OP}
+C {lab_pin.sym} 180 140 0 0 {name=l26 lab=OP}
+C {lab_pin.sym} 220 110 0 1 {name=l27 lab=AVDD}
+C {lab_pin.sym} 220 140 0 1 {name=l28 lab=AVDD}
+C {pfet.sym} 400 140 0 0 {name=MC1 role=cross}
+C {lab_pin.sym} 420 170 0 1 {name=l29 lab=ON}
+C {lab_pin.sym} 380 140 0 0 {name=l30 lab=OP}
+C {lab_pin.sym} 420 110 0 1 {name=l31 lab=AVDD}
+C {lab_pin.sym} 420 140 0 1 {name=l32 lab=AVDD}
+C {pfet.sym} 600 140 0 0 {name=MC2 role=cross}
+C {lab_pin.sym} 620 170 0 1 {name=l33 lab=OP}
+C {lab_pin.sym} 580 140 0 0 {name=l34 lab=ON}
+C {lab_pin.sym} 620 110 0 1 {name=l35 lab=AVDD}
+C {lab_pin.sym} 620 140 0 1 {name=l36 lab=AVDD}
+T {Dynamic latch: precharged in p1, decides when p1 falls} 0 260 0 0 0.3 0.3 {}
+C {nfet.sym} 0 360 0 0 {name=LT role=latch_tail}
+C {lab_pin.sym} 20 330 0 1 {name=l37 lab=LT}
+C {lab_pin.sym} -20 360 0 0 {name=l38 lab=P1B}
+C {lab_pin.sym} 20 390 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 20 360 0 1 {name=l40 lab=VSS}
+C {nfet.sym} 200 360 0 0 {name=LI1 role=latch_in}
+C {lab_pin.sym} 220 330 0 1 {name=l41 lab=X1}
+C {lab_pin.sym} 180 360 0 0 {name=l42 lab=OP}
+C {lab_pin.sym} 220 390 0 1 {name=l43 lab=LT}
+C {lab_pin.sym} 220 360 0 1 {name=l44 lab=VSS}
+C {nfet.sym} 400 360 0 0 {name=LI2 role=latch_in}
+C {lab_pin.sym} 420 330 0 1 {name=l45 lab=X2}
+C {lab_pin.sym} 380 360 0 0 {name=l46 lab=ON}
+C {lab_pin.sym} 420 390 0 1 {name=l47 lab=LT}
+C {lab_pin.sym} 420 360 0 1 {name=l48 lab=VSS}
+C {nfet.sym} 600 360 0 0 {name=LN1 role=latch_n}
+C {lab_pin.sym} 620 330 0 1 {name=l49 lab=LA}
+C {lab_pin.sym} 580 360 0 0 {name=l50 lab=LB}
+C {lab_pin.sym} 620 390 0 1 {name=l51 lab=X1}
+C {lab_pin.sym} 620 360 0 1 {name=l52 lab=VSS}
+C {nfet.sym} 800 360 0 0 {name=LN2 role=latch_n}
+C {lab_pin.sym} 820 330 0 1 {name=l53 lab=LB}
+C {lab_pin.sym} 780 360 0 0 {name=l54 lab=LA}
+C {lab_pin.sym} 820 390 0 1 {name=l55 lab=X2}
+C {lab_pin.sym} 820 360 0 1 {name=l56 lab=VSS}
+C {pfet.sym} 1000 360 0 0 {name=LP1 role=latch_p}
+C {lab_pin.sym} 1020 390 0 1 {name=l57 lab=LA}
+C {lab_pin.sym} 980 360 0 0 {name=l58 lab=LB}
+C {lab_pin.sym} 1020 330 0 1 {name=l59 lab=DVDD}
+C {lab_pin.sym} 1020 360 0 1 {name=l60 lab=DVDD}
+C {pfet.sym} 1200 360 0 0 {name=LP2 role=latch_p}
+C {lab_pin.sym} 1220 390 0 1 {name=l61 lab=LB}
+C {lab_pin.sym} 1180 360 0 0 {name=l62 lab=LA}
+C {lab_pin.sym} 1220 330 0 1 {name=l63 lab=DVDD}
+C {lab_pin.sym} 1220 360 0 1 {name=l64 lab=DVDD}
+C {pfet.sym} 0 500 0 0 {name=LR1 role=precharge}
+C {lab_pin.sym} 20 530 0 1 {name=l65 lab=LA}
+C {lab_pin.sym} -20 500 0 0 {name=l66 lab=P1B}
+C {lab_pin.sym} 20 470 0 1 {name=l67 lab=DVDD}
+C {lab_pin.sym} 20 500 0 1 {name=l68 lab=DVDD}
+C {pfet.sym} 200 500 0 0 {name=LR2 role=precharge}
+C {lab_pin.sym} 220 530 0 1 {name=l69 lab=LB}
+C {lab_pin.sym} 180 500 0 0 {name=l70 lab=P1B}
+C {lab_pin.sym} 220 470 0 1 {name=l71 lab=DVDD}
+C {lab_pin.sym} 220 500 0 1 {name=l72 lab=DVDD}
+C {pfet.sym} 400 500 0 0 {name=LR3 role=precharge}
+C {lab_pin.sym} 420 530 0 1 {name=l73 lab=X1}
+C {lab_pin.sym} 380 500 0 0 {name=l74 lab=P1B}
+C {lab_pin.sym} 420 470 0 1 {name=l75 lab=DVDD}
+C {lab_pin.sym} 420 500 0 1 {name=l76 lab=DVDD}
+C {pfet.sym} 600 500 0 0 {name=LR4 role=precharge}
+C {lab_pin.sym} 620 530 0 1 {name=l77 lab=X2}
+C {lab_pin.sym} 580 500 0 0 {name=l78 lab=P1B}
+C {lab_pin.sym} 620 470 0 1 {name=l79 lab=DVDD}
+C {lab_pin.sym} 620 500 0 1 {name=l80 lab=DVDD}
+T {Static latch: cross-coupled NAND pair} 0 620 0 0 0.3 0.3 {}
+C {pfet.sym} 0 720 0 0 {name=A1 role=nand_p}
+C {lab_pin.sym} 20 750 0 1 {name=l81 lab=DOUT}
+C {lab_pin.sym} -20 720 0 0 {name=l82 lab=LA}
+C {lab_pin.sym} 20 690 0 1 {name=l83 lab=DVDD}
+C {lab_pin.sym} 20 720 0 1 {name=l84 lab=DVDD}
+C {pfet.sym} 200 720 0 0 {name=A2 role=nand_p}
+C {lab_pin.sym} 220 750 0 1 {name=l85 lab=DOUT}
+C {lab_pin.sym} 180 720 0 0 {name=l86 lab=DOUTB}
+C {lab_pin.sym} 220 690 0 1 {name=l87 lab=DVDD}
+C {lab_pin.sym} 220 720 0 1 {name=l88 lab=DVDD}
+C {pfet.sym} 400 720 0 0 {name=B1 role=nand_p}
+C {lab_pin.sym} 420 750 0 1 {name=l89 lab=DOUTB}
+C {lab_pin.sym} 380 720 0 0 {name=l90 lab=LB}
+C {lab_pin.sym} 420 690 0 1 {name=l91 lab=DVDD}
+C {lab_pin.sym} 420 720 0 1 {name=l92 lab=DVDD}
+C {pfet.sym} 600 720 0 0 {name=B2 role=nand_p}
+C {lab_pin.sym} 620 750 0 1 {name=l93 lab=DOUTB}
+C {lab_pin.sym} 580 720 0 0 {name=l94 lab=DOUT}
+C {lab_pin.sym} 620 690 0 1 {name=l95 lab=DVDD}
+C {lab_pin.sym} 620 720 0 1 {name=l96 lab=DVDD}
+C {nfet.sym} 0 860 0 0 {name=A3 role=nand_n}
+C {lab_pin.sym} 20 830 0 1 {name=l97 lab=DOUT}
+C {lab_pin.sym} -20 860 0 0 {name=l98 lab=LA}
+C {lab_pin.sym} 20 890 0 1 {name=l99 lab=NA}
+C {lab_pin.sym} 20 860 0 1 {name=l100 lab=VSS}
+C {nfet.sym} 200 860 0 0 {name=A4 role=nand_n}
+C {lab_pin.sym} 220 830 0 1 {name=l101 lab=NA}
+C {lab_pin.sym} 180 860 0 0 {name=l102 lab=DOUTB}
+C {lab_pin.sym} 220 890 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 220 860 0 1 {name=l104 lab=VSS}
+C {nfet.sym} 400 860 0 0 {name=B3 role=nand_n}
+C {lab_pin.sym} 420 830 0 1 {name=l105 lab=DOUTB}
+C {lab_pin.sym} 380 860 0 0 {name=l106 lab=LB}
+C {lab_pin.sym} 420 890 0 1 {name=l107 lab=NB}
+C {lab_pin.sym} 420 860 0 1 {name=l108 lab=VSS}
+C {nfet.sym} 600 860 0 0 {name=B4 role=nand_n}
+C {lab_pin.sym} 620 830 0 1 {name=l109 lab=NB}
+C {lab_pin.sym} 580 860 0 0 {name=l110 lab=DOUT}
+C {lab_pin.sym} 620 890 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 620 860 0 1 {name=l112 lab=VSS}
+T {Dummies: one finger each} 1600 -540 0 0 0.3 0.3 {}
+C {nfet.sym} 1600 -440 0 0 {name=DI1 role=input dummy=true}
+C {lab_pin.sym} 1620 -470 0 1 {name=l113 lab=ON}
+C {lab_pin.sym} 1580 -440 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 1620 -410 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1620 -440 0 1 {name=l116 lab=VSS}
+C {nfet.sym} 1800 -440 0 0 {name=DI2 role=input dummy=true}
+C {lab_pin.sym} 1820 -470 0 1 {name=l117 lab=ON}
+C {lab_pin.sym} 1780 -440 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 1820 -410 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1820 -440 0 1 {name=l120 lab=VSS}
+C {nfet.sym} 2000 -440 0 0 {name=DT1 role=tail dummy=true}
+C {lab_pin.sym} 2020 -470 0 1 {name=l121 lab=TAIL}
+C {lab_pin.sym} 1980 -440 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 2020 -410 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 2020 -440 0 1 {name=l124 lab=VSS}
+C {pfet.sym} 1600 -300 0 0 {name=DD1 role=diode dummy=true}
+C {lab_pin.sym} 1620 -270 0 1 {name=l125 lab=ON}
+C {lab_pin.sym} 1580 -300 0 0 {name=l126 lab=AVDD}
+C {lab_pin.sym} 1620 -330 0 1 {name=l127 lab=AVDD}
+C {lab_pin.sym} 1620 -300 0 1 {name=l128 lab=AVDD}
+C {pfet.sym} 1800 -300 0 0 {name=DD2 role=diode dummy=true}
+C {lab_pin.sym} 1820 -270 0 1 {name=l129 lab=ON}
+C {lab_pin.sym} 1780 -300 0 0 {name=l130 lab=AVDD}
+C {lab_pin.sym} 1820 -330 0 1 {name=l131 lab=AVDD}
+C {lab_pin.sym} 1820 -300 0 1 {name=l132 lab=AVDD}
+C {ipin.sym} -400 -440 0 0 {name=p1 lab=INP}
+C {ipin.sym} -400 -400 0 0 {name=p2 lab=INN}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=VCM}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=P1}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=P1B}
+C {ipin.sym} -400 -240 0 0 {name=p6 lab=P2}
+C {ipin.sym} -400 -200 0 0 {name=p7 lab=P2B}
+C {ipin.sym} -400 -160 0 0 {name=p8 lab=VBNQ}
+C {opin.sym} -400 -120 0 0 {name=p9 lab=DOUT}
+C {opin.sym} -400 -80 0 0 {name=p10 lab=DOUTB}
+C {iopin.sym} -400 -40 0 0 {name=p11 lab=AVDD}
+C {iopin.sym} -400 0 0 0 {name=p12 lab=DVDD}
+C {iopin.sym} -400 40 0 0 {name=p13 lab=VSS}
