@@ -20,6 +20,11 @@ set prims {
     caparray_1248 {caparray {unit 8 map {DDCCD DBABD DCCDD}}}
 }
 
+# MODULATOR
+set modulator {
+    fs 0.5 ;# full scale VREFP - VREFN in V
+}
+
 # INTEGRATOR OTA
 # Folded cascode: NMOS input pair M1/M2 on tail M0, PMOS sources M3/M4 and
 # cascodes M9/M10, NMOS cascodes M7/M8 on sinks M5/M6, whose gates are the

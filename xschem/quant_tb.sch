@@ -1,0 +1,204 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {The quantizer decides 24 times: +-3 mV after small decisions of both signs and after 1.6 FS of either sign. p2 comes first in each period.} -900 -560 0 0 0.4 0.4 {}
+T {Supplies, VCM and the stand-in bias of the preamp tail} -900 -480 0 0 0.3 0.3 {}
+C {vsource.sym} -880 -400 0 0 {name=VAVDD value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -880 -430 0 0 {name=l1 lab=AVDD}
+C {gnd.sym} -880 -370 0 0 {name=g1 lab=GND}
+C {vsource.sym} -760 -400 0 0 {name=VDVDD value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -760 -430 0 0 {name=l2 lab=DVDD}
+C {gnd.sym} -760 -370 0 0 {name=g2 lab=GND}
+C {vsource.sym} -640 -400 0 0 {name=VBIAS value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -640 -430 0 0 {name=l3 lab=VDDB}
+C {gnd.sym} -640 -370 0 0 {name=g3 lab=GND}
+C {vsource.sym} -520 -400 0 0 {name=VCM value="\{vdd/2\}" savecurrent=false}
+C {lab_pin.sym} -520 -430 0 0 {name=l4 lab=VCM}
+C {gnd.sym} -520 -370 0 0 {name=g4 lab=GND}
+C {isource.sym} -880 -240 0 0 {name=IPRE value=\{ipre\}}
+C {lab_pin.sym} -880 -270 0 0 {name=l5 lab=VDDB}
+C {lab_pin.sym} -880 -210 0 0 {name=l6 lab=VBNQ}
+C {nfet.sym} -900 -140 0 0 {name=MBQ role=tail table=quantizer}
+C {lab_pin.sym} -880 -170 0 1 {name=l7 lab=VBNQ}
+C {lab_pin.sym} -920 -140 0 0 {name=l8 lab=VBNQ}
+C {gnd.sym} -880 -110 0 0 {name=g5 lab=GND}
+C {lab_pin.sym} -880 -140 0 1 {name=l9 lab=GND}
+T {Clock phases: p2, then p1, 40 ns apart} -900 -40 0 0 0.3 0.3 {}
+C {vsource.sym} -880 60 0 0 {name=VP2 value="pulse(0 \{vdd\} \{tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
+C {lab_pin.sym} -880 30 0 0 {name=l10 lab=P2}
+C {gnd.sym} -880 90 0 0 {name=g6 lab=GND}
+C {vsource.sym} -700 60 0 0 {name=VP2B value="pulse(\{vdd\} 0 \{tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
+C {lab_pin.sym} -700 30 0 0 {name=l11 lab=P2B}
+C {gnd.sym} -700 90 0 0 {name=g7 lab=GND}
+C {vsource.sym} -520 60 0 0 {name=VP1 value="pulse(0 \{vdd\} \{tclk/2+tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
+C {lab_pin.sym} -520 30 0 0 {name=l12 lab=P1}
+C {gnd.sym} -520 90 0 0 {name=g8 lab=GND}
+C {vsource.sym} -340 60 0 0 {name=VP1B value="pulse(\{vdd\} 0 \{tclk/2+tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
+C {lab_pin.sym} -340 30 0 0 {name=l13 lab=P1B}
+C {gnd.sym} -340 90 0 0 {name=g9 lab=GND}
+T {Differential input: a new level as each p2 begins} -900 160 0 0 0.3 0.3 {}
+C {vsource.sym} -880 260 0 0 {name=VD value="pwl(0 \{vlarge\} \{1*tclk+tgap\} \{vlarge\} \{1*tclk+tgap+tramp\} \{-vsmall\} \{2*tclk+tgap\} \{-vsmall\} \{2*tclk+tgap+tramp\} \{-vsmall\} \{3*tclk+tgap\} \{-vsmall\} \{3*tclk+tgap+tramp\} \{vsmall\} \{4*tclk+tgap\} \{vsmall\} \{4*tclk+tgap+tramp\} \{vsmall\} \{5*tclk+tgap\} \{vsmall\} \{5*tclk+tgap+tramp\} \{-vsmall\} \{6*tclk+tgap\} \{-vsmall\} \{6*tclk+tgap+tramp\} \{-vlarge\} \{7*tclk+tgap\} \{-vlarge\} \{7*tclk+tgap+tramp\} \{vsmall\} \{8*tclk+tgap\} \{vsmall\} \{8*tclk+tgap+tramp\} \{vlarge\} \{9*tclk+tgap\} \{vlarge\} \{9*tclk+tgap+tramp\} \{vsmall\} \{10*tclk+tgap\} \{vsmall\} \{10*tclk+tgap+tramp\} \{-vlarge\} \{11*tclk+tgap\} \{-vlarge\} \{11*tclk+tgap+tramp\} \{-vsmall\} \{12*tclk+tgap\} \{-vsmall\} \{12*tclk+tgap+tramp\} \{vlarge\} \{13*tclk+tgap\} \{vlarge\} \{13*tclk+tgap+tramp\} \{-vsmall\} \{14*tclk+tgap\} \{-vsmall\} \{14*tclk+tgap+tramp\} \{-vsmall\} \{15*tclk+tgap\} \{-vsmall\} \{15*tclk+tgap+tramp\} \{vsmall\} \{16*tclk+tgap\} \{vsmall\} \{16*tclk+tgap+tramp\} \{vsmall\} \{17*tclk+tgap\} \{vsmall\} \{17*tclk+tgap+tramp\} \{-vsmall\} \{18*tclk+tgap\} \{-vsmall\} \{18*tclk+tgap+tramp\} \{-vlarge\} \{19*tclk+tgap\} \{-vlarge\} \{19*tclk+tgap+tramp\} \{vsmall\} \{20*tclk+tgap\} \{vsmall\} \{20*tclk+tgap+tramp\} \{vlarge\} \{21*tclk+tgap\} \{vlarge\} \{21*tclk+tgap+tramp\} \{vsmall\} \{22*tclk+tgap\} \{vsmall\} \{22*tclk+tgap+tramp\} \{-vlarge\} \{23*tclk+tgap\} \{-vlarge\} \{23*tclk+tgap+tramp\} \{-vsmall\})" savecurrent=false}
+C {lab_pin.sym} -880 230 0 0 {name=l14 lab=VD}
+C {gnd.sym} -880 290 0 0 {name=g10 lab=GND}
+C {bsource.sym} -700 260 0 0 {name=BINP VAR=V FUNC="v(vcm)+0.5*v(vd)" m=1}
+C {lab_pin.sym} -700 230 0 0 {name=l15 lab=INP}
+C {gnd.sym} -700 290 0 0 {name=g11 lab=GND}
+C {bsource.sym} -520 260 0 0 {name=BINN VAR=V FUNC="v(vcm)-0.5*v(vd)" m=1}
+C {lab_pin.sym} -520 230 0 0 {name=l16 lab=INN}
+C {gnd.sym} -520 290 0 0 {name=g12 lab=GND}
+C {quantizer.sym} 300 0 0 0 {name=xdut}
+C {lab_pin.sym} 200 -105 0 0 {name=l17 lab=INP}
+C {lab_pin.sym} 200 -75 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 200 -45 0 0 {name=l19 lab=VCM}
+C {lab_pin.sym} 200 -15 0 0 {name=l20 lab=P1}
+C {lab_pin.sym} 200 15 0 0 {name=l21 lab=P1B}
+C {lab_pin.sym} 200 45 0 0 {name=l22 lab=P2}
+C {lab_pin.sym} 200 75 0 0 {name=l23 lab=P2B}
+C {lab_pin.sym} 200 105 0 0 {name=l24 lab=VBNQ}
+C {lab_pin.sym} 400 -30 0 1 {name=l25 lab=DOUT}
+C {lab_pin.sym} 400 30 0 1 {name=l26 lab=DOUTB}
+C {lab_pin.sym} 270 -150 0 0 {name=l27 lab=AVDD}
+C {lab_pin.sym} 330 -150 0 0 {name=l28 lab=DVDD}
+C {gnd.sym} 300 150 0 0 {name=g13 lab=GND}
+C {code_shown.sym} -900 380 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ipre=[ara::sizevalue quantizer ipre] fs=[ara::sizevalue modulator fs])"}
+C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value=".param tclk=\{1/256e3\} tgap=20n tedge=2n tramp=5n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
+.csparam tclk=\{tclk\}
+.csparam tgap=\{tgap\}
+.csparam tedge=\{tedge\}
+.csparam tmax=\{tmax\}
+.csparam vsmall=\{vsmall\}"}
+C {code_shown.sym} 0 380 0 0 {name=CONTROL only_toplevel=false value=".control
+set num_threads=1
+let tstop = 24 * tclk + 2 * tgap
+tran 0.1n $&tstop 0 $&tmax
+
+* SUPPLY AND PROBES
+* A missing net leaves its vector undefined, so the let fails and ok
+* stays 0.
+let ok = 0
+let supply = v(avdd)[0]
+let preamp = v(xdut.op) - v(xdut.on)
+let ok = length(supply) eq 1 and length(preamp) eq length(time) and length(v(dout)) eq length(time) and length(v(doutb)) eq length(time)
+if ok eq 0
+  echo \\"error: the transient or a probe of DOUT, DOUTB, xdut.on or xdut.op failed\\"
+  quit 1
+end
+let high = 0.9 * supply
+let low = 0.1 * supply
+let index = vector(length(time))
+
+* DECISIONS
+* Two blocks of twelve, each with +-3 mV after small decisions of both
+* signs and after 1.6 FS of either sign. expect holds the bit that each
+* decision must give, as the input source steps.
+compose expect values 1 0 0 1 1 0 0 1 1 1 0 0 1 0 0 1 1 0 0 1 1 1 0 0
+let preamp_at = vector(24)
+let resolved = 1
+let resolve_worst = 0
+let k = 0
+while k lt 24
+  let rise = k * tclk + tclk / 2 + tgap + tedge / 2
+  let strobe = (k + 1) * tclk - tgap - tedge / 2
+  let deadline = rise + tclk / 2
+  let sample = strobe - tedge / 2
+  meas tran dout_end find v(dout) at=$&deadline
+  meas tran doutb_end find v(doutb) at=$&deadline
+  meas tran op_end find v(xdut.op) at=$&sample
+  meas tran on_end find v(xdut.on) at=$&sample
+  let preamp_at[k] = op_end - on_end
+
+  * Each output must lie within 10 % of its rail at the deadline. The
+  * resolve time is the last entry of either output into its band after
+  * the strobe, interpolated between time points. An output that never
+  * left its band adds nothing, and a missed decision counts as the
+  * whole window.
+  let bit_dout = expect[k]
+  let bit_doutb = 1 - expect[k]
+  let end_dout = dout_end
+  let end_doutb = doutb_end
+  let settled = 1
+  let resolve = 0
+  let window = (time ge strobe) * (time le deadline)
+  foreach output dout doutb
+    let bit = bit_$output
+    let target = bit * high + (1 - bit) * low
+    if bit * (end_$output lt high) + (1 - bit) * (end_$output gt low)
+      let settled = 0
+    end
+    let outside = bit * (v($output) lt high) + (1 - bit) * (v($output) gt low)
+    let last = vecmax(outside * window * index)
+    if last gt 0
+      let next = last + 1
+      let t0 = time[$&last]
+      let t1 = time[$&next]
+      let v0 = v($output)[$&last]
+      let v1 = v($output)[$&next]
+      let entry = t0 + (target - v0) * (t1 - t0) / (v1 - v0) - strobe
+      if entry gt resolve
+        let resolve = entry
+      end
+    end
+  end
+  if settled eq 0
+    let resolved = 0
+    let resolve = deadline - strobe
+  end
+  if resolve gt resolve_worst
+    let resolve_worst = resolve
+  end
+  let k = k + 1
+end
+
+* PREAMP GAIN AND HYSTERESIS
+* The preamp output is taken where p1 begins to fall. In each block,
+* decisions 3 and 4 are +3 mV and 2 and 5 are -3 mV after small decisions
+* of both signs, so the gain leaves the memory of the prior decision out.
+* Decisions 9 and 7 are +3 mV, 1 and 11 -3 mV, after +1.6 FS and -1.6 FS.
+compose gain_plus values 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0
+compose gain_minus values 0 0 1 0 0 1 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 0
+compose after_plus values 0 1 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 0 0
+compose after_minus values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 0 0 0 1
+let preamp_gain = 24 * mean((gain_plus - gain_minus) * preamp_at) / 4 / (2 * vsmall)
+if preamp_gain le 0
+  echo \\"error: the preamp output does not rise with INP - INN, so its gain and the hysteresis cannot be taken\\"
+  quit 1
+end
+let hysteresis_mv = 1e3 * 24 * mean((after_plus - after_minus) * preamp_at) / 4 / preamp_gain
+
+* PREAMP SETTLING
+* Decision 3, +3 mV after -3 mV: the change of the preamp output from
+* the rise of p1 to half and three quarters of p1, against its change up
+* to the strobe sample.
+let rise = 3 * tclk + tclk / 2 + tgap + tedge / 2
+let strobe = 4 * tclk - tgap - tedge / 2
+let half = rise + 0.5 * (strobe - rise)
+let three_quarters = rise + 0.75 * (strobe - rise)
+meas tran op_rise find v(xdut.op) at=$&rise
+meas tran on_rise find v(xdut.on) at=$&rise
+let preamp_rise = op_rise - on_rise
+meas tran op_half find v(xdut.op) at=$&half
+meas tran on_half find v(xdut.on) at=$&half
+let preamp_half = op_half - on_half
+meas tran op_three_quarters find v(xdut.op) at=$&three_quarters
+meas tran on_three_quarters find v(xdut.on) at=$&three_quarters
+let preamp_three_quarters = op_three_quarters - on_three_quarters
+let change = preamp_at[3] - preamp_rise
+if abs(change) lt 1u
+  echo \\"error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken\\"
+  quit 1
+end
+let settle50_pct = 100 * (preamp_half - preamp_rise) / change
+let settle75_pct = 100 * (preamp_three_quarters - preamp_rise) / change
+let resolve_ns = 1e9 * resolve_worst
+
+* FIGURES
+echo \\"resolved = $&resolved\\"
+echo \\"resolve_ns = $&resolve_ns\\"
+echo \\"preamp_gain = $&preamp_gain\\"
+echo \\"hysteresis_mv = $&hysteresis_mv\\"
+echo \\"settle50_pct = $&settle50_pct\\"
+echo \\"settle75_pct = $&settle75_pct\\"
+.endc"}
