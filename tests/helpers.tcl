@@ -63,13 +63,13 @@ proc run_program {args} {
     list $status $output
 }
 
-# Lines of the built ota deck after its title, without the deck's copy of
-# the ota subcircuit, which signoff leaves out too.
-proc deck_body {lines} {
+# Lines of a built deck after its title, without the deck's copy of the
+# cell's subcircuit, which signoff leaves out too.
+proc deck_body {lines {cell ota}} {
     set body {}
     set inside 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.subckt\s+ota\s} $line]} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
             set inside 1
         }
         if {!$inside} {

@@ -1,0 +1,191 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set quant_figures {resolved resolve_ns preamp_gain hysteresis_mv settle50_pct settle75_pct}
+
+# A clean stand-in: gain 100, no offset or hysteresis, a preamp that
+# settles in 1 ns, and DOUT and DOUTB that slew from rail to rail in 1 ns
+# and 0.1 ns.
+set quant_nominal {
+    vdd 1.8 a0 100 vos 0 hyst 0 tau_pre 1n t_rise 1n t_fall 1n t_b 0.1n
+    margin 0 quiet_start 0 quiet_stop 0
+}
+
+# Run the built quant deck on the stand-in quantizer of
+# tests/cases/quant_bench, with the supply and the stand-in's values as
+# parameters after the title line. Returns the exit status, the figures
+# printed and the whole output.
+proc quant_run {name files {params {}}} {
+    set deck [file join $::project_dir build sky130 benches quant_tb.spice]
+    set dir [file join $::project_dir build test quant_bench $name]
+    file delete -force $dir
+    file mkdir $dir
+    set lines [split [read_file $deck] \n]
+    set out [open [file join $dir run.sp] w]
+    puts $out [lindex $lines 0]
+    dict for {key value} [dict merge $::quant_nominal $params] {
+        puts $out ".param $key=$value"
+    }
+    puts $out ".include [case_file ota_bench/devices.spice]"
+    foreach file $files {
+        puts $out ".include [case_file [file join quant_bench $file]]"
+    }
+    puts $out [join [deck_body $lines quantizer] \n]
+    close $out
+
+    set here [pwd]
+    cd $dir
+    lassign [run_program ngspice -b run.sp] status log
+    cd $here
+    set figures {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key in $::quant_figures} {
+            dict set figures $key $value
+        }
+    }
+    list $status $figures $log
+}
+
+# Status and the figures named, rounded as given.
+proc quant_figures {name params formats} {
+    lassign [quant_run $name quantizer.spice $params] status figures
+    set result [list $status]
+    foreach {key format} $formats {
+        if {[dict exists $figures $key]} {
+            lappend result [format $format [dict get $figures $key]]
+        } else {
+            lappend result "no $key"
+        }
+    }
+    return $result
+}
+
+# Status, figures and the deck's own error line of a run that should stop.
+proc quant_error {name files {params {}}} {
+    lassign [quant_run $name $files $params] status figures log
+    list $status $figures [lsearch -inline [split $log \n] error:*]
+}
+
+# DOUT enters its band after 0.9 of its slewing time.
+test quant-bench-standin {the clean stand-in resolves, with its gain and resolve time} -body {
+    quant_figures standin {} {resolved %d resolve_ns %.1f preamp_gain %.2f hysteresis_mv %.3f
+        settle50_pct %.1f settle75_pct %.1f}
+} -result {0 1 0.9 100.00 0.000 100.0 100.0}
+
+# OFFSET
+# +3 mV and -3 mV leave 0.1 mV to the sign of the decision at 2.9 mV of
+# offset, and 0.1 mV of the wrong sign at 3.1 mV.
+test quant-bench-offset-inside {2.9 mV of offset resolves} -body {
+    quant_figures offset_inside {vos 2.9m} {resolved %d}
+} -result {0 1}
+
+test quant-bench-offset-past {3.1 mV of offset does not resolve} -body {
+    quant_figures offset_past {vos 3.1m} {resolved %d}
+} -result {0 0}
+
+test quant-bench-offset-negative-inside {-2.9 mV of offset resolves} -body {
+    quant_figures offset_negative_inside {vos -2.9m} {resolved %d}
+} -result {0 1}
+
+test quant-bench-offset-negative-past {-3.1 mV of offset does not resolve} -body {
+    quant_figures offset_negative_past {vos -3.1m} {resolved %d}
+} -result {0 0}
+
+# THE DEADLINE
+# The deadline, T/2 after p1 rises, lies 42 ns after the strobe. An
+# output enters its band 41 ns after the strobe when it slews in
+# 45.556 ns, and 43 ns after it in 47.778 ns. A missed decision counts as
+# the whole window.
+test quant-bench-deadline-inside {outputs settled 1 ns before the deadline resolve} -body {
+    quant_figures deadline_inside {t_rise 45.556n t_fall 45.556n} {resolved %d resolve_ns %.1f}
+} -result {0 1 41.0}
+
+test quant-bench-deadline-past {outputs settled 1 ns after the deadline do not resolve} -body {
+    quant_figures deadline_past {t_rise 47.778n t_fall 47.778n} {resolved %d resolve_ns %.1f}
+} -result {0 0 42.0}
+
+test quant-bench-doutb-past {DOUTB settled 1 ns after the deadline does not resolve} -body {
+    quant_figures doutb_past {t_b 47.778n} {resolved %d resolve_ns %.1f}
+} -result {0 0 42.0}
+
+# The worst resolve time is taken over rising and falling decisions, 18 ns
+# for 20 ns of slewing either way round. The stand-in's outputs start to
+# slew about 10 ps after the strobe, so resolve times are compared to
+# 0.1 ns.
+test quant-bench-slow-rise {a slow rising DOUT gives the worst resolve time} -body {
+    quant_figures slow_rise {t_rise 20n t_fall 1n} {resolved %d resolve_ns %.1f}
+} -result {0 1 18.0}
+
+test quant-bench-slow-fall {a slow falling DOUT gives the worst resolve time} -body {
+    quant_figures slow_fall {t_rise 1n t_fall 20n} {resolved %d resolve_ns %.1f}
+} -result {0 1 18.0}
+
+# THE RAILS
+# Outputs that settle 9 % inside the rails and slew 0.82 vdd in 1 ns reach
+# the 10 % band 0.81 / 0.82 ns after the strobe. At 11 % they never do.
+test quant-bench-rails-inside {outputs settled 9 % inside the rails resolve} -body {
+    quant_figures rails_inside {margin 0.09} {resolved %d resolve_ns %.1f}
+} -result {0 1 1.0}
+
+test quant-bench-rails-past {outputs settled 11 % inside the rails do not resolve} -body {
+    quant_figures rails_past {margin 0.11} {resolved %d resolve_ns %.1f}
+} -result {0 0 42.0}
+
+# HYSTERESIS AND SETTLING
+# A prior decision shifts the input by +-hyst/2, so the bench's figure,
+# the shift between the two priors, is hyst. It is printed to 0.001 mV.
+test quant-bench-hysteresis {2 mV of hysteresis is printed as 2.000 mV} -body {
+    quant_figures hysteresis {hyst 2m} {resolved %d preamp_gain %.2f hysteresis_mv %.3f}
+} -result {0 1 100.00 2.000}
+
+test quant-bench-hysteresis-negative {-2 mV of hysteresis is printed as -2.000 mV} -body {
+    quant_figures hysteresis_negative {hyst -2m} {resolved %d hysteresis_mv %.3f}
+} -result {0 1 -2.000}
+
+# p1 lasts 1911.125 ns from its rise to the strobe, and the preamp is read
+# 1 ns before the strobe. With tau = 1911.125 ns / 4 the output has moved
+# (1 - e^-2) / (1 - e^-(4 x 1910.125 / 1911.125)) = 88.08 % of its change
+# at half of p1, and (1 - e^-3) / (...) = 96.80 % at three quarters.
+test quant-bench-settling {a preamp with tau of a quarter of p1 gives the hand values} -body {
+    quant_figures settling {tau_pre 477.78125n} {resolved %d settle50_pct %.2f settle75_pct %.2f}
+} -result {0 1 88.08 96.80}
+
+# STOPS
+test quant-bench-inverted {a preamp whose output falls as INP - INN rises stops the run} -body {
+    quant_error inverted quantizer.spice {a0 -100}
+} -result {1 {} {error: the preamp output does not rise with INP - INN, so its gain and the hysteresis cannot be taken}}
+
+# Decision 3 takes p1 from 13.69 us to 15.60 us.
+test quant-bench-still {a preamp that does not move in p1 of decision 3 stops the run} -body {
+    quant_error still quantizer.spice {quiet_start 13u quiet_stop 16u}
+} -result {1 {} {error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken}}
+
+test quant-bench-no-preamp {a stand-in without ON and OP stops the run} -body {
+    quant_error no_preamp quantizer_no_preamp.spice
+} -result {1 {} {error: the transient or a probe of DOUT, DOUTB, xdut.on or xdut.op failed}}
+
+test quant-bench-no-quantizer {a missing quantizer subcircuit stops the run} -body {
+    lrange [quant_run no_quantizer {}] 0 1
+} -result {1 {}}
+
+test quant-bench-no-file {a stand-in file that is not there stops the run} -body {
+    lrange [quant_run no_file quantizer_gone.spice] 0 1
+} -result {1 {}}
+
+test quant-bench-cut {a stand-in cut off inside its subcircuit stops the run} -body {
+    lrange [quant_run cut quantizer_cut.spice] 0 1
+} -result {1 {}}
+
+test quant-bench-garbled {a stand-in with a garbled value stops the run} -body {
+    lrange [quant_run garbled quantizer_garbled.spice] 0 1
+} -result {1 {}}
+
+# MAKE
+test quant-bench-make-fails {make fails and leaves no deck when FS is missing from the table} -body {
+    set build [file join build test quant_bench make]
+    file delete -force [file join $::project_dir $build]
+    lassign [run_program env -u MAKEFLAGS -u MAKELEVEL \
+        ARA_SIZES=[case_file sizes/no_modulator.tcl] \
+        make -C $::project_dir BUILD=$build $build/benches/quant_tb.spice] code output
+    list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
+        [file exists [file join $::project_dir $build benches quant_tb.spice]]
+} -result {1 {{error: quant_tb.sch: the sizing table has no modulator dictionary}} 0}
