@@ -1,0 +1,3 @@
+* run at slow_hot
+.param MC_MM_SWITCH=1
+.option seed=31 
