@@ -59,6 +59,6 @@ test quant-misses-void {a sample that printed no resolved figure fails} -body {
 
 test quant-misses-script-fails {the script exits 1 with its message on a garbled report} -body {
     lassign [run_program tclsh [file join $::project_dir benches quant_misses.tcl] \
-        [case_file quant_misses/garbled.json]] status output
-    list $status [string match "error: *garbled.json is not a signoff report: *" $output]
+        [case_file quant_misses/garbled.json]] code output
+    list $code [string match "error: *garbled.json is not a signoff report: *" $output]
 } -result {1 1}
