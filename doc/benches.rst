@@ -527,3 +527,158 @@ taken. A source or a device total left out of the output, a value that is
 not a number, a missing total and a device that the netlist does not hold
 each stop it. On level-1 stand-ins, whose channel noise is 8kT gm/3, it
 gives 1.02 uV rms of thermal noise, the hand value from the devices' gm.
+
+Quantizer bench
+---------------
+
+The ``quant`` bench (``xschem/quant_tb.sch``) clocks the quantizer through
+24 decisions at fs = 256 kHz and checks that each one is correct and
+settled by its deadline. The input is differential around VCM = vdd/2,
+supplies AVDD and DVDD come from ``{vdd}``, and FS is the ``fs`` entry of
+the ``modulator`` dictionary of the sizing table (0.5 V on SKY130). Until
+the bias block is drawn, VBNQ comes from a stand-in NMOS diode sized as the
+preamp tail (role ``tail`` of ``quantizer``) and fed by ``ipre`` (0.5 uA)
+from its own supply.
+
+Each period T begins with p2 and ends with p1. The phases have 2 ns edges
+and 40 ns between the end of one and the start of the other, so p1 lasts
+1911.1 ns from the middle of its rise to the middle of its fall, the
+strobe. The input takes its next level as p2
+begins, so the preamp stores its offset in the p2 before every decision,
+the first included. The deadline is T/2 after the middle of p1's rise,
+42 ns after the strobe.
+
+The 24 decisions are two blocks of these twelve levels:
+
+    +1.6 FS, -3 mV, -3 mV, +3 mV, +3 mV, -3 mV,
+    -1.6 FS, +3 mV, +1.6 FS, +3 mV, -1.6 FS, -3 mV
+
+Each block therefore holds +3 mV and -3 mV after a small decision of
+either sign, +3 mV after -1.6 FS and -3 mV after +1.6 FS (DR-9), and +3 mV
+after +1.6 FS and -3 mV after -1.6 FS for the hysteresis.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured
+   * - ``resolved``
+     - 1 or 0
+     - 1 when at every deadline DOUT is within 10 % of vdd of the rail of
+       the input's sign and DOUTB within 10 % of the other rail
+   * - ``resolve_ns``
+     - ns
+     - the worst, over the decisions, of the time from the strobe to the
+       last entry of DOUT or DOUTB into its band, interpolated between
+       time points; an output that stayed in its band adds nothing, and a
+       missed decision counts as the whole 42 ns
+   * - ``preamp_gain``
+     - V/V
+     - mean OP - ON at the strobe for +3 mV less its mean for -3 mV, over
+       the small prior decisions of both signs, divided by 6 mV
+   * - ``hysteresis_mv``
+     - mV
+     - the mean difference in OP - ON at the strobe between the same
+       +-3 mV after +1.6 FS and after -1.6 FS, divided by the gain; positive
+       when a prior decision favours its own sign
+   * - ``settle50_pct``, ``settle75_pct``
+     - %
+     - for +3 mV after -3 mV (the fourth decision), the change of OP - ON
+       from the rise of p1 to half and three quarters of p1, as a share of
+       its change up to the strobe
+
+OP - ON is read 1 ns before the strobe, where p1 begins to fall, so the
+latch's kickback is not in it. The bench probes ``xdut.on`` and
+``xdut.op``, so the layout must label ON and OP. The hysteresis is taken
+from the preamp and does not see memory in the latches. The run takes
+about 7 s at tt on one thread, with time steps of at most 5 ns. The small
+level is the parameter ``vsmall``, so ``--at vsmall=1m`` runs the same
+decisions at +-1 mV.
+
+The run stops with exit status 1 before it prints any figure when the
+transient fails or DOUT, DOUTB, ON or OP is missing, when the gain is not
+positive, and when OP - ON moves less than 1 uV in p1 of the fourth
+decision. The measures only read values at set times, and their results
+(``dout_end``, ``op_rise`` and the like) are intermediate values.
+
+While designing, one corner is run on the schematic with::
+
+    signoff sim signoff/sdm_sky130.toml quant --schematic --corner tt
+
+Tests
+~~~~~
+
+The unit tests (``make unit``, ``tests/quant_bench.test``) run the built
+deck on a behavioural quantizer from ``tests/cases/quant_bench``. Its
+preamp output settles with a time constant toward
+``a0 (INP - INN - vos +- hyst/2)``, the sign of the prior decision
+choosing the sign of the last term, and it decides on the sign of OP - ON
+at the strobe. Its outputs slew to levels a set margin inside the rails in
+set times. The runs give:
+
+- the clean stand-in (a0 = 100) resolves with 0.9 ns, a gain of 100.00, a
+  hysteresis of 0.000 mV and 100 % settling
+- 2.9 mV of offset of either sign resolves and 3.1 mV does not
+- outputs that enter their bands 41 ns after the strobe resolve with
+  41.0 ns, and 43 ns after it (DOUT, or DOUTB alone) do not, with 42.0 ns
+- a slow rising DOUT and a slow falling DOUT each give 18.0 ns, the worst
+- outputs settled 9 % inside the rails resolve and 11 % inside do not
+- 2 mV and -2 mV of hysteresis print 2.000 mV and -2.000 mV
+- a preamp time constant of a quarter of p1 prints 88.08 % and 96.80 %,
+  the hand values
+- an inverted preamp, one that does not move in p1 of the fourth decision,
+  a stand-in without ON and OP, a missing quantizer, a missing file, and
+  a stand-in cut off or with a garbled value each stop the run
+- ``make`` fails and leaves no deck when the sizing table has no
+  ``modulator`` dictionary
+
+The stand-in starts to slew about 10 ps after the strobe, so resolve
+times are compared to 0.1 ns.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quantizer is not drawn yet, so the bench has run on its schematic
+only, with::
+
+    signoff sim signoff/sdm_sky130.toml quant --schematic --samples 40 --corner <corner>
+
+on the build of the commit that added this section. The nominal runs
+gave (``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/run.log``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``resolved``
+     - 1
+     - 1
+     - 0
+   * - ``resolve_ns``
+     - 1.57
+     - 3.77
+     - 42 (missed)
+   * - ``preamp_gain``
+     - 12.03
+     - 13.79
+     - 8.54
+   * - ``hysteresis_mv``
+     - -0.0006
+     - -0.0004
+     - -0.0015
+   * - ``settle50_pct``
+     - 99.96
+     - 99.38
+     - 100.10
+   * - ``settle75_pct``
+     - 100.03
+     - 99.99
+     - 100.03
+
+At fast_cold the latches repeat the prior decision on +-3 mV, so the
+``quantizer`` row is missed there. The Quantizer design note, Offset
+study, gives the Monte Carlo and the cause.

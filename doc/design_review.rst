@@ -55,8 +55,12 @@ Plan review
      - serious
      - A split budget or switched-capacitor offset compensation, chosen by a
        40-sample schematic Monte Carlo at three corners before layout.
-     - Not yet covered. The quantizer issue records the Monte Carlo, then
-       the ``quantizer_mc`` row holds it.
+     - The 40-sample schematic Monte Carlo of both approaches is recorded
+       (Quantizer, Offset study). Approach A resolves 40 of 40 at each
+       corner; approach B, the chosen one, 40 at tt and slow_hot and 2 at
+       fast_cold, where its latches repeat the prior decision. Open: B's
+       loads are resized and fast_cold run again before layout, then the
+       ``quantizer_mc`` row holds it on the layout.
    * - DR-5
      - One sign-off run of ``sdm_sky130`` needs about 150 core-minutes, over
        80 minutes of wall time on 2 cores.
@@ -96,7 +100,9 @@ Plan review
      - moderate
      - The ``quant`` bench applies a prior decision at 1.6 FS of the other
        sign.
-     - Not yet covered: the ``quant`` bench of the quantizer issue.
+     - The ``quant`` bench gives +3 mV after -1.6 FS and -3 mV after
+       +1.6 FS twice in its 24 decisions (Benches, Quantizer bench). Not
+       yet covered on the layout, which is not drawn.
    * - DR-10
      - The SKY130 lock held the Monte Carlo and model rows as binding, which
        would have kept release 1 from being cut.

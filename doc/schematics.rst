@@ -2,7 +2,8 @@ Schematics
 ==========
 
 The cell schematics in ``xschem/`` are drawn with the project's own device
-symbols, ``nfet.sym`` and ``pfet.sym``, whose terminals are d, g, s and b.
+symbols, ``nfet.sym`` and ``pfet.sym``, whose terminals are d, g, s and b,
+and ``mim.sym`` for a MIM unit, whose terminals are top and bottom.
 An instance carries its name and a role, and nothing else. The model, the
 instance prefix, the finger parameter and every size are looked up when the
 schematic is netlisted, so one schematic serves every kit that has tables.
@@ -47,6 +48,17 @@ names the device or role at fault, where there is one. In batch, xschem then exi
 writes the netlist. In the editor it stays open, and the device line
 carries the message, which no simulator accepts.
 
+A MIM unit is square. Its role names an entry of the dictionary that
+holds the side in um, such as ``cap_unit`` in ``quantizer``, and
+``ara::mim`` writes the line::
+
+    <device(prefix)><name> <top> <bottom> <device(mim,model)> w=<side> l=<side>
+
+with the top plate first, as LVS expects. On SKY130 this gives
+``XC1 G1 A1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8``. The netlist stops for a
+missing role and for a side that is not a number, is off the kit grid or
+is below the kit's MIM width (``rule(mim,width)``).
+
 Two more variables serve trials and tests. ``ARA_SIZES`` names a sizing
 table to use in place of the kit's own, and ``ARA_TABLES`` names a folder
 of kit tables in place of ``kits/``.
@@ -73,7 +85,10 @@ Netlisting
 ----------
 
 ``make`` netlists the cell schematics that its ``schematics`` target lists,
-now only ``ota``, into ``build/<kit>/spice/<cell>.spice``. The netlist is a ``.subckt`` with the
+now ``ota``, ``quantizer`` and ``quantizer_split``, into
+``build/<kit>/spice/<cell>.spice``. It also copies ``quantizer_split`` into
+``build/<kit>/spice/split/quantizer.spice`` under the name ``quantizer``,
+for the offset study (Quantizer, Offset study). The netlist is a ``.subckt`` with the
 ports in the order of the cell's symbol, and it holds no testbench lines.
 xschem runs with a HOME of its own, as for the benches, and with ``-r``,
 because without it xschem sends its messages to ``/dev/null`` when they do
@@ -223,3 +238,13 @@ with a ``?`` from a stand-in for xschem. A device with ``table=ota`` in
 another schematic is sized from ``ota`` and an ``ara::sizevalue`` attribute
 gives the table's number. A ``table`` that names no dictionary, a missing
 entry and an entry that is not a number each stop the netlist.
+
+The netlists of ``quantizer`` and ``quantizer_split`` must equal
+``tests/cases/quantizer.spice`` and ``tests/cases/quantizer_split.spice``,
+written by hand from the device lists of the Quantizer design note and the
+sizing table, and the study's copy must be ``quantizer_split`` under the
+cell's name. A role missing from either dictionary is named in the
+message. The MIM model and prefix come from the kit table (the relabel
+kit gives ``MC1 G1 A1 test_mim w=8 l=8``), a side of 1 um is taken, and a
+side of 0.995 um, 8.002 um or ``8u`` and a missing ``cap_unit`` each stop
+the netlist, ``make`` included.

@@ -1,0 +1,258 @@
+Quantizer
+=========
+
+The one-bit quantizer compares the differential output of the second
+integrator with zero once a clock period. A preamp with positive feedback
+drives a dynamic latch, and a static latch of two cross-coupled NAND gates
+holds the bit for the whole period. The preamp stores its own offset on two
+input capacitors in p2 (approach B of the offset study below), so the
+input pair and the loads need not be sized for matching.
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - INP, INN
+     - differential input, sampled onto C1 and C2 in p1
+   * - VCM
+     - common-mode reference, the outer plates of C1 and C2 in p2
+   * - P1, P1B, P2, P2B
+     - the non-overlapping phases and their complements
+   * - VBNQ
+     - gate of the preamp tail, from an NMOS diode of the bias block
+   * - DOUT, DOUTB
+     - the bit and its complement; DOUT is 1 when INP is above INN
+   * - AVDD
+     - supply of the preamp and of the switches' PMOS
+   * - DVDD
+     - supply of the latches
+   * - VSS
+     - ground
+
+Operation
+---------
+
+In p2 the outer plates A1 and A2 of C1 and C2 sit at VCM, and F1 and F2
+close each input device from gate to drain. The gates G1 and G2 then
+settle where the preamp, loads included, is balanced, and C1 and C2 keep
+that offset. In p1 the outer plates follow INP and INN, so the gates move
+by the input difference and the preamp amplifies it without its offset.
+The dynamic latch is precharged in p1: LR1 to LR4 hold LA, LB, X1 and X2
+at DVDD while LT is off.
+
+When p1 falls, P1B turns LT on and the precharge off. LI1 and LI2 discharge
+X1 and X2 at rates set by OP and ON, and the cross-coupled pairs LN1, LN2
+and LP1, LP2 take the faster side to VSS. LA low sets DOUT, LB low sets
+DOUTB, and the NAND latch keeps the bit when the dynamic latch is
+precharged again in the next p1.
+
+The loads are diodes MD1, MD2 in parallel with the cross-coupled MC1, MC2.
+Both have the same width, so the feedback factor is
+l(diode) / l(cross) = 4 / 4.705 = 0.85, which raises the preamp gain by
+1/(1 - 0.85) and leaves it without memory.
+
+.. list-table:: Devices on SKY130, from the ``quantizer`` dictionary (w is the total width)
+   :header-rows: 1
+
+   * - Devices
+     - Role
+     - w (um)
+     - l (um)
+     - nf
+   * - S1N to S4N, S1P to S4P
+     - ``switch_n``, ``switch_p``
+     - 0.84
+     - 0.15
+     - 1
+   * - C1, C2
+     - ``cap_unit``, MIM
+     - 8
+     - 8
+     -
+   * - M1, M2
+     - ``input``
+     - 4
+     - 2
+     - 2
+   * - MT
+     - ``tail``
+     - 2
+     - 4
+     - 1
+   * - F1, F2
+     - ``feedback``
+     - 0.42
+     - 0.15
+     - 1
+   * - MD1, MD2
+     - ``diode``
+     - 1
+     - 4
+     - 2
+   * - MC1, MC2
+     - ``cross``
+     - 1
+     - 4.705
+     - 2
+   * - LT
+     - ``latch_tail``
+     - 1
+     - 0.15
+     - 1
+   * - LI1, LI2
+     - ``latch_in``
+     - 4
+     - 1
+     - 2
+   * - LN1, LN2
+     - ``latch_n``
+     - 1
+     - 0.5
+     - 1
+   * - LP1, LP2
+     - ``latch_p``
+     - 1
+     - 0.5
+     - 1
+   * - LR1 to LR4
+     - ``precharge``
+     - 0.42
+     - 0.15
+     - 1
+   * - A1, A2, B1, B2
+     - ``nand_p``
+     - 0.42
+     - 0.15
+     - 1
+   * - A3, A4, B3, B4
+     - ``nand_n``
+     - 0.42
+     - 0.15
+     - 1
+
+The layout draws one dummy finger at each end of the input, tail and diode
+rows, and LVS compares them, so the schematic holds two NMOS dummies on ON
+with the input's w and l, one on TAIL with the tail's and two PMOS dummies
+on ON with the diode's, each with its other terminals on VSS or AVDD.
+Dummies with every terminal on one net, and MIM dummies with both plates
+on VSS, are dropped by LVS and are not drawn in the schematic.
+
+Offset study
+------------
+
+The plan left two ways to meet the offset budget (Design review findings,
+Plan review, DR-4). Approach A (``xschem/quantizer_split.sch``, the
+``quantizer_split`` dictionary) drives M1 and M2 from INP and INN directly
+and sizes the input pair (20 um by 14 um) and the loads (4 um and 3.4 um
+by 20 um) for a split budget, with a transmission gate (``reset_n``,
+``reset_p``) across ON and OP in p2. Approach B is the circuit above. The
+latches are the same in both, with ``latch_in`` as one 4 um finger in A.
+
+We ran the ``quant`` bench (see Benches, Quantizer bench) on the schematic
+of each approach at tt, slow_hot and fast_cold, with 40 mismatch samples
+(seeds 1 to 40) and the nominal run at each corner::
+
+    signoff sim signoff/sdm_sky130.toml quant --schematic --samples 40 --corner <corner>
+    signoff sim signoff/sdm_sky130.toml quant --schematic --samples 40 --corner <corner> \
+        -D quantizer_netlist=build/sky130/spice/split/quantizer.spice
+
+``make`` writes ``build/sky130/spice/split/quantizer.spice``, approach A
+under the cell's name, and the ``quantizer_netlist`` entry of ``[vars]``
+points the cell ``quantizer`` at it, so no second cell is signed off. The
+same runs were made with ``--at vsmall=1m``, which sets the small decisions
+to +-1 mV. All the figures below are from these runs on the build of the
+commit that added this section, read from each run's ``run.log``.
+
+.. list-table:: Samples resolved, of 40, and the nominal run
+   :header-rows: 1
+
+   * - Corner
+     - A, +-3 mV
+     - B, +-3 mV
+     - A, +-1 mV
+     - B, +-1 mV
+   * - tt
+     - 40 (nominal 1)
+     - 40 (nominal 1)
+     - 25 (nominal 1)
+     - 30 (nominal 1)
+   * - slow_hot
+     - 40 (nominal 1)
+     - 40 (nominal 1)
+     - 20 (nominal 1)
+     - 30 (nominal 0)
+   * - fast_cold
+     - 40 (nominal 1)
+     - 2 (nominal 0)
+     - 7 (nominal 0)
+     - 0 (nominal 0)
+
+The settling of the preamp is taken on the nominal runs at +-3 mV, for
++3 mV after -3 mV, as the share of the change of OP - ON up to the strobe
+that is reached at half and at three quarters of p1.
+
+.. list-table:: Preamp settling and gain, nominal runs at +-3 mV
+   :header-rows: 1
+
+   * - Corner
+     - A, 50 % / 75 % of p1
+     - B, 50 % / 75 % of p1
+     - A gain
+     - B gain
+   * - tt
+     - 56.4 % / 79.7 %
+     - 99.96 % / 100.03 %
+     - 11.94
+     - 12.03
+   * - slow_hot
+     - 55.9 % / 79.3 %
+     - 99.38 % / 99.99 %
+     - 10.75
+     - 13.79
+   * - fast_cold
+     - 58.3 % / 80.8 %
+     - 100.10 % / 100.03 %
+     - 13.11
+     - 8.54
+
+The preamp of approach A is still rising at the strobe at every corner,
+while approach B is settled by half of p1. A's gain is therefore the value at the strobe and not its
+final gain. At tt and slow_hot, B keeps more margin at +-1 mV (30 of 40
+against 25 and 20). The hysteresis that the bench prints is at most 0.04 mV
+in any run of either approach at +-3 mV.
+
+Approach B misses at fast_cold. In the nominal run every +-3 mV decision
+whose sign differs from the bit that DOUT holds is missed, and every
+other decision resolves, so the latches repeat the prior decision. The
+preamp gives the latch 26 mV there (a gain of 8.54), against 36 mV at tt
+and 39 mV from approach A at fast_cold. Runs of the same nominal deck by
+hand with larger small decisions resolved at +-5 mV and +-6 mV and missed
+at +-4 mV. A probe, a copy of the fast_cold deck whose diode and
+cross-coupled loads were edited to one 1 um finger each instead of two of
+0.5 um, gave a gain of 11.25 and resolved at +-3 mV. The same edit of the
+input pair alone (one 4 um finger) gave 8.72 and still missed. The narrow
+load fingers of the sizing table therefore cost B about a quarter of its
+gain at fast_cold, and the latch cannot resolve what is left.
+
+Approach B stays the chosen circuit, for its settling and its margin at tt
+and slow_hot.
+Before layout the loads of the ``quantizer`` dictionary have to be
+resized, or the latch made to resolve less than 26 mV at fast_cold, and
+the study run again at fast_cold. Until then the ``quantizer`` and
+``quantizer_mc`` rows stay open in ``signoff/pending``.
+
+To list the samples that missed, with their seeds, from a ``signoff run``
+whose spec check ran the Monte Carlo::
+
+    tclsh benches/quant_misses.tcl build/signoff/sdm_sky130/report.json
+
+``report.json`` holds each row's verdict and the corners but no sample's
+value, so the script reads ``resolved`` from each sample's ``run.log`` and
+the seed from its ``run.sp``, in ``spec/quant/<corner>_sample_<n>`` beside
+the report. It stops with a message when the report cannot be parsed, has
+no spec section, names no corners or has no ``quantizer_mc`` result with
+its sample count, and when a sample has no run folder, no seed or no
+single ``resolved`` figure of 0 or 1. Its tests (``tests/quant_misses.test``)
+use a hand-written report with two misses at tt and one at fast_cold, in
+either order of the corners.
