@@ -30,8 +30,9 @@ failure is an open item in `signoff/pending`.
 
 ## Tools and packages
 
-CI installs these Debian packages where they are missing: `make`, `time`
-and `tcl8.6` (tclsh and tcltest). It expects on the machine, with the kits
+CI installs these Debian packages where they are missing: `make`, `time`,
+`tcl8.6` (tclsh and tcltest) and `tcllib` (json, for
+`benches/quant_misses.tcl`). It expects on the machine, with the kits
 under `PDK_ROOT`: Magic, Netgen, KLayout, xschem, ngspice and `signoff`.
 xschem netlists the benches and ngspice runs their unit tests. Python with
 numpy and scipy will be used by the benches of later blocks.
