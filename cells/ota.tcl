@@ -99,7 +99,8 @@ proc build_ota {dir} {
     foreach route $routes {
         lassign $route net points
         set extra [expr {[llength $points] == 1 ? $reach : 0}]
-        dict set pins $net [ara::riser top $net [dict get $columns $net] $points $extra]
+        lassign [dict get $columns $net] x y1 y2
+        dict set pins $net [ara::riser top $net $x $points $extra [list $y1 $y2]]
     }
 
     # PORTS, in the schematic's order

@@ -188,7 +188,9 @@ proc ara::caparray {params} {
 # tracks in a band above the capacitors, the bottom plate by a third-metal
 # tab at the outer side of the unit and the top plate by a fourth-metal
 # strap and a via stack, so that nothing else in third metal comes within
-# m3_space of a MIM. The tracks carry the ports.
+# m3_space of a MIM. The top plates' tracks come first, between two tracks
+# of the ground net, so that each top plate has the same neighbours; the
+# bottom plates' tracks follow. The tracks carry the ports.
 proc ara::capacitors {params} {
     set who "capacitors"
     ara::check_known $who $params {unit caps vss}
@@ -216,7 +218,8 @@ proc ara::capacitors {params} {
     set frag [ara::frag]
     set ports {}
     set index 0
-    set stubs {}
+    set tops {}
+    set bottoms {}
     dict for {name spec} $caps {
         set top [ara::need_net "$who, capacitor $name" $spec top]
         set bottom [ara::need_net "$who, capacitor $name" $spec bottom]
@@ -235,10 +238,12 @@ proc ara::capacitors {params} {
         } else {
             set tab [expr {$x0 + $unit + $enc - $width / 2}]
         }
-        lappend stubs [list $bottom $tab m3] [list $top [expr {$x0 + $unit / 2}] m4]
+        lappend tops [list $top [expr {$x0 + $unit / 2}] m4]
+        lappend bottoms [list $bottom $tab m3]
         lappend ports $top $bottom
         incr index
     }
+    set stubs [concat [list [list $vss {} {}]] $tops [list [list $vss {} {}]] $bottoms]
 
     set left [expr {-$enc}]
     set right [expr {($count - 1) * $pitch + $unit + $enc}]
@@ -251,7 +256,9 @@ proc ara::capacitors {params} {
         ara::add frag m2 $left $ty1 $right $ty2
         ara::add_track frag $net m2 $left $ty1 $right $ty2
         set half [expr {$width / 2}]
-        if {$layer eq "m3"} {
+        if {$layer eq ""} {
+            # a shield, carried onto the guard ring with the ground net
+        } elseif {$layer eq "m3"} {
             ara::add frag m3 [expr {$x - $half}] [expr {$unit + $enc}] [expr {$x + $half}] [expr {$cy + $half}]
             ara::via frag 2 $x $cy x y
         } else {

@@ -34,8 +34,9 @@ proc ara::riser_width {} {
 
 # A third-metal riser at x joining a net's points, each a track
 # {layer x1 y1 x2 y2} reached by a via from second metal, or a ring band
-# reached by a stack from first metal. Returns the riser's rectangle.
-proc ara::riser {fragVar net x points {reach 0}} {
+# reached by a stack from first metal, and running over at least span
+# {y1 y2} where that is given. Returns the riser's rectangle.
+proc ara::riser {fragVar net x points {reach 0} {span {}}} {
     upvar 1 $fragVar frag
     set width [ara::riser_width]
     set half [expr {$width / 2}]
@@ -61,6 +62,10 @@ proc ara::riser {fragVar net x points {reach 0}} {
     }
     set y1 [expr {[::tcl::mathfunc::min {*}$ys] - $half - $reach}]
     set y2 [expr {[ara::max {*}$ys] + $half + $reach}]
+    if {[llength $span]} {
+        set y1 [expr {min($y1, [lindex $span 0])}]
+        set y2 [expr {max($y2, [lindex $span 1])}]
+    }
     ara::add frag m3 [expr {$x - $half}] $y1 [expr {$x - $half + $width}] $y2
     list m3 [expr {$x - $half}] $y1 [expr {$x - $half + $width}] $y2
 }
@@ -102,11 +107,13 @@ proc ara::riser_room {point} {
 }
 
 # Columns for risers. routes is a list of {net points partner}: a net with a
-# partner stands mirrored to it about x 0, the others as near x 0 as they
-# can. A riser may not come within a pitch of another whose span it
-# overlaps, nor within the third metal's spacing of an obstacle {x1 y1 x2
-# y2} (the third metal of the placed cells). Those with the least room are
-# placed first. Returns net -> x.
+# partner stands mirrored to it about x 0 and runs over the span of both,
+# so that the two see the same wiring; a net that is its own partner stands
+# at x 0; the others stand as near x 0 as they can. A riser may not come
+# within a pitch of another whose span it overlaps, nor within the third
+# metal's spacing of an obstacle {x1 y1 x2 y2} (the third metal of the
+# placed cells). Those with the least room are placed first. Returns
+# net -> {x y1 y2}.
 proc ara::riser_columns {routes reach {obstacles {}}} {
     set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
     set half [expr {[ara::riser_width] / 2}]
@@ -129,13 +136,24 @@ proc ara::riser_columns {routes reach {obstacles {}}} {
                                  [expr {[ara::max {*}$ys] + $half + $extra}]]
         dict set room $net [list $low $high]
     }
+    set own $span
+    foreach route $routes {
+        lassign $route net points partner
+        if {$partner ne "" && $partner ne $net && [dict exists $own $partner]} {
+            lassign [dict get $own $net] a1 a2
+            lassign [dict get $own $partner] b1 b2
+            dict set span $net [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+        }
+    }
 
     set order {}
     foreach route $routes {
         lassign $route net points partner
         lassign [dict get $room $net] low high
         set width [expr {$high - $low}]
-        if {$partner ne ""} {
+        if {$partner eq $net} {
+            set width -1
+        } elseif {$partner ne ""} {
             lassign [dict get $room $partner] low high
             set width [expr {min($width, $high - $low)}]
         }
@@ -150,7 +168,10 @@ proc ara::riser_columns {routes reach {obstacles {}}} {
         }
         set found 0
         for {set k 0} {$k < 100 && !$found} {incr k} {
-            if {$partner ne ""} {
+            if {$partner eq $net} {
+                if {$k > 0} break
+                set tries [list [list $net 0]]
+            } elseif {$partner ne ""} {
                 if {$k == 0} continue
                 set tries [list [list $net [expr {-$k * $pitch}] $partner [expr {$k * $pitch}]]]
             } else {
@@ -164,13 +185,13 @@ proc ara::riser_columns {routes reach {obstacles {}}} {
                     if {$x < $low || $x > $high} {
                         set fits 0
                     }
+                    set space [ara::r m3,space]
                     dict for {other spot} $placed {
                         lassign $spot ox oy1 oy2
-                        if {abs($x - $ox) < $pitch && $y1 < $oy2 && $oy1 < $y2} {
+                        if {abs($x - $ox) < $pitch && $y1 - $space < $oy2 && $oy1 < $y2 + $space} {
                             set fits 0
                         }
                     }
-                    set space [ara::r m3,space]
                     foreach box $obstacles {
                         lassign $box bx1 by1 bx2 by2
                         if {$x - $half - $space < $bx2 && $bx1 < $x + $half + $space
@@ -193,5 +214,5 @@ proc ara::riser_columns {routes reach {obstacles {}}} {
             error "no column for the riser of $net"
         }
     }
-    dict map {net spot} $placed {lindex $spot 0}
+    return $placed
 }

@@ -116,22 +116,28 @@ proc ara::guarded_device {params} {
 # Matched devices of one type in rows inside a guard ring. devices gives
 # each device's d, g and s nets (and l where it differs from the row's), rows
 # the finger pattern of each row, so the common-centroid placement is the
-# caller's. widths gives a row a finger width other than w, span the least
-# length of its tracks. ports lists the nets labelled, in netlist order,
-# before the bulk.
+# caller's. widths gives a row a finger width other than w, dummies the
+# dummy count at each end, for all rows or as a list with one per row, span
+# the least length of its tracks. ports lists the nets labelled, in netlist
+# order, before the bulk.
 proc ara::matched {params} {
     set who [ara::optional $params who "matched devices"]
     ara::check_known $who $params {who type w l devices rows widths span dummies bulk ports}
     set type [ara::need_type $who $params]
     ara::need_length $who $params w [ara::kitvalue device $type,wmin]
     ara::need_length $who $params l [ara::kitvalue device $type,lmin]
-    set dummies [ara::need_count $who $params dummies 0 1]
     set bulk [ara::need_net $who $params bulk [ara::default_bulk $type]]
     set devices [ara::need $who $params devices]
     set rows [ara::need $who $params rows]
     set ports [ara::need $who $params ports]
     if {![llength $rows]} {
         error "$who: parameter rows is empty, it needs at least one row"
+    }
+    set dummies [ara::optional $params dummies 1]
+    if {[llength $dummies] == 1} {
+        set dummies [lrepeat [llength $rows] $dummies]
+    } elseif {[llength $dummies] != [llength $rows]} {
+        error "$who: parameter dummies gives [llength $dummies] counts for [llength $rows] rows"
     }
     set widths [ara::optional $params widths {}]
     if {[llength $widths] && [llength $widths] != [llength $rows]} {
@@ -145,8 +151,9 @@ proc ara::matched {params} {
             set w [lindex $widths $index]
         }
         lappend groups [ara::routed_row [dict create type $type w $w \
-            l [dict get $params l] pattern $pattern devices $devices dummies $dummies \
-            bulk $bulk tag [incr index] span [ara::optional $params span 0]]]
+            l [dict get $params l] pattern $pattern devices $devices \
+            dummies [lindex $dummies $index] bulk $bulk tag [incr index] \
+            span [ara::optional $params span 0]]]
     }
     # every net in more than one row is joined, port or not
     set nets {}

@@ -10,28 +10,32 @@ test columns-overlap {two risers whose spans overlap stand a pitch apart} -setup
         [list A [list [track -2000 2000 0] [track -2000 2000 4000]]] \
         [list B [list [track -2000 2000 1000] [track -2000 2000 3000]]]] 0]
     set pitch [expr {[ara::riser_width] + [ara::r m3,space]}]
-    list [dict get $columns A] [expr {abs([dict get $columns B] - [dict get $columns A]) >= $pitch}]
+    set a [lindex [dict get $columns A] 0]
+    set b [lindex [dict get $columns B] 0]
+    list $a [expr {abs($b - $a) >= $pitch}]
 } -result {0 1}
 
 test columns-apart {risers whose spans do not overlap may share a column} -setup sky130 -body {
     set columns [ara::riser_columns [list \
         [list A [list [track -2000 2000 0] [track -2000 2000 1000]]] \
         [list B [list [track -2000 2000 3000] [track -2000 2000 4000]]]] 0]
-    list [dict get $columns A] [dict get $columns B]
+    list [lindex [dict get $columns A] 0] [lindex [dict get $columns B] 0]
 } -result {0 0}
 
 test columns-mirrored {a pair of nets stands mirrored about the middle} -setup sky130 -body {
     set columns [ara::riser_columns [list \
         [list P [list [track -2000 2000 0] [track -2000 2000 4000]] N] \
         [list N [list [track -2000 2000 0] [track -2000 2000 4000]] P]] 0]
-    expr {[dict get $columns P] == -[dict get $columns N] && [dict get $columns P] != 0}
+    lassign [dict get $columns P] p
+    lassign [dict get $columns N] n
+    expr {$p == -$n && $p != 0}
 } -result 1
 
 test columns-narrow-first {the riser with least room keeps the middle} -setup sky130 -body {
     set columns [ara::riser_columns [list \
         [list WIDE [list [track -3000 3000 0] [track -3000 3000 4000]]] \
         [list NARROW [list [track -60 60 2000]]]] 0]
-    list [dict get $columns NARROW] [expr {[dict get $columns WIDE] != 0}]
+    list [lindex [dict get $columns NARROW] 0] [expr {[lindex [dict get $columns WIDE] 0] != 0}]
 } -result {0 1}
 
 test columns-no-room {a track too short for any free column is an error} -setup sky130 -body {
@@ -82,3 +86,15 @@ test ota-odd-fingers {an odd finger count cannot be split over mirrored halves} 
     dict set sizes ncasc fingers 3
     message_of {ota_blocks $sizes}
 } -result {ota: 3 fingers per device cannot be split over mirrored halves}
+
+test columns-end-to-end {risers in one column keep the third metal's spacing between their ends} -setup sky130 -body {
+    set space [ara::r m3,space]
+    set half [expr {[ara::riser_width] / 2}]
+    # A ends at 1028 + half; B starts space - 1 above that
+    set centre [expr {1028 + 2 * $half + $space - 1}]
+    set columns [ara::riser_columns [list \
+        [list A [list [track -2000 2000 0] [track -2000 2000 1000]]] \
+        [list B [list [track -2000 2000 [expr {$centre - 28}]] \
+                      [track -2000 2000 3000]]]] 0]
+    expr {[lindex [dict get $columns B] 0] != [lindex [dict get $columns A] 0]}
+} -result 1

@@ -158,7 +158,7 @@ C {lab_pin.sym} 620 500 0 1 {name=l116 lab=DVDD}
 T {Static latch: cross-coupled NAND pair} 0 620 0 0 0.3 0.3 {}
 C {pfet.sym} 0 720 0 0 {name=A1 role=nand_p}
 C {lab_pin.sym} 20 750 0 1 {name=l117 lab=DOUT}
-C {lab_pin.sym} -20 720 0 0 {name=l118 lab=LA}
+C {lab_pin.sym} -20 720 0 0 {name=l118 lab=LA2}
 C {lab_pin.sym} 20 690 0 1 {name=l119 lab=DVDD}
 C {lab_pin.sym} 20 720 0 1 {name=l120 lab=DVDD}
 C {pfet.sym} 200 720 0 0 {name=A2 role=nand_p}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 220 690 0 1 {name=l123 lab=DVDD}
 C {lab_pin.sym} 220 720 0 1 {name=l124 lab=DVDD}
 C {pfet.sym} 400 720 0 0 {name=B1 role=nand_p}
 C {lab_pin.sym} 420 750 0 1 {name=l125 lab=DOUTB}
-C {lab_pin.sym} 380 720 0 0 {name=l126 lab=LB}
+C {lab_pin.sym} 380 720 0 0 {name=l126 lab=LB2}
 C {lab_pin.sym} 420 690 0 1 {name=l127 lab=DVDD}
 C {lab_pin.sym} 420 720 0 1 {name=l128 lab=DVDD}
 C {pfet.sym} 600 720 0 0 {name=B2 role=nand_p}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 620 690 0 1 {name=l131 lab=DVDD}
 C {lab_pin.sym} 620 720 0 1 {name=l132 lab=DVDD}
 C {nfet.sym} 0 860 0 0 {name=A3 role=nand_n}
 C {lab_pin.sym} 20 830 0 1 {name=l133 lab=DOUT}
-C {lab_pin.sym} -20 860 0 0 {name=l134 lab=LA}
+C {lab_pin.sym} -20 860 0 0 {name=l134 lab=LA2}
 C {lab_pin.sym} 20 890 0 1 {name=l135 lab=NA}
 C {lab_pin.sym} 20 860 0 1 {name=l136 lab=VSS}
 C {nfet.sym} 200 860 0 0 {name=A4 role=nand_n}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 220 890 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 220 860 0 1 {name=l140 lab=VSS}
 C {nfet.sym} 400 860 0 0 {name=B3 role=nand_n}
 C {lab_pin.sym} 420 830 0 1 {name=l141 lab=DOUTB}
-C {lab_pin.sym} 380 860 0 0 {name=l142 lab=LB}
+C {lab_pin.sym} 380 860 0 0 {name=l142 lab=LB2}
 C {lab_pin.sym} 420 890 0 1 {name=l143 lab=NB}
 C {lab_pin.sym} 420 860 0 1 {name=l144 lab=VSS}
 C {nfet.sym} 600 860 0 0 {name=B4 role=nand_n}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1580 -440 0 0 {name=l150 lab=VSS}
 C {lab_pin.sym} 1620 -410 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1620 -440 0 1 {name=l152 lab=VSS}
 C {nfet.sym} 1800 -440 0 0 {name=DI2 role=input dummy=true}
-C {lab_pin.sym} 1820 -470 0 1 {name=l153 lab=ON}
+C {lab_pin.sym} 1820 -470 0 1 {name=l153 lab=OP}
 C {lab_pin.sym} 1780 -440 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 1820 -410 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 1820 -440 0 1 {name=l156 lab=VSS}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l162 lab=AVDD}
 C {lab_pin.sym} 1620 -330 0 1 {name=l163 lab=AVDD}
 C {lab_pin.sym} 1620 -300 0 1 {name=l164 lab=AVDD}
 C {pfet.sym} 1800 -300 0 0 {name=DD2 role=diode dummy=true}
-C {lab_pin.sym} 1820 -270 0 1 {name=l165 lab=ON}
+C {lab_pin.sym} 1820 -270 0 1 {name=l165 lab=OP}
 C {lab_pin.sym} 1780 -300 0 0 {name=l166 lab=AVDD}
 C {lab_pin.sym} 1820 -330 0 1 {name=l167 lab=AVDD}
 C {lab_pin.sym} 1820 -300 0 1 {name=l168 lab=AVDD}
@@ -235,3 +235,84 @@ C {opin.sym} -400 -80 0 0 {name=p10 lab=DOUTB}
 C {iopin.sym} -400 -40 0 0 {name=p11 lab=AVDD}
 C {iopin.sym} -400 0 0 0 {name=p12 lab=DVDD}
 C {iopin.sym} -400 40 0 0 {name=p13 lab=VSS}
+T {Buffers between the dynamic latch and the NAND latch} 800 620 0 0 0.3 0.3 {}
+C {pfet.sym} 800 720 0 0 {name=I1P role=buffer_p}
+C {lab_pin.sym} 820 750 0 1 {name=l301 lab=LA1}
+C {lab_pin.sym} 780 720 0 0 {name=l302 lab=LA}
+C {lab_pin.sym} 820 690 0 1 {name=l303 lab=DVDD}
+C {lab_pin.sym} 820 720 0 1 {name=l304 lab=DVDD}
+C {nfet.sym} 800 860 0 0 {name=I1N role=buffer_n}
+C {lab_pin.sym} 820 830 0 1 {name=l305 lab=LA1}
+C {lab_pin.sym} 780 860 0 0 {name=l306 lab=LA}
+C {lab_pin.sym} 820 890 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 820 860 0 1 {name=l308 lab=VSS}
+C {pfet.sym} 1000 720 0 0 {name=I2P role=buffer_p}
+C {lab_pin.sym} 1020 750 0 1 {name=l309 lab=LA2}
+C {lab_pin.sym} 980 720 0 0 {name=l310 lab=LA1}
+C {lab_pin.sym} 1020 690 0 1 {name=l311 lab=DVDD}
+C {lab_pin.sym} 1020 720 0 1 {name=l312 lab=DVDD}
+C {nfet.sym} 1000 860 0 0 {name=I2N role=buffer_n}
+C {lab_pin.sym} 1020 830 0 1 {name=l313 lab=LA2}
+C {lab_pin.sym} 980 860 0 0 {name=l314 lab=LA1}
+C {lab_pin.sym} 1020 890 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 1020 860 0 1 {name=l316 lab=VSS}
+C {pfet.sym} 1200 720 0 0 {name=I3P role=buffer_p}
+C {lab_pin.sym} 1220 750 0 1 {name=l317 lab=LB1}
+C {lab_pin.sym} 1180 720 0 0 {name=l318 lab=LB}
+C {lab_pin.sym} 1220 690 0 1 {name=l319 lab=DVDD}
+C {lab_pin.sym} 1220 720 0 1 {name=l320 lab=DVDD}
+C {nfet.sym} 1200 860 0 0 {name=I3N role=buffer_n}
+C {lab_pin.sym} 1220 830 0 1 {name=l321 lab=LB1}
+C {lab_pin.sym} 1180 860 0 0 {name=l322 lab=LB}
+C {lab_pin.sym} 1220 890 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 1220 860 0 1 {name=l324 lab=VSS}
+C {pfet.sym} 1400 720 0 0 {name=I4P role=buffer_p}
+C {lab_pin.sym} 1420 750 0 1 {name=l325 lab=LB2}
+C {lab_pin.sym} 1380 720 0 0 {name=l326 lab=LB1}
+C {lab_pin.sym} 1420 690 0 1 {name=l327 lab=DVDD}
+C {lab_pin.sym} 1420 720 0 1 {name=l328 lab=DVDD}
+C {nfet.sym} 1400 860 0 0 {name=I4N role=buffer_n}
+C {lab_pin.sym} 1420 830 0 1 {name=l329 lab=LB2}
+C {lab_pin.sym} 1380 860 0 0 {name=l330 lab=LB1}
+C {lab_pin.sym} 1420 890 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 1420 860 0 1 {name=l332 lab=VSS}
+C {nfet.sym} 2200 -440 0 0 {name=DI3 role=input dummy=true}
+C {lab_pin.sym} 2220 -470 0 1 {name=l333 lab=ON}
+C {lab_pin.sym} 2180 -440 0 0 {name=l334 lab=VSS}
+C {lab_pin.sym} 2220 -410 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 2220 -440 0 1 {name=l336 lab=VSS}
+C {nfet.sym} 2400 -440 0 0 {name=DI4 role=input dummy=true}
+C {lab_pin.sym} 2420 -470 0 1 {name=l337 lab=OP}
+C {lab_pin.sym} 2380 -440 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 2420 -410 0 1 {name=l339 lab=VSS}
+C {lab_pin.sym} 2420 -440 0 1 {name=l340 lab=VSS}
+C {pfet.sym} 2000 -300 0 0 {name=DC1 role=cross dummy=true}
+C {lab_pin.sym} 2020 -270 0 1 {name=l341 lab=ON}
+C {lab_pin.sym} 1980 -300 0 0 {name=l342 lab=AVDD}
+C {lab_pin.sym} 2020 -330 0 1 {name=l343 lab=AVDD}
+C {lab_pin.sym} 2020 -300 0 1 {name=l344 lab=AVDD}
+C {pfet.sym} 2200 -300 0 0 {name=DC2 role=cross dummy=true}
+C {lab_pin.sym} 2220 -270 0 1 {name=l345 lab=OP}
+C {lab_pin.sym} 2180 -300 0 0 {name=l346 lab=AVDD}
+C {lab_pin.sym} 2220 -330 0 1 {name=l347 lab=AVDD}
+C {lab_pin.sym} 2220 -300 0 1 {name=l348 lab=AVDD}
+C {pfet.sym} 2400 -300 0 0 {name=DD3 role=diode dummy=true}
+C {lab_pin.sym} 2420 -270 0 1 {name=l401 lab=ON}
+C {lab_pin.sym} 2380 -300 0 0 {name=l402 lab=AVDD}
+C {lab_pin.sym} 2420 -330 0 1 {name=l403 lab=AVDD}
+C {lab_pin.sym} 2420 -300 0 1 {name=l404 lab=AVDD}
+C {pfet.sym} 2600 -300 0 0 {name=DD4 role=diode dummy=true}
+C {lab_pin.sym} 2620 -270 0 1 {name=l405 lab=OP}
+C {lab_pin.sym} 2580 -300 0 0 {name=l406 lab=AVDD}
+C {lab_pin.sym} 2620 -330 0 1 {name=l407 lab=AVDD}
+C {lab_pin.sym} 2620 -300 0 1 {name=l408 lab=AVDD}
+C {pfet.sym} 2800 -300 0 0 {name=DC3 role=cross dummy=true}
+C {lab_pin.sym} 2820 -270 0 1 {name=l409 lab=ON}
+C {lab_pin.sym} 2780 -300 0 0 {name=l410 lab=AVDD}
+C {lab_pin.sym} 2820 -330 0 1 {name=l411 lab=AVDD}
+C {lab_pin.sym} 2820 -300 0 1 {name=l412 lab=AVDD}
+C {pfet.sym} 3000 -300 0 0 {name=DC4 role=cross dummy=true}
+C {lab_pin.sym} 3020 -270 0 1 {name=l413 lab=OP}
+C {lab_pin.sym} 2980 -300 0 0 {name=l414 lab=AVDD}
+C {lab_pin.sym} 3020 -330 0 1 {name=l415 lab=AVDD}
+C {lab_pin.sym} 3020 -300 0 1 {name=l416 lab=AVDD}

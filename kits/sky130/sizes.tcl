@@ -47,15 +47,15 @@ set ota {
 
 # QUANTIZER
 # Preamp with positive feedback and its offset stored on the input
-# capacitors in p2, a dynamic latch that decides when p1 falls, and a NAND
-# static latch. w and l are one finger's, fingers counts each device. The
-# diode and cross-coupled loads share w, so the feedback factor is
-# l(diode) / l(cross) = 4 / 4.705 = 0.850.
+# capacitors in p2, a dynamic latch that decides when p1 falls, buffers,
+# and a NAND static latch. w and l are one finger's, fingers counts each
+# device. The diode and cross-coupled loads share w, so the feedback factor
+# is l(diode) / l(cross) = 6.72 / 7.905 = 0.850.
 set quantizer {
     input      {type n w 2 l 2 fingers 2}
     tail       {type n w 2 l 4 fingers 1}
-    diode      {type p w 0.5 l 4 fingers 2}
-    cross      {type p w 0.5 l 4.705 fingers 2}
+    diode      {type p w 0.84 l 6.72 fingers 2}
+    cross      {type p w 0.84 l 7.905 fingers 2}
     feedback   {type n w 0.42 l 0.15 fingers 1}
     switch_n   {type n w 0.84 l 0.15 fingers 1}
     switch_p   {type p w 0.84 l 0.15 fingers 1}
@@ -64,6 +64,8 @@ set quantizer {
     latch_tail {type n w 1 l 0.15 fingers 1}
     latch_p    {type p w 1 l 0.5 fingers 1}
     precharge  {type p w 0.42 l 0.15 fingers 1}
+    buffer_n   {type n w 0.42 l 0.15 fingers 1}
+    buffer_p   {type p w 0.42 l 0.15 fingers 1}
     nand_n     {type n w 0.42 l 0.15 fingers 1}
     nand_p     {type p w 0.42 l 0.15 fingers 1}
     cap_unit   8
