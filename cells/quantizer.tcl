@@ -195,9 +195,14 @@ proc build_quantizer {dir} {
         dict set pins $net [ara::riser top $net $x $points $extra [list $y1 $y2]]
     }
 
-    # PORTS, in the schematic's order
+    # PORTS, in the schematic's order, and the preamp outputs, which the
+    # quant bench probes, named in the top cell so that a layout fault keeps
+    # them reachable
     foreach net {INP INN VCM P1 P1B P2 P2B VBNQ DOUT DOUTB AVDD DVDD VSS} {
         ara::add_pin top $net {*}[dict get $pins $net]
+    }
+    foreach net {ON OP} {
+        ara::add_label top $net {*}[dict get $pins $net]
     }
     ara::emit quantizer $top $dir 0
     puts "built quantizer"

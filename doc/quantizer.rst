@@ -43,13 +43,21 @@ at DVDD while LT is off.
 
 When p1 falls, P1B turns LT on and the precharge off. LI1 and LI2 discharge
 X1 and X2 at rates set by OP and ON, and the cross-coupled pairs LN1, LN2
-and LP1, LP2 take the faster side to VSS. LA low sets DOUT, LB low sets
+and LP1, LP2 take the faster side to VSS. Two inverters on each side (I1
+to I4) carry LA and LB to the NAND latch. LA low sets DOUT, LB low sets
 DOUTB, and the NAND latch keeps the bit when the dynamic latch is
 precharged again in the next p1.
 
+The inverters are there because a NAND gate's input capacitance depends
+on the bit the latch holds: the series NMOS of the gate sees a grounded
+source only when the other input is high. Driven straight from LA and LB,
+the NAND latch loaded the two sides unequally and the dynamic latch
+repeated its last decision for inputs of +-3 mV at fast_cold (see the
+study below).
+
 The loads are diodes MD1, MD2 in parallel with the cross-coupled MC1, MC2.
 Both have the same width, so the feedback factor is
-l(diode) / l(cross) = 4 / 4.705 = 0.85, which raises the preamp gain by
+l(diode) / l(cross) = 6.72 / 7.905 = 0.85, which raises the preamp gain by
 1/(1 - 0.85) and leaves it without memory.
 
 .. list-table:: Devices on SKY130, from the ``quantizer`` dictionary (w is the total width)
@@ -87,13 +95,13 @@ l(diode) / l(cross) = 4 / 4.705 = 0.85, which raises the preamp gain by
      - 1
    * - MD1, MD2
      - ``diode``
-     - 1
-     - 4
+     - 1.68
+     - 6.72
      - 2
    * - MC1, MC2
      - ``cross``
-     - 1
-     - 4.705
+     - 1.68
+     - 7.905
      - 2
    * - LT
      - ``latch_tail``
@@ -120,6 +128,11 @@ l(diode) / l(cross) = 4 / 4.705 = 0.85, which raises the preamp gain by
      - 0.42
      - 0.15
      - 1
+   * - I1P to I4P, I1N to I4N
+     - ``buffer_p``, ``buffer_n``
+     - 0.42
+     - 0.15
+     - 1
    * - A1, A2, B1, B2
      - ``nand_p``
      - 0.42
@@ -131,12 +144,15 @@ l(diode) / l(cross) = 4 / 4.705 = 0.85, which raises the preamp gain by
      - 0.15
      - 1
 
-The layout draws one dummy finger at each end of the input, tail and diode
-rows, and LVS compares them, so the schematic holds two NMOS dummies on ON
-with the input's w and l, one on TAIL with the tail's and two PMOS dummies
-on ON with the diode's, each with its other terminals on VSS or AVDD.
-Dummies with every terminal on one net, and MIM dummies with both plates
-on VSS, are dropped by LVS and are not drawn in the schematic.
+The layout draws one dummy finger at each end of the rows of the input
+pair, the tail and the loads, and LVS compares them, so the schematic
+holds them too: two NMOS dummies on each of ON and OP with the input's w
+and l, one on TAIL with the tail's, and on each of ON and OP two PMOS
+dummies with the diode's length and two with the cross-coupled load's,
+each with its other terminals on VSS or AVDD. Dummies with every terminal
+on one net, and MIM dummies with both plates on VSS, are dropped by LVS
+and are not drawn in the schematic. The switches have no dummies, which
+would leak charge from the capacitors' plates.
 
 Offset study
 ------------

@@ -10,6 +10,7 @@ namespace eval ara {}
 #   ports    ordered port names
 #   rings    {kind net inner outer} of each guard ring, innermost first
 #   instances {cell x1 y1 x2 y2} of each placed cell, by its bounding box
+#   labels   {net layer x1 y1 x2 y2} ...        named nets that are not ports
 proc ara::frag {} {
     dict create shapes {} pins {} tracks {} stubs {} devices {} ports {}
 }
@@ -40,6 +41,13 @@ proc ara::add_pin {fragVar net layer x1 y1 x2 y2} {
     if {$net ni [dict get $frag ports]} {
         dict lappend frag ports $net
     }
+}
+
+# A label that names a net for benches to probe, without making it a port.
+proc ara::add_label {fragVar net layer x1 y1 x2 y2} {
+    upvar 1 $fragVar frag
+    lassign [ara::rect $layer $x1 $y1 $x2 $y2] layer x1 y1 x2 y2
+    dict lappend frag labels [list $net $layer $x1 $y1 $x2 $y2]
 }
 
 proc ara::add_track {fragVar net layer x1 y1 x2 y2} {

@@ -53,6 +53,11 @@ proc ara::paint_frag {frag} {
         label $net c [ara::layer $key]
         port make [incr index]
     }
+    foreach name [ara::optional $frag labels {}] {
+        lassign $name net key x1 y1 x2 y2
+        box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $factor}}]
+        label $net c [ara::layer $key]
+    }
 }
 
 # Draw a fragment as cell `name` and write dir/mag, dir/gds and, unless the
