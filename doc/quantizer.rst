@@ -272,3 +272,65 @@ its sample count, and when a sample has no run folder, no seed or no
 single ``resolved`` figure of 0 or 1. Its tests (``tests/quant_misses.test``)
 use a hand-written report with two misses at tt and one at fast_cold, in
 either order of the corners.
+
+Layout
+------
+
+``cells/quantizer.tcl`` stacks eight blocks, each in its own guard ring,
+from the bottom up, and joins them with third-metal risers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Rows
+   * - ``caps_quantizer``
+     - C1, C2, p-tap ring
+     - two MIM units side by side, their plates brought to a band of
+       tracks above them
+   * - ``sw_quantizer_fb``
+     - F1, F2, p-tap ring
+     - F1 over F2, mirrored, no dummies
+   * - ``mirror_quantizer_pre_n``
+     - M1, M2, MT, p-tap ring
+     - M1 M2 over M2 M1, then MT
+   * - ``sw_quantizer_n``
+     - S1N to S4N, p-tap ring
+     - S1N S3N S4N S2N, no dummies
+   * - ``sw_quantizer_p``
+     - S1P to S4P, n-well ring on AVDD
+     - S1P S3P S4P S2P, no dummies
+   * - ``mirror_quantizer_pre_p``
+     - MD1, MD2, MC1, MC2, n-well ring on AVDD
+     - MD1 MC2, MD2 MC1, MC1 MD2, MC2 MD1
+   * - ``latch_quantizer_n``
+     - LI, LN, LT, I1N to I4N, NAND NMOS, p-tap ring
+     - LI1 LI2 LI2 LI1, then a row for each other group
+   * - ``latch_quantizer_p``
+     - LP, LR, I1P to I4P, NAND PMOS, n-well ring on DVDD
+     - a row for each group
+
+The storage nodes G1 and G2 hold the offset on about 140 fF, so 1 fF of
+coupling from a clock that reaches one of them and not the other moves
+the decision by about 13 mV. The first layout ran the G1 riser beside the
+P1B riser and coupled 1.30 fF into G1 against 0.27 fF into G2; it
+resolved no decision of +-3 mV of one sign at tt. The floorplan therefore
+keeps G1 and G2 to the bottom of the stack: from the capacitors' band,
+where the top plates' tracks lie between two ground tracks, through the
+feedback switches, whose two rows mirror each other, to the gates of the
+input pair. P2 is the only clock there, and its riser stands in the
+middle column between G1 and G2. The two risers of every pair of nets run
+over the same span, so that each sees the same wiring. In the extracted
+netlist P2 now couples 0.62 fF into G1 and 0.67 fF into G2.
+
+No riser crosses a MIM: the capacitors' tracks lie above them, at least
+1.34 um (capm.11) from either unit, and the column chooser keeps every
+riser clear of the third metal of the capacitor block. ON and OP are named
+in the top cell, so that the ``quant`` bench reaches them under a layout
+fault. The cell passes DRC, LVS against the xschem netlist and extraction
+in ``signoff run signoff/sdm_sky130.toml``, and the layout check finds the
+guard rings and end dummies of its two matched blocks. Its area is
+4,994 um2 (the same run); the plan's budget for the quantizer is
+2,000 um2, which the tall stack of narrow blocks exceeds, and a more
+compact floorplan is open.
