@@ -56,11 +56,11 @@ Plan review
      - A split budget or switched-capacitor offset compensation, chosen by a
        40-sample schematic Monte Carlo at three corners before layout.
      - The 40-sample schematic Monte Carlo of both approaches is recorded
-       (Quantizer, Offset study). Approach A resolves 40 of 40 at each
-       corner; approach B, the chosen one, 40 at tt and slow_hot and 2 at
-       fast_cold, where its latches repeat the prior decision. Open: B's
-       loads are resized and fast_cold run again before layout, then the
-       ``quantizer_mc`` row holds it on the layout.
+       (Quantizer, Offset study). Approach B, chosen for its settling in
+       p1, resolves 40 of 40 at each corner as built, and on the layout the
+       ``quantizer_mc`` row is met with 40 of 40 at each corner (Quantizer,
+       Sign-off on the layout). Its margin at fast_cold is the thinnest: the
+       nominal schematic misses +-1 mV there.
    * - DR-5
      - One sign-off run of ``sdm_sky130`` needs about 150 core-minutes, over
        80 minutes of wall time on 2 cores.
@@ -93,16 +93,19 @@ Plan review
      - moderate
      - The fault opens one NMOS of the dynamic latch's cross-coupled pair,
        with no floating gate.
-     - Not yet covered: the quantizer issue (pending row
-       ``plan:fault:open_latch``).
+     - The ``open_latch`` fault cuts LN1's drain from LA in the layout,
+       with its gate left on LB, and the ``quantizer`` row then gives 0 at
+       every corner, so it is caught. ON and OP, which the bench probes,
+       are named in the top cell so that they stay reachable under it.
    * - DR-9
      - A prior decision of +-0.5 V is below the largest quantizer input.
      - moderate
      - The ``quant`` bench applies a prior decision at 1.6 FS of the other
        sign.
      - The ``quant`` bench gives +3 mV after -1.6 FS and -3 mV after
-       +1.6 FS twice in its 24 decisions (Benches, Quantizer bench). Not
-       yet covered on the layout, which is not drawn.
+       +1.6 FS twice in its 24 decisions (Benches, Quantizer bench), and
+       the extracted quantizer resolves them at every corner and in every
+       sample.
    * - DR-10
      - The SKY130 lock held the Monte Carlo and model rows as binding, which
        would have kept release 1 from being cut.

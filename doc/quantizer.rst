@@ -252,11 +252,62 @@ load fingers of the sizing table therefore cost B about a quarter of its
 gain at fast_cold, and the latch cannot resolve what is left.
 
 Approach B stays the chosen circuit, for its settling and its margin at tt
-and slow_hot.
-Before layout the loads of the ``quantizer`` dictionary have to be
-resized, or the latch made to resolve less than 26 mV at fast_cold, and
-the study run again at fast_cold. Until then the ``quantizer`` and
-``quantizer_mc`` rows stay open in ``signoff/pending``.
+and slow_hot. The runs above were made before two changes to it, which
+the next section explains.
+
+Approach B after the study
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A probe of the fast_cold nominal deck showed that the misses were not a
+lack of gain alone. With two inverters inserted between LA, LB and the
+NAND latch, and nothing else changed, the same deck resolved +-3 mV at the
+same gain (8.54), so the NAND latch's load, which depends on the bit it
+holds, had been holding the dynamic latch to its last decision. With the
+inverters, the 40 mismatch decks of fast_cold still resolved only 21 of
+40, because a gain of 8.5 leaves the latch's offset too large. Loads of
+0.84 um fingers at 6.72 um and 7.905 um, the same W/L per device as the
+exploration's single 1 um finger at 4 um, resolved 40 of 40 in those
+decks, and so did 1 um fingers at 8 um and 9.41 um; the first are shorter
+and were taken. These probes edited copies of the decks that
+``signoff sim`` left and are not committed.
+
+The circuit now has both changes (the buffers and the loads in the tables
+above). The same runs on its schematic, with the commands above, on the
+build of the commit that added this section, gave:
+
+.. list-table:: Approach B as built, samples resolved of 40 (nominal result in brackets)
+   :header-rows: 1
+
+   * - Corner
+     - +-3 mV
+     - +-1 mV
+     - Gain, nominal (samples)
+     - Settled at 50 % / 75 % of p1, nominal
+     - Worst resolve time, nominal
+   * - tt
+     - 40 (1)
+     - 40 (1)
+     - 12.71 (11.09 to 14.37)
+     - 92.0 % / 98.2 %
+     - 1.52 ns
+   * - slow_hot
+     - 40 (1)
+     - 39 (1)
+     - 13.97 (12.31 to 15.65)
+     - 86.8 % / 96.2 %
+     - 3.57 ns
+   * - fast_cold
+     - 40 (1)
+     - 1 (0)
+     - 10.70 (9.23 to 12.27)
+     - 96.3 % / 99.4 %
+     - 0.82 ns
+
+Every sample resolves +-3 mV at every corner. At fast_cold even the
+nominal run misses +-1 mV, so there is an offset of between 1 mV and 3 mV
+there that mismatch does not cause; its source is not found, and it takes
+most of the margin at that corner. The hysteresis the bench prints stays
+under 0.04 mV.
 
 To list the samples that missed, with their seeds, from a ``signoff run``
 whose spec check ran the Monte Carlo::
@@ -334,3 +385,49 @@ guard rings and end dummies of its two matched blocks. Its area is
 4,994 um2 (the same run); the plan's budget for the quantizer is
 2,000 um2, which the tall stack of narrow blocks exceeds, and a more
 compact floorplan is open.
+
+Sign-off on the layout
+----------------------
+
+``signoff run signoff/sdm_sky130.toml`` on the build of the commit that
+added this section ran the ``quant`` bench on the extracted quantizer at
+the three corners and on 40 mismatch samples at each
+(``build/signoff/sdm_sky130/spec/quant/``). The ``quantizer`` row is met
+at every corner and the ``quantizer_mc`` row with 40 of 40 samples at each
+corner; ``tclsh benches/quant_misses.tcl build/signoff/sdm_sky130/report.json``
+lists no sample that missed.
+
+.. list-table:: Extracted quantizer, +-3 mV
+   :header-rows: 1
+
+   * - Corner
+     - Resolved, nominal / samples
+     - Worst resolve time, nominal (samples)
+     - Gain, nominal (samples)
+     - Settled at 50 % / 75 % of p1
+     - Hysteresis, largest in the samples
+   * - tt
+     - 1 / 40 of 40
+     - 7.33 ns (8.70 ns)
+     - 8.99 (8.18 to 10.58)
+     - 81.7 % / 94.5 %
+     - 0.03 mV
+   * - slow_hot
+     - 1 / 40 of 40
+     - 14.75 ns (16.57 ns)
+     - 9.65 (8.89 to 11.13)
+     - 74.9 % / 91.3 %
+     - 0.05 mV
+   * - fast_cold
+     - 1 / 40 of 40
+     - 4.83 ns (5.28 ns)
+     - 7.74 (6.92 to 9.37)
+     - 88.7 % / 97.2 %
+     - 0.13 mV
+
+The resolve time counts from the fall of p1 and has 42 ns before the
+deadline. The wiring of the layout lowers the preamp's gain at the strobe
+by about a quarter against the schematic and slows its settling, but
+every decision is still made with room. The ``open_latch`` fault, which
+cuts LN1's drain from LA, is caught: the ``quantizer`` row gives 0 at
+every corner with it.
