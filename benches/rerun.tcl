@@ -1,34 +1,13 @@
+source [file join [file dirname [info script]] spice.tcl]
+
 namespace eval rerun {}
 
 # DEVICES OF AN EXTRACTED CELL
 # Each transistor of cells.spice as {name d g s b model}, names and nets in
 # lower case, as ngspice gives them.
 proc rerun::devices {path} {
-    if {![file readable $path]} {
-        error "netlist $path cannot be read"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set lines {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string index [lindex $words 0] 0]
-        if {![llength $words] || $first eq "*"} {
-            continue
-        }
-        if {$first eq "+"} {
-            if {![llength $lines]} {
-                error "netlist $path begins with a continuation line"
-            }
-            set words [lreplace $words 0 0 {*}[string range [lindex $words 0] 1 end]]
-            lset lines end [concat [lindex $lines end] $words]
-        } else {
-            lappend lines $words
-        }
-    }
     set devices {}
-    foreach line $lines {
+    foreach line [netlist_lines $path] {
         if {[string match -nocase x* [lindex $line 0]]} {
             if {[llength $line] < 6} {
                 error "unparsed device line: [join $line]"
