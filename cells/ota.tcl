@@ -60,18 +60,12 @@ proc build_ota {dir} {
     # STACK
     set gap [ara::grid 1.0]
     set top [ara::frag]
-    set y 0
-    foreach cell {mirror_ota_n mirror_ota_tail dpair_ota_in mirror_ota_p} {
-        set frag [dict get $blocks $cell]
-        lassign [ara::bbox $frag] x1 y1 x2 y2
-        set dx [expr {-($x1 + $x2) / 2}]
-        set placed($cell) [ara::place top $cell $frag $dx [expr {$y - $y1}]]
-        set y [expr {$y + $y2 - $y1 + $gap}]
-    }
-    set n $placed(mirror_ota_n)
-    set t $placed(mirror_ota_tail)
-    set i $placed(dpair_ota_in)
-    set p $placed(mirror_ota_p)
+    set placed [ara::stack top $blocks \
+        {mirror_ota_n mirror_ota_tail dpair_ota_in mirror_ota_p} $gap]
+    set n [dict get $placed mirror_ota_n]
+    set t [dict get $placed mirror_ota_tail]
+    set i [dict get $placed dpair_ota_in]
+    set p [dict get $placed mirror_ota_p]
 
     # RISERS
     # Mirrored nets first, so that they find columns near the middle; a pin

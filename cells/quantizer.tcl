@@ -147,22 +147,17 @@ proc build_quantizer {dir} {
     # The gap keeps two n-wells of the same supply their spacing.
     set gap [ara::grid 1.5]
     set top [ara::frag]
-    set y 0
-    foreach cell {caps_quantizer sw_quantizer_fb mirror_quantizer_pre_n sw_quantizer_n
-                  sw_quantizer_p mirror_quantizer_pre_p latch_quantizer_n latch_quantizer_p} {
-        set frag [dict get $blocks $cell]
-        lassign [ara::bbox $frag] x1 y1 x2 y2
-        set placed($cell) [ara::place top $cell $frag [expr {-($x1 + $x2) / 2}] [expr {$y - $y1}]]
-        set y [expr {$y + $y2 - $y1 + $gap}]
-    }
-    set c $placed(caps_quantizer)
-    set sf $placed(sw_quantizer_fb)
-    set sn $placed(sw_quantizer_n)
-    set sp $placed(sw_quantizer_p)
-    set pn $placed(mirror_quantizer_pre_n)
-    set pp $placed(mirror_quantizer_pre_p)
-    set ln $placed(latch_quantizer_n)
-    set lp $placed(latch_quantizer_p)
+    set placed [ara::stack top $blocks {caps_quantizer sw_quantizer_fb mirror_quantizer_pre_n
+        sw_quantizer_n sw_quantizer_p mirror_quantizer_pre_p latch_quantizer_n
+        latch_quantizer_p} $gap]
+    set c [dict get $placed caps_quantizer]
+    set sf [dict get $placed sw_quantizer_fb]
+    set sn [dict get $placed sw_quantizer_n]
+    set sp [dict get $placed sw_quantizer_p]
+    set pn [dict get $placed mirror_quantizer_pre_n]
+    set pp [dict get $placed mirror_quantizer_pre_p]
+    set ln [dict get $placed latch_quantizer_n]
+    set lp [dict get $placed latch_quantizer_p]
 
     # RISERS
     set routes {}

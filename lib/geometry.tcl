@@ -81,9 +81,10 @@ proc ara::add_device {fragVar name spec} {
     dict set frag devices $devices
 }
 
-# Bounding box of shapes, optionally of some layers only.
+# Bounding box of shapes, optionally of some layers only; the boxes of
+# placed instances always count.
 proc ara::bbox {frag {layers {}}} {
-    set first 1
+    set boxes {}
     foreach key {shapes pins tracks} {
         foreach item [dict get $frag $key] {
             if {$key eq "shapes"} {
@@ -91,34 +92,24 @@ proc ara::bbox {frag {layers {}}} {
             } else {
                 lassign $item net layer x1 y1 x2 y2
             }
-            if {[llength $layers] && $layer ni $layers} {
-                continue
-            }
-            if {$first} {
-                lassign [list $x1 $y1 $x2 $y2] bx1 by1 bx2 by2
-                set first 0
-            } else {
-                set bx1 [expr {min($bx1, $x1)}]
-                set by1 [expr {min($by1, $y1)}]
-                set bx2 [expr {max($bx2, $x2)}]
-                set by2 [expr {max($by2, $y2)}]
+            if {![llength $layers] || $layer in $layers} {
+                lappend boxes [list $x1 $y1 $x2 $y2]
             }
         }
     }
     foreach inst [ara::optional $frag instances {}] {
-        lassign $inst cell x1 y1 x2 y2
-        if {$first} {
-            lassign [list $x1 $y1 $x2 $y2] bx1 by1 bx2 by2
-            set first 0
-        } else {
-            set bx1 [expr {min($bx1, $x1)}]
-            set by1 [expr {min($by1, $y1)}]
-            set bx2 [expr {max($bx2, $x2)}]
-            set by2 [expr {max($by2, $y2)}]
-        }
+        lappend boxes [lrange $inst 1 4]
     }
-    if {$first} {
+    if {![llength $boxes]} {
         error "bounding box of an empty fragment"
+    }
+    lassign [lindex $boxes 0] bx1 by1 bx2 by2
+    foreach box [lrange $boxes 1 end] {
+        lassign $box x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]
+        set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]
+        set by2 [expr {max($by2, $y2)}]
     }
     list $bx1 $by1 $bx2 $by2
 }

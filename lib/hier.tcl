@@ -10,6 +10,22 @@ proc ara::place {fragVar cell child dx dy} {
     return $moved
 }
 
+# Place the named blocks one above the other, bottom first, each centred
+# on x = 0 and gap above the one below. Returns each cell's placed child.
+proc ara::stack {fragVar blocks cells gap} {
+    upvar 1 $fragVar frag
+    set placed {}
+    set y 0
+    foreach cell $cells {
+        set child [dict get $blocks $cell]
+        lassign [ara::bbox $child] x1 y1 x2 y2
+        dict set placed $cell [ara::place frag $cell $child \
+            [expr {-($x1 + $x2) / 2}] [expr {$y - $y1}]]
+        set y [expr {$y + $y2 - $y1 + $gap}]
+    }
+    return $placed
+}
+
 # The track of a net in a placed child; index picks one of several.
 proc ara::track_of {child net {index 0}} {
     set found [lsearch -all -inline -index 0 [dict get $child tracks] $net]

@@ -59,6 +59,33 @@ test place-carries-tracks {a placed cell's tracks and rings move with it} -setup
     list [expr {$after - $before}] [llength [dict get $parent instances]] [lindex $ring 1]
 } -result {1000 1 VSS}
 
+# STACK
+test stack-centres-and-gaps {blocks are stacked bottom first, centred on x = 0, a gap apart} -setup sky130 -body {
+    set wide [ara::frag]
+    dict lappend wide shapes {m1 0 0 100 50}
+    set narrow [ara::frag]
+    dict lappend narrow shapes {m1 -10 20 30 60}
+    set parent [ara::frag]
+    set placed [ara::stack parent [dict create wide $wide narrow $narrow] {wide narrow} 10]
+    list [ara::bbox [dict get $placed wide]] [ara::bbox [dict get $placed narrow]] \
+        [lmap inst [dict get $parent instances] {lindex $inst 0}]
+} -result {{-50 0 50 50} {-20 60 20 100} {wide narrow}}
+
+test stack-order {the list, not the dictionary, sets the order from the bottom} -setup sky130 -body {
+    set a [ara::frag]
+    dict lappend a shapes {m1 0 0 20 30}
+    set b [ara::frag]
+    dict lappend b shapes {m1 0 0 40 10}
+    set parent [ara::frag]
+    set placed [ara::stack parent [dict create a $a b $b] {b a} 5]
+    list [ara::bbox [dict get $placed b]] [ara::bbox [dict get $placed a]]
+} -result {{-20 0 20 10} {-10 15 10 45}}
+
+test stack-unknown-block {a cell that is not among the blocks stops the stack} -setup sky130 -body {
+    set parent [ara::frag]
+    ara::stack parent [dict create] {missing} 5
+} -returnCodes error -match glob -result {*missing*}
+
 # PER-DEVICE LENGTH
 test row-lengths {each device keeps its own gate length in one row} -setup sky130 -body {
     set frag [ara::finger_row {type n w 1 l 2 bulk VSS dummies 1

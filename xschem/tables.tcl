@@ -112,8 +112,6 @@ proc ara::mim {} {
 # A MIM instance's role names an entry of the dictionary that holds the
 # side of a square unit in um, such as cap_unit in the quantizer's.
 proc ara::Mim {name} {
-    variable tables_error
-    variable sizes
     set schematic [file rootname [file tail [xschem get current_name]]]
     set table [xschem getprop instance $name table]
     if {$table eq ""} {
@@ -121,22 +119,8 @@ proc ara::Mim {name} {
     }
     set role [xschem getprop instance $name role]
     if {[catch {
-        if {$tables_error ne ""} {
-            error $tables_error
-        }
-        if {[string trim $role] eq ""} {
-            error "device $name has no role"
-        }
-        if {![regexp {^[A-Za-z0-9_]+$} $role]} {
-            error "device $name: role '$role' is not one word"
-        }
-        if {![dict exists $sizes $table]} {
-            error "the sizing table has no $table dictionary"
-        }
-        set entries [dict get $sizes $table]
-        if {[catch {dict size $entries}]} {
-            error "the $table sizing table is not a dictionary"
-        }
+        ara::CheckRole $name $role
+        set entries [ara::Table $table]
         if {![dict exists $entries $role]} {
             error "device $name: the $table sizing table has no role $role"
         }
@@ -184,17 +168,10 @@ proc ara::sizevalue {table key} {
 
 proc ara::SizeValue {table key} {
     variable tables_error
-    variable sizes
     if {$tables_error ne ""} {
         error $tables_error
     }
-    if {![dict exists $sizes $table]} {
-        error "the sizing table has no $table dictionary"
-    }
-    set entries [dict get $sizes $table]
-    if {[catch {dict size $entries}]} {
-        error "the $table sizing table is not a dictionary"
-    }
+    set entries [ara::Table $table]
     if {![dict exists $entries $key]} {
         error "the $table sizing table has no $key"
     }
@@ -205,9 +182,9 @@ proc ara::SizeValue {table key} {
     return $value
 }
 
-proc ara::FetSize {type cell name dummy role} {
+# The sizing tables load without error and a device's role is one word.
+proc ara::CheckRole {name role} {
     variable tables_error
-    variable sizes
     if {$tables_error ne ""} {
         error $tables_error
     }
@@ -217,16 +194,27 @@ proc ara::FetSize {type cell name dummy role} {
     if {![regexp {^[A-Za-z0-9_]+$} $role]} {
         error "device $name: role '$role' is not one word"
     }
+}
+
+# The dictionary of one cell in the sizing tables.
+proc ara::Table {table} {
+    variable sizes
+    if {![dict exists $sizes $table]} {
+        error "the sizing table has no $table dictionary"
+    }
+    set entries [dict get $sizes $table]
+    if {[catch {dict size $entries}]} {
+        error "the $table sizing table is not a dictionary"
+    }
+    return $entries
+}
+
+proc ara::FetSize {type cell name dummy role} {
+    ara::CheckRole $name $role
     if {$dummy ni {true false}} {
         error "device $name: dummy = '$dummy' must be true or false"
     }
-    if {![dict exists $sizes $cell]} {
-        error "the sizing table has no $cell dictionary"
-    }
-    set table [dict get $sizes $cell]
-    if {[catch {dict size $table}]} {
-        error "the $cell sizing table is not a dictionary"
-    }
+    set table [ara::Table $cell]
     if {![dict exists $table $role]} {
         error "device $name: the $cell sizing table has no role $role"
     }
