@@ -111,16 +111,5 @@ proc gmro::run {run work} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    if {[llength $argv] ni {1 2}} {
-        puts stderr "usage: tclsh benches/ota_gmro.tcl RUN_FOLDER \[WORK_FOLDER\]"
-        exit 2
-    }
-    set run [lindex $argv 0]
-    set work [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root build ota_gmro]}]
-    if {[catch {gmro::run $run $work} result]} {
-        puts stderr "error: $result"
-        exit 1
-    }
-    puts $result
+    rerun::main [info script] gmro::run $argv
 }

@@ -94,3 +94,23 @@ proc rerun::printed {output name} {
     }
     error "ngspice printed no $name"
 }
+
+# COMMAND LINE
+# A rerun script run as a program takes the signoff run folder of one
+# corner and a folder of its own, build/<script> by default, calls
+# run_proc with the two and prints what it returns.
+proc rerun::main {script run_proc argv} {
+    set root [file dirname [file dirname [file normalize $script]]]
+    set name [file rootname [file tail $script]]
+    if {[llength $argv] ni {1 2}} {
+        puts stderr "usage: tclsh benches/$name.tcl RUN_FOLDER \[WORK_FOLDER\]"
+        exit 2
+    }
+    set run [lindex $argv 0]
+    set work [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root build $name]}]
+    if {[catch {$run_proc $run $work} result]} {
+        puts stderr "error: $result"
+        exit 1
+    }
+    puts $result
+}
