@@ -88,14 +88,7 @@ proc build_ota {dir} {
         [list VBP [list [ara::track_of $p VBP]]] \
         [list VCP [list [ara::track_of $p VCP]]] \
         [list VDD [list [ara::ring_bottom [ara::ring_of $p VDD]]]]]
-    set columns [ara::riser_columns $routes $reach]
-    set pins {}
-    foreach route $routes {
-        lassign $route net points
-        set extra [expr {[llength $points] == 1 ? $reach : 0}]
-        lassign [dict get $columns $net] x y1 y2
-        dict set pins $net [ara::riser top $net $x $points $extra [list $y1 $y2]]
-    }
+    set pins [ara::risers top $routes $reach]
 
     # PORTS, in the schematic's order
     foreach net {INP INN OUTP OUTN CMC VBN VBP VCN VCP VDD VSS} {

@@ -181,14 +181,7 @@ proc build_quantizer {dir} {
         [list AVDD [lmap child [list $sp $pp] {ara::ring_bottom [ara::ring_of $child AVDD]}]] \
         [list DVDD [list [ara::ring_bottom [ara::ring_of $lp DVDD]]]]
     set reach [ara::grid 0.5]
-    set columns [ara::riser_columns $routes $reach [ara::obstacles $c]]
-    set pins {}
-    foreach route $routes {
-        lassign $route net points
-        set extra [expr {[llength $points] == 1 ? $reach : 0}]
-        lassign [dict get $columns $net] x y1 y2
-        dict set pins $net [ara::riser top $net $x $points $extra [list $y1 $y2]]
-    }
+    set pins [ara::risers top $routes $reach [ara::obstacles $c]]
 
     # PORTS, in the schematic's order, and the preamp outputs, which the
     # quant bench probes, named in the top cell so that a layout fault keeps

@@ -196,7 +196,8 @@ quantizer stack their blocks one above the other, each centred on the
 cell's middle (``ara::stack``), and join them with
 third-metal risers (``ara::riser``). A riser drops onto a second-metal
 track by a via, or onto a guard ring's first metal by a via stack.
-``ara::riser_columns`` chooses the columns: a pair of nets stands mirrored
+``ara::risers`` draws the risers of a whole cell in the columns that
+``ara::riser_columns`` chooses: a pair of nets stands mirrored
 about the cell's middle, the others as near the middle as they fit, and a
 riser keeps a pitch from every other whose span it overlaps. Those with the
 least room choose first, so the cell follows changes of size in the

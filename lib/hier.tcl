@@ -232,3 +232,19 @@ proc ara::riser_columns {routes reach {obstacles {}}} {
     }
     return $placed
 }
+
+# Risers of every route, in the columns that ara::riser_columns chooses; a
+# riser with one point reaches past it, so that its pin has length.
+# Returns net -> what ara::riser returns for it.
+proc ara::risers {fragVar routes reach {obstacles {}}} {
+    upvar 1 $fragVar frag
+    set columns [ara::riser_columns $routes $reach $obstacles]
+    set pins {}
+    foreach route $routes {
+        lassign $route net points
+        set extra [expr {[llength $points] == 1 ? $reach : 0}]
+        lassign [dict get $columns $net] x y1 y2
+        dict set pins $net [ara::riser frag $net $x $points $extra [list $y1 $y2]]
+    }
+    return $pins
+}

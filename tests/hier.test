@@ -49,6 +49,19 @@ test riser-misses-track {a riser placed off its track is an error} -setup sky130
     message_of {ara::riser frag A 5000 [list [track -2000 2000 0]]}
 } -result {riser of A at 25 um misses its track}
 
+test risers-one-point-reaches {a riser with one point reaches past it; one with two ends at their vias} -setup sky130 -body {
+    set frag [ara::frag]
+    set half [expr {[ara::riser_width] / 2}]
+    set pins [ara::risers frag [list \
+        [list A [list [track -2000 2000 0] [track -2000 2000 4000]]] \
+        [list B [list [track -2000 2000 2000]]]] 100]
+    lassign [dict get $pins A] layer ax1 ay1 ax2 ay2
+    lassign [dict get $pins B] layer bx1 by1 bx2 by2
+    list [expr {$ay1 == 28 - $half && $ay2 == 4028 + $half}] \
+         [expr {$by1 == 2028 - $half - 100 && $by2 == 2028 + $half + 100}] \
+         [expr {$ax1 != $bx1}]
+} -result {1 1 1}
+
 test place-carries-tracks {a placed cell's tracks and rings move with it} -setup sky130 -body {
     set child [ara::guarded_device {ring ptap w 1 l 0.5}]
     set parent [ara::frag]
