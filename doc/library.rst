@@ -9,6 +9,18 @@ every kit. The library works in whole grid steps: a length that is not on
 the kit's grid is an error, never rounded. A kit with no table stops the
 build with a message naming the missing table.
 
+The build takes the kit from ``ARA_KIT``, which the Makefile sets from
+``KIT``, and stops with a message naming ``ARA_KIT`` when it is unset or
+empty. ``ara::kit_load`` refuses a table that lacks any key of
+``ara::required`` in ``lib/kit.tcl`` and names the key. That list holds
+every key that the library, the benches and the layout check read, so a
+new kit table must set them all, the MIM capacitance per area and per
+length of edge (``device(mim,carea)`` in F/um2 and ``device(mim,cperim)``
+in F/um) included. The unit tests take each key out of the SKY130 table in
+turn and expect the refusal, and they scan the sources for kit keys that
+the list lacks. Their made-up kit tables are all named ``nokit``, one
+folder each under ``tests/cases/kits/``.
+
 Primitives return a fragment, a dictionary of shapes, pins, tracks and
 devices. ``ara::emit`` paints it into a Magic cell and writes
 ``build/<kit>/gds/<cell>.gds``, ``build/<kit>/mag/<cell>.mag`` and

@@ -14,8 +14,10 @@ Kit and sizing tables
 ``xschem/xschemrc`` sources ``xschem/tables.tcl``. It loads the kit table
 ``kits/<kit>/rules.tcl`` with ``ara::kit_load`` from ``lib/kit.tcl`` and
 reads the sizing table ``kits/<kit>/sizes.tcl``. The kit is named by the
-environment variable ``ARA_KIT`` and is ``sky130`` when it is not set. The
-Makefile sets it from ``KIT``.
+environment variable ``ARA_KIT``, which the Makefile sets from ``KIT``.
+There is no default kit. When ``ARA_KIT`` is unset or empty, the netlist
+of a schematic with kit devices or table values stops with a message that
+names ``ARA_KIT``.
 
 The format of both symbols holds two ``@tcleval()`` tokens, one before the
 instance name and one after the nets, so the net names never pass through
@@ -61,7 +63,9 @@ is below the kit's MIM width (``rule(mim,width)``).
 
 Two more variables serve trials and tests. ``ARA_SIZES`` names a sizing
 table to use in place of the kit's own, and ``ARA_TABLES`` names a folder
-of kit tables in place of ``kits/``.
+of kit tables in place of ``kits/``. The tests name every made-up kit
+``nokit`` and keep each of its tables in a case folder of its own, such as
+``tests/cases/kits/relabel/nokit/``, which ``ARA_TABLES`` then names.
 
 Testbench devices and table values
 ----------------------------------
@@ -225,26 +229,28 @@ Tests
 
 ``tests/schematic.test`` runs in ``make unit``. The netlist that ``make``
 writes for the OTA must equal ``tests/cases/ota.spice``, which was written
-by hand from the circuit above. A run without ``ARA_KIT`` must give the
-same netlist. A test kit that is SKY130 with other model names, the prefix
-M and the finger parameter ng shows that all three come from the kit
-table. The OTA placed in a parent schematic gives the same subcircuit, and a net
-named ``D[1]`` reaches the netlist as it is. The other cases each break one
-table or instance and expect the message and no netlist: the kit
-``nokit``, a garbled kit name and kit table, a missing, garbled or
-incomplete sizing table, a missing role, each size one grid step past its
-limit and at it, and ``make`` itself on a missing role and on a netlist
-with a ``?`` from a stand-in for xschem. A device with ``table=ota`` in
-another schematic is sized from ``ota`` and an ``ara::sizevalue`` attribute
-gives the table's number. A ``table`` that names no dictionary, a missing
-entry and an entry that is not a number each stop the netlist.
+by hand from the circuit above. A run with ``ARA_KIT`` unset or empty must
+stop with the message that names it. The ``relabel`` table of ``nokit``,
+which is SKY130 with other model names, the prefix M and the finger
+parameter ng, shows that all three come from the kit table. The OTA placed
+in a parent schematic gives the same subcircuit, and a net named ``D[1]``
+reaches the netlist as it is. The other cases each break one table or
+instance and expect the message and no netlist: the kit ``nokit`` without a
+table, a garbled kit name, a garbled kit table (the ``broken`` case), a kit
+without a sizing table (``nosizes``), a missing, garbled or incomplete
+sizing table, a missing role, each size one grid step past its limit and at
+it, and ``make`` itself on a missing role and on a netlist with a ``?``
+from a stand-in for xschem. A device with ``table=ota`` in another
+schematic is sized from ``ota`` and an ``ara::sizevalue`` attribute gives
+the table's number. A ``table`` that names no dictionary, a missing entry
+and an entry that is not a number each stop the netlist.
 
 The netlists of ``quantizer`` and ``quantizer_split`` must equal
 ``tests/cases/quantizer.spice`` and ``tests/cases/quantizer_split.spice``,
 written by hand from the device lists of the Quantizer design note and the
 sizing table, and the study's copy must be ``quantizer_split`` under the
-cell's name. A role missing from either dictionary is named in the
-message. The MIM model and prefix come from the kit table (the relabel
-kit gives ``MC1 G1 A1 test_mim w=8 l=8``), a side of 1 um is taken, and a
-side of 0.995 um, 8.002 um or ``8u`` and a missing ``cap_unit`` each stop
-the netlist, ``make`` included.
+cell's name. A role missing from either dictionary is named in the message.
+The MIM model and prefix come from the kit table (the ``relabel`` table
+gives ``MC1 G1 A1 test_mim w=8 l=8``), a side of 1 um is taken, and a side
+of 0.995 um, 8.002 um or ``8u`` and a missing ``cap_unit`` each stop the
+netlist, ``make`` included.

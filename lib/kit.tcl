@@ -9,14 +9,16 @@ namespace eval ara {
     variable unit
 }
 
-# Keys every kit table must set; a table missing one stops the load.
+# Keys every kit table must set, which are all those that the library, the
+# benches and the layout check read. A table missing one stops the load.
 set ara::required {
     kit {magic_tech magicrc grid supply}
     layer {nwell poly polycont li mcon m1 via1 m2 via2 m3 via3 m4 mim mimcont
            n,diff n,diffcont n,gate p,diff p,diffcont p,gate
            ptap ptapcont ntap ntapcont}
     stack {metals vias}
-    device {n,model p,model n,wmin p,wmin n,lmin p,lmin mim,model prefix fingers}
+    device {n,model p,model n,wmin p,wmin n,lmin p,lmin mim,model mim,carea mim,cperim
+            prefix fingers}
     rule {diff,width diff,space diff,gate_ext poly,width poly,space poly,endcap
           poly,diff_space cont,size cont,space cont,diff_enc cont,diff_enc_dir
           cont,gate_space cont,tap_enc_dir polycont,poly_enc polycont,poly_enc_dir

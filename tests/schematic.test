@@ -1,15 +1,13 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 # Netlist a schematic with xschem as the Makefile does, into
-# build/test/schematic/NAME, with the kit variables given and no others.
-# Returns the exit status, the error lines and the netlist ("" if none).
+# build/test/schematic/NAME, with the kit variables given (ARA_KIT is
+# sky130 unless given) and no others. Returns the exit status, the error
+# lines and the netlist ("" if none).
 proc schematic_run {name {settings {}} {schematic ""}} {
-    if {$schematic eq ""} {
-        set schematic [file join $::project_dir xschem ota.sch]
+    if {![dict exists $settings ARA_KIT]} {
+        dict set settings ARA_KIT sky130
     }
-    set dir [file join $::project_dir build test schematic $name]
-    file delete -force $dir
-    file mkdir [file join $dir home .xschem]
     set variables {}
     foreach {key value} $settings {
         if {$key in {ARA_TABLES ARA_SIZES}} {
@@ -17,6 +15,17 @@ proc schematic_run {name {settings {}} {schematic ""}} {
         }
         lappend variables $key=$value
     }
+    schematic_netlist $name $variables $schematic
+}
+
+# The same with exactly the environment settings given (KEY=VALUE).
+proc schematic_netlist {name variables {schematic ""}} {
+    if {$schematic eq ""} {
+        set schematic [file join $::project_dir xschem ota.sch]
+    }
+    set dir [file join $::project_dir build test schematic $name]
+    file delete -force $dir
+    file mkdir [file join $dir home .xschem]
     lassign [run_program env -u ARA_KIT -u ARA_SIZES -u ARA_TABLES HOME=[file join $dir home] \
         {*}$variables xschem -n -s -q -x -r \
         --rcfile [file join $::project_dir xschem xschemrc] \
@@ -49,10 +58,14 @@ test schematic-ota {the OTA netlist that make writes equals the hand-written one
     spice_lines [read_file [file join $::project_dir build sky130 spice ota.spice]]
 } -result [spice_lines [read_file [case_file ota.spice]]]
 
-test schematic-default-kit {without ARA_KIT the schematic is netlisted for sky130} -body {
-    lassign [schematic_run default {}] code errors netlist
-    list $code $errors [spice_lines $netlist]
-} -result [list 0 {} [spice_lines [read_file [case_file ota.spice]]]]
+test schematic-default-kit {without ARA_KIT the netlist stops with a message naming it} -body {
+    lassign [schematic_netlist default {}] code errors netlist
+    list $code $errors [expr {$netlist ne ""}]
+} -result {1 {error: ota.sch: ARA_KIT is not set; it must name a kit, such as sky130} 0}
+
+test schematic-empty-kit {an empty ARA_KIT stops the netlist as an unset one does} -body {
+    schematic_error empty_kit {ARA_KIT {}}
+} -result {1 {error: ota.sch: ARA_KIT is not set; it must name a kit, such as sky130} 0}
 
 test schematic-hierarchy {the OTA placed in a parent schematic is sized as on its own} -body {
     lassign [schematic_run hierarchy {} [case_file schematic/ota_top.sch]] code errors netlist
@@ -68,10 +81,10 @@ test schematic-net-brackets {a net named D[1] reaches the netlist as it is} -bod
 } -result {0 {} {XM1 D[1] G S B sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2}}
 
 # NAMES FROM THE KIT TABLE
-# The relabel kit is SKY130 with other model names, instance prefix and
-# finger parameter.
+# The nokit table of the relabel case is SKY130 with other model names,
+# instance prefix and finger parameter.
 test schematic-kit-names {model, prefix and finger parameter come from the kit table} -body {
-    lassign [schematic_run relabel {ARA_TABLES kits ARA_KIT relabel}] code errors netlist
+    lassign [schematic_run relabel {ARA_TABLES kits/relabel ARA_KIT nokit}] code errors netlist
     set kinds [lsort -unique [lmap line [lindex [spice_lines $netlist] 1] {
         list [string index $line 0] [lindex $line 5] [lindex [split [lindex $line end] =] 0]
     }]]
@@ -88,12 +101,12 @@ test schematic-kit-garbled {a kit name that is not a plain word stops the netlis
 } -result {1 {error: ota.sch: kit name '../kits/sky130' is not a plain word} 0}
 
 test schematic-kit-broken {a kit table that is not valid Tcl stops the netlist} -body {
-    schematic_error kit_broken {ARA_TABLES kits ARA_KIT broken}
-} -match glob -result {1 {error: ota.sch: kit 'broken': its table does not load: *} 0}
+    schematic_error kit_broken {ARA_TABLES kits/broken ARA_KIT nokit}
+} -match glob -result {1 {error: ota.sch: kit 'nokit': its table does not load: *} 0}
 
 test schematic-no-sizes {a kit without a sizing table stops the netlist} -body {
-    schematic_error no_sizes {ARA_TABLES kits ARA_KIT nosizes}
-} -result {1 {error: ota.sch: kit 'nosizes' has no sizing table: nosizes/sizes.tcl is missing from kits/} 0}
+    schematic_error no_sizes {ARA_TABLES kits/nosizes ARA_KIT nokit}
+} -result {1 {error: ota.sch: kit 'nokit' has no sizing table: nokit/sizes.tcl is missing from nosizes/} 0}
 
 test schematic-sizes-absent {a sizing table given in ARA_SIZES that does not exist stops the netlist} -body {
     sizes_error absent
@@ -258,7 +271,7 @@ test schematic-quantizer-split-missing-role {a role missing from the quantizer_s
 
 # MIM UNITS
 test schematic-mim-kit-names {the MIM model and the prefix come from the kit table} -body {
-    lassign [schematic_run quantizer_relabel {ARA_TABLES kits ARA_KIT relabel} \
+    lassign [schematic_run quantizer_relabel {ARA_TABLES kits/relabel ARA_KIT nokit} \
         [file join $::project_dir xschem quantizer.sch]] code errors netlist
     list $code $errors [device_line $netlist MC1] [device_line $netlist MC2]
 } -result {0 {} {MC1 G1 A1 test_mim w=8 l=8} {MC2 G2 A2 test_mim w=8 l=8}}

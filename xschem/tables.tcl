@@ -18,17 +18,17 @@ proc ara::ReadSizes {ara_sizes_path} {
     return $out
 }
 
-# ARA_KIT names the kit, sky130 unless set. ARA_SIZES names another sizing
+# ARA_KIT names the kit and has no default. ARA_SIZES names another sizing
 # table, to try sizes without editing the kit's own. ARA_TABLES names
 # another folder of kit tables, which the tests use for kits of their own.
 proc ara::load_tables {} {
     global env
     variable root
     variable sizes
-    set name sky130
-    if {[info exists env(ARA_KIT)] && $env(ARA_KIT) ne ""} {
-        set name $env(ARA_KIT)
+    if {![info exists env(ARA_KIT)] || $env(ARA_KIT) eq ""} {
+        error "ARA_KIT is not set; it must name a kit, such as sky130"
     }
+    set name $env(ARA_KIT)
     set folder [file join $root kits]
     if {[info exists env(ARA_TABLES)] && $env(ARA_TABLES) ne ""} {
         set folder [file normalize $env(ARA_TABLES)]

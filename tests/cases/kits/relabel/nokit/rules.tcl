@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. .. .. .. kits sky130 rules.tcl]
+source [file join [file dirname [info script]] .. .. .. .. .. kits sky130 rules.tcl]
 
 # names unlike SKY130's, to show where the netlist takes them from
 set device(n,model)   test_nfet

@@ -1,0 +1,3 @@
+# The SKY130 table without the MIM area capacitance.
+source [file join [file dirname [info script]] .. .. .. .. .. kits sky130 rules.tcl]
+unset device(mim,carea)

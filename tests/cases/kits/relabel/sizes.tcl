@@ -1,1 +1,0 @@
-source [file join [file dirname [info script]] .. .. .. .. kits sky130 sizes.tcl]
