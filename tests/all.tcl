@@ -56,6 +56,8 @@ proc runner::word {text} {
 # keeps the actual result. tcltest compares the output and error output of
 # a test, where it checks them, and then its result. A test that fails on
 # its result alone has made each comparison, and only the last has failed.
+# A failed error code is not recorded, so a test that checks one is never
+# taken for a listed miss.
 # A test stopped by its setup or by a wrong return code never compares its
 # result. A test with a match mode of its own is not recorded, so it cannot
 # be a listed miss.
@@ -90,6 +92,9 @@ proc runner::Test {name description args} {
             if {[dict exists $args $option]} {
                 incr comparisons
             }
+        }
+        if {[dict exists $args -errorCode]} {
+            set comparisons 0
         }
     }
     foreach count {Failed Passed} {

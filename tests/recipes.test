@@ -35,7 +35,7 @@ test runner-listed {listed misses that give their listed results pass the run} -
 # as the word that the listed case's known misses hold for it.
 test runner-faults {a listed test that fails otherwise, passes, is skipped or is absent fails the run} -body {
     runner_run faults
-} -result {1 {{all.tcl: Total 8 Passed 1 Skipped 1 Failed 6} {FAILED: fault-other-result returned {0 other}, not its listed miss {0 wrong}} {FAILED: fault-error is a listed miss but failed in another way} {FAILED: listed miss fault-passes passes now: take it off the known misses} {FAILED: fault-unlisted returned {0 wrong}} {FAILED: fault-setup is a listed miss but failed in another way} {FAILED: fault-cleanup is a listed miss but failed in another way} {FAILED: listed miss fault-skipped was skipped} {FAILED: fault-lines returned "first \"line\"\nsecond \\ line"} {error: listed miss fault-absent names no test that ran} {TESTS FAILED}}}
+} -result {1 {{all.tcl: Total 9 Passed 1 Skipped 1 Failed 7} {FAILED: fault-other-result returned {0 other}, not its listed miss {0 wrong}} {FAILED: fault-error is a listed miss but failed in another way} {FAILED: listed miss fault-passes passes now: take it off the known misses} {FAILED: fault-unlisted returned {0 wrong}} {FAILED: fault-setup is a listed miss but failed in another way} {FAILED: fault-cleanup is a listed miss but failed in another way} {FAILED: listed miss fault-skipped was skipped} {FAILED: fault-lines returned "first \"line\"\nsecond \\ line"} {FAILED: fault-error-code is a listed miss but failed in another way} {error: listed miss fault-absent names no test that ran} {TESTS FAILED}}}
 
 # The brace case holds a line that no braced result can quote.
 test runner-garbled {each garbled known-misses list stops the run before any test} -body {

@@ -33,3 +33,7 @@ tcltest::test fault-skipped {a listed test that is skipped} -constraints knownBu
 tcltest::test fault-lines {a failing test of two lines that is not listed} -body {
     return "first \"line\"\nsecond \\ line"
 } -result {first "line"}
+
+tcltest::test fault-error-code {a listed test that stops with its listed message and another error code} -body {
+    error {0 wrong} {} {ARA OTHER}
+} -returnCodes error -errorCode {ARA LISTED} -result {0 right}
