@@ -10,7 +10,11 @@ if {[catch {
             error "$name is not set"
         }
     }
-    set status [ara::verify::main $env(ARA_KIT) $env(ARA_LAYOUTS) $env(ARA_RUN)]
+    set exempt [file join $verify_dir exempt]
+    if {[info exists env(ARA_EXEMPT)]} {
+        set exempt $env(ARA_EXEMPT)
+    }
+    set status [ara::verify::main $env(ARA_KIT) $env(ARA_LAYOUTS) $env(ARA_RUN) $exempt]
 } message]} {
     puts "error: $message"
     set status 1

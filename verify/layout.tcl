@@ -2,8 +2,10 @@ namespace eval ara::verify {
     variable patterns {dpair_* mirror_* caparray_*}
     variable keys {ptap ptapcont ntap ntapcont nwell n,diff n,diffcont n,gate
                    p,diff p,diffcont p,gate mim mimcont}
+    variable device_keys {n,gate p,gate mim}
     variable sections
     variable run
+    variable exempt {}
     variable failed 0
 }
 
@@ -508,8 +510,9 @@ proc ara::verify::rects_of {view keys} {
     ara::verify::union [concat {*}[lmap key $keys {dict get $view $key}]]
 }
 
-# Failures of one matched cell, each without the instance name.
-proc ara::verify::check_cell {cell} {
+# Failures of one cell, each without the instance name. Every cell gets the
+# ring rule; a matched cell also gets the dummy, array and rail rules.
+proc ara::verify::check_cell {cell matched} {
     set view [ara::verify::drawn $cell]
     set transistors {}
     foreach type {n p} {
@@ -547,6 +550,10 @@ proc ara::verify::check_cell {cell} {
             lappend failures "no closed $tap ring around its devices (open on the $side side)"
         }
     }
+    if {!$matched} {
+        return $failures
+    }
+
     # Dummies are told by node name, and Magic gives a label's name to
     # every node that carries it, wired together or not.
     set rails {}
@@ -719,6 +726,21 @@ proc ara::verify::matched {cell} {
     return 0
 }
 
+# Whether the paint of a cell itself, without its children, holds a
+# transistor gate or a MIM unit.
+proc ara::verify::paints_devices {cell} {
+    variable device_keys
+    variable sections
+    load $cell -silent
+    set layers [ara::verify::saved $cell]
+    foreach key $device_keys {
+        if {[dict exists $layers $sections($key)]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc ara::verify::report {line} {
     variable failed
     if {[string match "FAIL *" $line] || [string match "error: *" $line]} {
@@ -727,35 +749,43 @@ proc ara::verify::report {line} {
     puts $line
 }
 
-# Check every matched instance under a cell, reading each matched cell once.
+# Judge every instance under a cell, the cell included, reading each cell
+# once. Returns how many instances were judged.
 proc ara::verify::walk {cell path resultsVar} {
     upvar 1 $resultsVar results
-    if {[ara::verify::matched $cell]} {
-        if {![info exists results($cell)]} {
-            set results($cell) [ara::verify::check_cell $cell]
+    if {![info exists results($cell)]} {
+        if {[ara::verify::matched $cell]} {
+            set results($cell) [list 1 [ara::verify::check_cell $cell 1]]
+        } elseif {[ara::verify::paints_devices $cell]} {
+            set results($cell) [list 1 [ara::verify::check_cell $cell 0]]
+        } else {
+            set results($cell) {0 {}}
         }
-        foreach failure $results($cell) {
+    }
+    lassign $results($cell) judged failures
+    if {$judged} {
+        foreach failure $failures {
             ara::verify::report "FAIL $path: $failure"
         }
-        if {[llength $results($cell)] == 0} {
+        if {[llength $failures] == 0} {
             ara::verify::report "checked $path"
         }
-        return 1
     }
+
     load $cell -silent
     select top cell
     set children [lmap instance [lsort [instance list children]] {
         list $instance [instance list celldef $instance]
     }]
-    set found 0
     foreach pair $children {
         lassign $pair instance child
-        incr found [ara::verify::walk $child $path/$instance results]
+        incr judged [ara::verify::walk $child $path/$instance results]
     }
-    return $found
+    return $judged
 }
 
 proc ara::verify::check_file {path} {
+    variable exempt
     if {![file exists $path]} {
         error "layout $path does not exist"
     }
@@ -776,12 +806,17 @@ proc ara::verify::check_file {path} {
         if {[llength $missing]} {
             error "Magic did not read cells [join $missing {, }]"
         }
-        set found 0
+        set judged 0
         foreach top [ara::verify::top_cells $cells] {
-            incr found [ara::verify::walk $top $top results]
+            incr judged [ara::verify::walk $top $top results]
         }
-        if {$found == 0} {
-            ara::verify::report "no matched primitive in [file tail $path]"
+        set name [file tail $path]
+        if {$judged && [dict exists $exempt $name]} {
+            ara::verify::report "FAIL $name: judged by the check, so its exempt entry is stale"
+        } elseif {!$judged && [dict exists $exempt $name]} {
+            ara::verify::report "exempt $name: [dict get $exempt $name]"
+        } elseif {!$judged} {
+            ara::verify::report "FAIL $name: no rule judges this layout"
         }
     } message]
 
@@ -802,10 +837,42 @@ proc ara::verify::check_file {path} {
     }
 }
 
+# Layouts that no rule may judge, as file name -> reason. Each line holds a
+# layout's file name and then its reason; '#' starts a comment line.
+proc ara::verify::read_exempt {path} {
+    if {[catch {open $path} in]} {
+        error "exempt list $path cannot be read"
+    }
+    set text [read $in]
+    close $in
+    set entries {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set where "exempt list $path, line $number"
+        if {![regexp {^([^\s/]+\.gds)(?:\s+(.*))?$} $line -> name reason]} {
+            error "$where does not begin with the file name of a layout: '$line'"
+        }
+        if {$reason eq ""} {
+            error "$where gives no reason for $name"
+        }
+        if {[dict exists $entries $name]} {
+            error "$where lists $name a second time"
+        }
+        dict set entries $name $reason
+    }
+    return $entries
+}
+
 # Check every layout; returns 0 when all pass.
-proc ara::verify::main {kit layouts run_folder} {
+proc ara::verify::main {kit layouts run_folder exempt_list} {
     variable run
     variable failed
+    variable exempt
     set failed 0
     ara::kit_load $kit
     set tech [ara::kitvalue kit magic_tech]
@@ -815,6 +882,7 @@ proc ara::verify::main {kit layouts run_folder} {
     if {[llength $layouts] == 0} {
         error "no layout to check"
     }
+    set exempt [ara::verify::read_exempt $exempt_list]
     file mkdir $run_folder
     set run [file normalize $run_folder]
     units internal
