@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 4
+timestamp 0
+<< metal1 >>
+rect 0 0 4 4
+rect 1 0 4 4
+<< end >>
