@@ -57,6 +57,16 @@ test quant-misses-void {a sample that printed no resolved figure fails} -body {
     message_of {misses_of void.json}
 } -match glob -result {*slow_hot_sample_1/run.log has no single resolved figure}
 
+# Each case below has a folder of its own, because the script reads the run
+# folders beside the report.
+test quant-misses-no-seed {a sample whose deck has no seed line fails} -body {
+    message_of {misses_of no_seed/report.json}
+} -match glob -result {*no_seed/spec/quant/tt_sample_1/run.sp sets no seed}
+
+test quant-misses-not-binary {a sample that printed resolved = 0.5 fails} -body {
+    message_of {misses_of resolved_half/report.json}
+} -match glob -result {*resolved_half/spec/quant/tt_sample_1/run.log: resolved = 0.5 is neither 0 nor 1}
+
 test quant-misses-script-fails {the script exits 1 with its message on a garbled report} -body {
     lassign [run_program tclsh [file join $::project_dir benches quant_misses.tcl] \
         [case_file quant_misses/garbled.json]] code output

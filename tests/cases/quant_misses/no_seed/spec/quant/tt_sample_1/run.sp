@@ -1,0 +1,2 @@
+* run at tt
+.param MC_MM_SWITCH=1

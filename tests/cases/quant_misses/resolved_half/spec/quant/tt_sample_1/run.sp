@@ -1,0 +1,3 @@
+* run at tt
+.param MC_MM_SWITCH=1
+.option seed=11 
