@@ -11,9 +11,10 @@ set ota_nominal {
 
 # Run the built ota deck on a stand-in OTA from tests/cases/ota_bench, with
 # the supply and the stand-in's values as parameters after the title line,
-# where signoff puts its own. Returns the exit status, the figures
-# printed and the whole output.
-proc ota_run {name files {params {}}} {
+# where signoff puts its own, and with a planted bug from the same folder
+# patched into this copy if one is named. Returns the exit status, the
+# figures printed and the whole output.
+proc ota_run {name files {params {}} {bug ""}} {
     set deck [file join $::project_dir build sky130 benches ota_tb.spice]
     set dir [file join $::project_dir build test ota_bench $name]
     file delete -force $dir
@@ -29,6 +30,13 @@ proc ota_run {name files {params {}}} {
     }
     puts $out [join [deck_body $lines] \n]
     close $out
+    if {$bug ne ""} {
+        lassign [run_program patch -s [file join $dir run.sp] [case_file [file join ota_bench $bug]]] \
+            code output
+        if {$code != 0} {
+            error "$bug does not apply to the ota deck: $output"
+        }
+    }
 
     set here [pwd]
     cd $dir
@@ -44,8 +52,8 @@ proc ota_run {name files {params {}}} {
 }
 
 # Status and the figures rounded to the digits that the stand-in fixes.
-proc ota_figures {name files {params {}}} {
-    lassign [ota_run $name $files $params] status figures
+proc ota_figures {name files {params {}} {bug ""}} {
+    lassign [ota_run $name $files $params $bug] status figures
     set digits {dc_gain_db %.2f swing_neg_v %.3f swing_pos_v %.3f tail_v %.3f vocm_v %.3f
         ugb_mhz %.3f phase_margin_deg %.1f supply_ua %.3f}
     set rounded {}
@@ -66,6 +74,36 @@ proc ota_error {name files {params {}}} {
 test ota-bench-standin {a stand-in with edges -0.8 V and +1.0 V prints the hand values} -body {
     ota_figures standin ota_tanh.spice
 } -result {0 {dc_gain_db 80.00 swing_neg_v -0.800 swing_pos_v 1.000 tail_v 0.350 vocm_v 0.900 ugb_mhz 2.653 phase_margin_deg 90.0 supply_ua 1.300}}
+
+# TWO POLES
+# A second pole at p2 = 4 MHz above p1 = 265.258 Hz. Far above p1 the
+# unity-gain frequency fu solves (a0 p1 / fu)^2 = 1 + (fu / p2)^2, so
+# x = fu / p2 solves x^2 (1 + x^2) = (2.652582 MHz / 4 MHz)^2 = 0.439770,
+# which gives x = 0.574908 and fu = 2.29963 MHz. The margin is
+# 180 - atan(fu / p1) - atan(fu / p2) = 90.0066 - 29.8949 = 60.11 degrees.
+# The second pole at 2 MHz or 8 MHz would give 46.2 or 72.5 degrees, and
+# the phase read at the one-pole 2.653 MHz would give 56.5 degrees.
+test ota-bench-two-pole {a second pole at 4 MHz prints the hand-worked unity-gain frequency and margin} -body {
+    ota_figures two_pole ota_two_pole.spice {pole2 4e6}
+} -result {0 {dc_gain_db 80.00 swing_neg_v -0.800 swing_pos_v 1.000 tail_v 0.350 vocm_v 0.900 ugb_mhz 2.300 phase_margin_deg 60.1 supply_ua 1.300}}
+
+# At p2 = 8 MHz, x^2 (1 + x^2) = 0.109943 gives x = 0.316153, so
+# fu = 2.52922 MHz and the margin is 90.0060 - 17.5443 = 72.46 degrees.
+test ota-bench-two-pole-far {a second pole at 8 MHz prints its own hand values} -body {
+    lassign [ota_figures two_pole_far ota_two_pole.spice {pole2 8e6}] status figures
+    list $status [dict get $figures ugb_mhz] [dict get $figures phase_margin_deg]
+} -result {0 2.529 72.5}
+
+# phase_at_6db.patch reads the phase where the gain is 6 dB, at 1.329 MHz
+# on one pole and 1.267 MHz on the two poles above. On one pole the phase
+# is still -90 degrees there, so only the two-pole stand-in shows the bug,
+# with 180 - atan(1.267 MHz / p1) - atan(1.267 MHz / 4 MHz) = 72.4 degrees.
+test ota-bench-phase-planted {a phase read at the wrong frequency shows on two poles only} -body {
+    lassign [ota_figures planted_one_pole ota_tanh.spice {} phase_at_6db.patch] one_status one
+    lassign [ota_figures planted_two_pole ota_two_pole.spice {pole2 4e6} phase_at_6db.patch] \
+        two_status two
+    list $one_status [dict get $one phase_margin_deg] $two_status [dict get $two phase_margin_deg]
+} -result {0 90.0 0 72.4}
 
 # UNEQUAL EDGES
 test ota-bench-mirror {the mirrored stand-in gives its edges the other way round} -body {
