@@ -308,6 +308,20 @@ side, so its gain is ``a0 (1 - (vod / v)^2)`` and its edges follow from
 - ``make`` fails and leaves no deck for a missing table value and for a
   ``?`` line
 
+The phase margin needs a second pole to mean anything, because on one pole
+the phase is -90 degrees at every frequency well above the pole. A second
+stand-in puts an RC between its output difference and its output stage,
+which gives the gain ``a0 / ((1 + jf/p1) (1 + jf/p2))``:
+
+- p2 = 4 MHz prints 2.300 MHz and 60.1 degrees, and p2 = 8 MHz prints
+  2.529 MHz and 72.5 degrees, the values worked out by hand in the test
+- p2 = 2 MHz would give 46.2 degrees, and a phase read at 2.653 MHz, the
+  one-pole unity-gain frequency, 56.5 degrees
+
+A planted bug (``tests/cases/ota_bench/phase_at_6db.patch``) makes the deck
+read the phase where the gain is 6 dB. The one-pole stand-in still prints
+90.0 degrees with it, while the two-pole stand-in prints 72.4 degrees.
+
 A dip below 60 dB that is narrower than one step of the walk and falls
 between two steps is not seen. The stand-in with a 22 mV dip at 0.5 V
 prints 0.875 V for the upper edge, where 0.489 V is right. The case stays
@@ -527,6 +541,20 @@ taken. A source or a device total left out of the output, a value that is
 not a number, a missing total and a device that the netlist does not hold
 each stop it. On level-1 stand-ins, whose channel noise is 8kT gm/3, it
 gives 1.02 uV rms of thermal noise, the hand value from the devices' gm.
+
+The flicker part is checked against the model card. We take one
+``sky130_fd_pr__nfet_01v8`` (W = 6 um, L = 3 um, one finger) at 0.8 V on
+the gate and 20 mV on the drain at 27 C, where its bin
+(``nshort_model.11``, run by ngspice as BSIM4v5) has ``fnoimod = 1``,
+``noia`` = 2.5e42, ``noib = noic = 0`` and ``ef`` = 0.84. Worked out by
+hand from the card and the operating point that the same run prints, its
+drain current flicker density at 10 Hz is 2.330e-22 A^2/Hz. The test's
+comment gives every step. The noise analysis of that device alone must
+come within 5 % of the hand value. A linear stand-in OTA holding the same
+device adds 10 kOhm times its drain current to its input. The script
+must report its OTA flicker noise within 5 % of the hand density
+integrated from 1 Hz to 1 kHz, 1.4266 uV rms. These runs load the tt
+corner of the kit's combined library.
 
 Quantizer bench
 ---------------
