@@ -322,6 +322,11 @@ A planted bug (``tests/cases/ota_bench/phase_at_6db.patch``) makes the deck
 read the phase where the gain is 6 dB. The one-pole stand-in still prints
 90.0 degrees with it, while the two-pole stand-in prints 72.4 degrees.
 
+The deck reads the phase at the first frequency where the gain falls to
+0 dB. A stand-in with a resonance at 20 MHz (Q = 20) falls through 0 dB at
+2.70 MHz and again at 21.11 MHz, where the margin is -65.2 degrees, and
+the deck prints 89.6 degrees. The case stays in as a miss.
+
 A dip below 60 dB that is narrower than one step of the walk and falls
 between two steps is not seen. The stand-in with a 22 mV dip at 0.5 V
 prints 0.875 V for the upper edge, where 0.489 V is right. The case stays

@@ -105,6 +105,18 @@ test ota-bench-phase-planted {a phase read at the wrong frequency shows on two p
     list $one_status [dict get $one phase_margin_deg] $two_status [dict get $two phase_margin_deg]
 } -result {0 90.0 0 72.4}
 
+# A resonance at fres = 20 MHz with qres = 20 lifts the gain 8.47 dB above
+# the one-pole line at fres. The gain falls through 0 dB at 2.7018 MHz,
+# rises through it at 18.603 MHz and falls again at 21.110 MHz, where the
+# phase is -atan(f / p1) - atan2(f / (qres fres), 1 - (f / fres)^2) =
+# -90.00 - 155.17 = -245.17 degrees. The least margin over the falling
+# crossings is therefore -65.2 degrees, and a unity-gain loop around this
+# stand-in oscillates. The deck reads the first crossing only.
+test ota-bench-two-crossings {a gain that falls through 0 dB twice prints the least margin} -body {
+    lassign [ota_figures two_crossings ota_resonant.spice {fres 20e6 qres 20}] status figures
+    list $status [dict get $figures phase_margin_deg]
+} -result {0 -65.2}
+
 # UNEQUAL EDGES
 test ota-bench-mirror {the mirrored stand-in gives its edges the other way round} -body {
     ota_figures mirror ota_tanh.spice {vneg 1.0540925534 vpos 0.8432740427}
