@@ -105,7 +105,7 @@ check-layout: prims ota quantizer
 	@mkdir -p $(BUILD)/check
 	@ARA_KIT=$(KIT) ARA_RUN=$(BUILD)/check ARA_LAYOUTS="$$(echo $(BUILD)/gds/*.gds)" \
 		$(MAGIC) verify/check_layout.tcl < /dev/null > $(BUILD)/check.log 2>&1; status=$$?; \
-		grep -E '^(FAIL|error|checked|no matched|LAYOUT CHECK)' $(BUILD)/check.log; \
+		grep -E '^(FAIL|error|checked|exempt|LAYOUT CHECK)' $(BUILD)/check.log; \
 		last=$$(tail -n 1 $(BUILD)/check.log); \
 		[ "$$last" != "LAYOUT CHECK FAIL" ] || exit 1; \
 		[ "$$last" = "LAYOUT CHECK PASS" ] || { tail -n 3 $(BUILD)/check.log; \

@@ -1,10 +1,11 @@
 set verify_dir [file dirname [file normalize [info script]]]
-lappend auto_path [file join [file dirname $verify_dir] lib]
-package require aralayout
-source [file join $verify_dir layout.tcl]
 
 set status 1
 if {[catch {
+    lappend auto_path [file join [file dirname $verify_dir] lib]
+    package require aralayout
+    source [file join $verify_dir layout.tcl]
+
     foreach name {ARA_KIT ARA_LAYOUTS ARA_RUN} {
         if {![info exists env($name)]} {
             error "$name is not set"
