@@ -170,3 +170,153 @@ Second review of the plan
        and 0.6 % low. On the drawn arrays every ratio is slightly low, by
        at most 0.130 % (``caparray_1248`` D/A at fast_cold), so the row is
        met at every corner.
+
+Review of the first blocks
+--------------------------
+
+The library, the primitives, the OTA and the quantizer were reviewed as
+built on SKY130. Rows for findings that a later issue mends name the part
+of that issue that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - Each PMOS folding source carries 0.65 uA against a 0.9 uA tail. On
+       a large step one input device takes the whole tail, its folding
+       node falls from 1.42 V to 0.23 V, and only the 0.2 uA sink pulls
+       that output, so integrator 1 slews at 0.55 V/us at slow_hot against
+       1 V/us.
+     - serious
+     - Each folding source carries at least 1.2 times the tail current.
+     - Not yet covered. The OTA and quantizer repair issue, part 1 (OTA
+       currents), and part 2 (the ``ota`` bench's transient with its slew
+       and settling rows).
+   * - LR-2
+     - At fast_cold every +-1 mV decision comes out inverted while the
+       preamp output has the right sign, and the +-3 mV row passes with
+       almost no margin on ideal 2 ns edges and a 40 ns gap.
+     - serious
+     - Find and mend the mechanism (the strobe apart from the edge that
+       opens the sampling switches, smaller latch inputs); the ``quant``
+       bench runs with a 20 ns gap and 5 ns edges.
+     - Not yet covered. The OTA and quantizer repair issue, part 3, and
+       the bias and clock issue, part 5 (phases from ``clockgen``).
+   * - LR-3
+     - The layout check judged only cells named ``dpair_*``, ``mirror_*``
+       or ``caparray_*``. 12 of 29 layouts were judged by nothing, and a
+       test held that a guard cell with its ring wiped passes.
+     - serious
+     - The ring rule judges every cell whose own paint holds a device, at
+       any depth; the dummy rules stay on cells named as matched
+       primitives, wherever they are placed; a layout that no rule judges
+       fails unless ``verify/exempt`` gives its reason.
+     - ``tests/layout_check.test``: the wiped guard ring fails
+       (``layout-check-unmatched``), a transmission gate with a side of
+       either ring removed fails (``layout-check-tgate-ring``), and so do
+       a block of the OTA and of the quantizer with a ring side removed
+       inside the block's GDS (``layout-check-ota-block``,
+       ``layout-check-quantizer-block``). A layout without a device fails
+       unless exempt, and a stale or garbled exempt entry fails
+       (``layout-check-exempt*``). ``make check-layout`` judges every
+       built layout. Four weaknesses stay as listed misses
+       (``layout-check-miss-*``, Layout check, Limits).
+   * - LR-4
+     - ``make unit`` and ``make check-layout`` trusted Magic's exit
+       status, which is 0 when a script stops at top level; a garbled line
+       in the list of known misses gave exit 0 with no verdict.
+     - serious
+     - Both recipes pass only when the last line of their log is exactly
+       their verdict; both scripts run their top level under ``catch``.
+       Each known miss holds the wrong result it gives.
+     - ``tests/recipes.test`` runs the project's own Makefile on copies
+       with a garbled misses line and with stand-in scripts that stop,
+       before and after the verdict, and each recipe fails
+       (``recipe-unit-garbled``, ``recipe-unit-stops``,
+       ``recipe-layout-stops`` and others). The runner's own cases
+       (``runner-*``) show that a listed miss with another result fails.
+   * - LR-5
+     - ``ara::guard_ring`` around a finished primitive put the new ring's
+       n-well 0.105 um from the old p-tap ring against 0.13 um (nwell.1,
+       diff/tap.10).
+     - serious
+     - LIB-LR5-FIX
+     - LIB-LR5-COVER
+   * - LR-6
+     - Cutting the input pair to 0.15 um takes the folding-node
+       resistance from 3.46 MOhm to 1.64 MOhm at slow_hot, about 6 dB,
+       because the PMOS source loads that node 3.85 times more than the
+       designed input device. The gain stays near 65.7 dB, and would stay
+       near 70 dB even with a perfect source, so the gain row holds.
+     - serious
+     - None that keeps the design. The fault stays open with this
+       analysis, and the PMOS sources get more headroom.
+     - Open in ``signoff/pending`` (``short_input_pair``). The OTA and
+       quantizer repair issue, part 4, records the analysis and three
+       attempts on the new OTA.
+   * - LR-7
+     - A one-row ABBA pair put both end dummies and the extra drain
+       column on DP: the extracted ``dpair_n_abba`` gave DP 1.12 um2 of
+       drain junction against 0.56 um2 on DN.
+     - moderate
+     - LIB-LR7-FIX
+     - LIB-LR7-COVER
+   * - LR-8
+     - ``mirror`` accepted an output on its own source net and shrank its
+       ports to IN VSS.
+     - moderate
+     - An output on the reference or source net, or two outputs on one
+       net, is an error naming the parameter.
+     - LIB-LR8-COVER
+   * - LR-9
+     - Test tables were loaded as kits named broken, nosizes, partial and
+       relabel, an unset ARA_KIT meant sky130 in the schematic tables, and
+       a table without the MIM capacitance keys loaded.
+     - moderate
+     - Every made-up kit is ``nokit``, one table to a folder; an unset
+       ARA_KIT stops the schematic tables and the Magic build; the loader
+       requires ``device(mim,carea)`` and ``device(mim,cperim)``.
+     - ``tests/kit.test`` (``kit-mim-area``, ``kit-mim-perimeter``,
+       ``kit-every-key``, ``kit-keys-read``, ``kit-build-unset``) and
+       ``tests/schematic.test`` (``schematic-default-kit``,
+       ``schematic-empty-kit``).
+   * - LR-10
+     - The bench document still said the quantizer was not drawn, the
+       schematic document gave M5 and M6 a length of 2 um against 6 um,
+       and tables named "the build of the commit that added this section"
+       instead of a run.
+     - moderate
+     - Superseded sections point to the current one, and each table of
+       figures names its commit and report.
+     - DOC-LR10-COVER
+   * - LR-11
+     - Phase margin was tested only on a one-pole stand-in, where a phase
+       read at the wrong frequency still gives 90 degrees, and the flicker
+       part of the noise only as greater than zero.
+     - moderate
+     - A two-pole stand-in with a hand-worked margin, and the flicker
+       density of one kit device against its model card.
+     - ``tests/ota_bench.test``: a second pole at 4 MHz prints 2.300 MHz
+       and 60.1 degrees, the hand values (``ota-bench-two-pole``), one at
+       8 MHz prints 72.5 degrees, and a planted patch that reads the phase
+       at 6 dB shows only on two poles (``ota-bench-phase-planted``).
+       ``tests/ota_noise.test``: one nfet_01v8 (6 um by 3 um) gives
+       2.330e-22 A2/Hz at 10 Hz against the hand value from its card
+       within 5 % (``noise-flicker-hand``), and the noise script's
+       flicker integral matches the hand density over 1 Hz to 1 kHz
+       (``noise-flicker-integral``). A resonance that crosses 0 dB twice
+       stays a listed miss (``ota-bench-two-crossings``).
+   * - LR-12
+     - The testbench's tanh common-mode source of gain 1000 switched CMC
+       between the rails in a transient.
+     - moderate
+     - Transient benches use a linear controlled source or the real
+       switched-capacitor network.
+     - Not yet covered. The OTA and quantizer repair issue, part 2, and
+       the integrator issue, parts 1 and 2.
