@@ -114,6 +114,44 @@ proc ara::bbox {frag {layers {}}} {
     list $bx1 $by1 $bx2 $by2
 }
 
+# Bounding box of the shapes, pins and tracks on some layers, or "" when
+# there are none. Placed instances are not looked into.
+proc ara::layer_box {frag layers} {
+    set box ""
+    foreach key {shapes pins tracks} {
+        foreach item [dict get $frag $key] {
+            if {$key eq "shapes"} {
+                lassign $item layer x1 y1 x2 y2
+            } else {
+                lassign $item net layer x1 y1 x2 y2
+            }
+            if {$layer in $layers} {
+                set box [ara::enclose $box [list $x1 $y1 $x2 $y2]]
+            }
+        }
+    }
+    return $box
+}
+
+# Smallest rectangle holding every rectangle given; "" entries are skipped.
+proc ara::enclose {args} {
+    set out ""
+    foreach rect $args {
+        if {$rect eq ""} {
+            continue
+        }
+        if {$out eq ""} {
+            set out $rect
+            continue
+        }
+        lassign $out bx1 by1 bx2 by2
+        lassign $rect x1 y1 x2 y2
+        set out [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                      [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+    }
+    return $out
+}
+
 # Apply x' = sx*x + dx, y' = sy*y + dy to every rectangle of a fragment.
 proc ara::transform {frag sx sy dx dy} {
     set out $frag

@@ -34,12 +34,93 @@ proc ara::ring {fragVar kind inner outer} {
     }
 }
 
+# What a ring keeps its distance from, by the layers that carry it.
+set ara::ring_groups {
+    ndiff {n,diff n,diffcont n,gate}
+    pdiff {p,diff p,diffcont p,gate}
+    ptap  {ptap ptapcont}
+    ntap  {ntap ntapcont}
+    nwell {nwell}
+}
+
+# Least distance from each layer group inside a ring to its tap band. An
+# ntap ring's n-well reaches inwards by ntap_enc and stays a well of its
+# own, because a well inside may be biased from another net.
+proc ara::ring_keepout {kind} {
+    set enc [ara::r nwell,ntap_enc]
+    set tap [ara::r tap,diff_space]
+    switch -- $kind {
+        ptap {
+            dict create nwell [ara::r nwell,ptap_space] \
+                ndiff $tap pdiff $tap ptap $tap ntap $tap
+        }
+        ntap {
+            dict create ptap [expr {[ara::r nwell,ptap_space] + $enc}] \
+                ndiff [expr {[ara::r nwell,ndiff_space] + $enc}] \
+                nwell [expr {[ara::r nwell,space] + $enc}] pdiff $tap ntap $tap
+        }
+        nwell {
+            dict create pdiff $tap ntap $tap
+        }
+    }
+}
+
+# Inner edge of a new ring of a kind around everything in the fragment.
+# Every layer but the n-well keeps one clearance, and each layer group its
+# own distance on top. Placed cells are taken to hold every layer.
+proc ara::ring_inner {frag kind} {
+    variable ring_groups
+    set clear [ara::max [ara::r tap,diff_space] [ara::r li,space] [ara::r m1,space] \
+                        [ara::r poly,diff_space]]
+    set layers [lsort -unique [concat [lmap shape [dict get $frag shapes] {lindex $shape 0}] \
+        [lmap pin [dict get $frag pins] {lindex $pin 1}] \
+        [lmap track [dict get $frag tracks] {lindex $track 1}]]]
+    set placed [lmap inst [ara::optional $frag instances {}] {lrange $inst 1 4}]
+    set drawn [ara::enclose [ara::layer_box $frag [lsearch -all -inline -not -exact $layers nwell]] \
+        {*}$placed]
+    if {$drawn eq ""} {
+        error "guard ring: the fragment holds nothing but n-well to put a ring around"
+    }
+    set inner [ara::grow $drawn $clear]
+    dict for {group distance} [ara::ring_keepout $kind] {
+        set box [ara::enclose [ara::layer_box $frag [dict get $ring_groups $group]] {*}$placed]
+        if {$box ne ""} {
+            set inner [ara::enclose $inner [ara::grow $box $distance]]
+        }
+    }
+    return $inner
+}
+
+# An nwell ring fills its inside, so it may enclose only what sits in an
+# n-well anyway.
+proc ara::check_nwell_inside {who frag} {
+    variable ring_groups
+    set held {}
+    foreach {group what} {ndiff n-diffusion ptap p-tap nwell "an n-well"} {
+        if {[ara::layer_box $frag [dict get $ring_groups $group]] ne ""} {
+            lappend held $what
+        }
+    }
+    if {[llength [ara::optional $frag instances {}]]} {
+        lappend held "placed cells, whose layers it does not see"
+    }
+    if {[llength $held] > 1} {
+        set held [list "[join [lrange $held 0 end-1] {, }] or [lindex $held end]"]
+    }
+    if {[llength $held]} {
+        error "$who: an nwell ring fills its inside with n-well, so it cannot enclose\
+               [lindex $held 0]; use an ntap ring"
+    }
+}
+
 # Rings around everything in the fragment, of these kinds:
 #   ptap   p-tap ring on the substrate
 #   nwell  n-tap ring in an n-well that also covers everything inside it
 #   ntap   n-tap ring in an n-well ring of its own, for an outer collector ring
-# kinds and nets are parallel lists, innermost first. Tracks of a ring's net are carried onto that
-# ring's first metal at both ends; the ring's net is labelled on its left side.
+# kinds and nets are parallel lists, innermost first. Each ring keeps the
+# kit's distances from what is already inside it, earlier rings included.
+# Tracks of a ring's net are carried onto that ring's first metal at both
+# ends; the ring's net is labelled on its left side.
 proc ara::guard_ring {frag kinds nets} {
     set who "guard ring"
     if {[llength $kinds] == 0 || [llength $kinds] != [llength $nets]} {
@@ -53,22 +134,13 @@ proc ara::guard_ring {frag kinds nets} {
     if {[lsearch -exact [lrange $kinds 1 end] nwell] >= 0} {
         error "$who: an nwell ring fills its inside, so only the innermost ring can be one"
     }
-    set clear [ara::max [ara::r tap,diff_space] [ara::r li,space] [ara::r m1,space] \
-                        [ara::r poly,diff_space]]
-    set inner [ara::grow [ara::bbox $frag] $clear]
     set enc [ara::r via1,enc_dir]
-    set previous ""
     foreach kind $kinds net $nets {
-        if {$previous ne ""} {
-            if {$previous eq "ptap" && $kind eq "ptap"} {
-                set gap [ara::r tap,diff_space]
-            } else {
-                set gap [expr {[ara::r nwell,ptap_space] + [ara::r nwell,ntap_enc]}]
-            }
-            set inner [ara::grow $outer $gap]
+        if {$kind eq "nwell"} {
+            ara::check_nwell_inside $who $frag
         }
-        set band [ara::ring_band $kind]
-        set outer [ara::grow $inner $band]
+        set inner [ara::ring_inner $frag $kind]
+        set outer [ara::grow $inner [ara::ring_band $kind]]
         ara::ring frag $kind $inner $outer
 
         # carry this net's tracks onto the ring
@@ -80,6 +152,12 @@ proc ara::guard_ring {frag kinds nets} {
                 continue
             }
             if {$layer eq "m1"} {
+                foreach ring [ara::optional $frag rings {}] {
+                    if {[lindex $ring 1] ne $net} {
+                        error "$who: the first-metal track of $net would cross the\
+                               [lindex $ring 0] ring of [lindex $ring 1] to reach its own ring"
+                    }
+                }
                 set tx1 [expr {([lindex $outer 0] + [lindex $inner 0]) / 2}]
                 set tx2 [expr {([lindex $outer 2] + [lindex $inner 2]) / 2}]
             } else {
@@ -95,7 +173,6 @@ proc ara::guard_ring {frag kinds nets} {
         dict set frag tracks $kept
         ara::add_pin frag $net m1 [lindex $outer 0] [lindex $inner 1] [lindex $inner 0] [lindex $inner 3]
         dict lappend frag rings [list $kind $net {*}$inner {*}$outer]
-        set previous $kind
     }
     return $frag
 }

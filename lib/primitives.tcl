@@ -113,6 +113,27 @@ proc ara::guarded_device {params} {
     ara::guard_ring $frag $kinds $nets
 }
 
+# A primitive inside further guard rings, such as an n-tap collector ring
+# around a pair in its p-tap ring. inner is the primitive's procedure and
+# its parameters; kinds and nets give the rings from the inside out.
+proc ara::ringed {params} {
+    set who "ringed"
+    ara::check_known $who $params {inner kinds nets}
+    set inner [ara::need $who $params inner]
+    set kinds [ara::need $who $params kinds]
+    set nets [ara::need $who $params nets]
+    set primitives {diffpair guarded_device matched mirror tgate caparray capacitors ringed}
+    if {[llength $inner] != 2 || [lindex $inner 0] ni $primitives} {
+        error "$who: parameter inner must be a primitive ([join $primitives {, }])\
+               and its parameters, not '$inner'"
+    }
+    lassign $inner procedure settings
+    foreach net $nets {
+        ara::need_net $who [dict create nets $net] nets
+    }
+    ara::guard_ring [ara::$procedure $settings] $kinds $nets
+}
+
 # Matched devices of one type in rows inside a guard ring. devices gives
 # each device's d, g and s nets (and l where it differs from the row's), rows
 # the finger pattern of each row, so the common-centroid placement is the

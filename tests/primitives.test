@@ -39,6 +39,19 @@ test mirror-ratio-counts {the 1:2:4 set holds its ratios in fingers} -setup sky1
     lmap name {R A B C} {dict get $frag devices $name nf}
 } -result {2 2 4 8}
 
+# RINGED PRIMITIVE
+test ringed-collector-ports {a collector ring adds its net after the pair's ports} -setup sky130 -body {
+    dict get [ara::ringed {inner {diffpair {type n w 2 l 0.5 fingers 2 rows 1}} kinds {ntap} nets {VDD}}] ports
+} -result {INP INN DP DN TAIL VSS VDD}
+
+test ringed-unknown-inner {an inner that is not a primitive is refused} -setup sky130 -body {
+    message_of {ara::ringed {inner {guard_ring {}} kinds {ntap} nets {VDD}}}
+} -result {ringed: parameter inner must be a primitive (diffpair, guarded_device, matched, mirror, tgate, caparray, capacitors, ringed) and its parameters, not 'guard_ring {}'}
+
+test ringed-bad-net {a ring net that is not a net name is refused} -setup sky130 -body {
+    message_of {ara::ringed {inner {guarded_device {ring ptap w 1 l 0.5}} kinds {ntap} nets {1V8}}}
+} -result {ringed: parameter nets = '1V8' is not a net name}
+
 # TRANSMISSION GATE
 test tgate-netlist {the writer's netlist of a minimum switch equals the hand-written one} -setup sky130 -body {
     set frag [ara::tgate {wn 0.42 wp 0.42}]
