@@ -1,15 +1,30 @@
 namespace eval ara {}
 
 # Source/drain net of every diffusion column, left to right, turning each
-# finger so that neighbours share a net. Returns "" when none fits.
+# finger so that neighbours share a net. A dummy (-) takes whatever net the
+# finger on either side brings, and a finger turns its drain towards a
+# dummy where it can. Returns "" when none fits.
 proc ara::ShareFrom {pattern devices index left} {
     if {$index == [llength $pattern]} {
         return [list $left]
     }
+    set next [lindex $pattern [expr {$index + 1}]]
+    if {[lindex $pattern $index] eq "-"} {
+        set far [expr {$next eq "-" ? [dict get $devices - s] : ""}]
+        set rest [ara::ShareFrom $pattern $devices [expr {$index + 1}] $far]
+        if {$rest eq ""} {
+            return ""
+        }
+        return [concat [list $left] $rest]
+    }
     set spec [dict get $devices [lindex $pattern $index]]
     set d [dict get $spec d]
     set s [dict get $spec s]
-    foreach {near far} [list $d $s $s $d] {
+    set turns [list $d $s $s $d]
+    if {$next eq "-"} {
+        set turns [list $s $d $d $s]
+    }
+    foreach {near far} $turns {
         if {$left ne "" && $near ne $left} {
             continue
         }
@@ -48,6 +63,10 @@ proc ara::sd_width {l} {
 #   its own), dummies per end (default 1, each as long as its neighbour),
 #   bulk net, rail net for the dummies' gates and outer diffusion
 #   (default bulk), tag added to dummy names.
+# A - in the pattern is a dummy between two fingers, as long as the finger
+# on its left, with its gate on the rail. It keeps the drains of unlike
+# nets apart in one diffusion, and one device DI<tag> stands for the
+# dummies between each pair of nets.
 # The diffusion runs from y 0 to w with its first column at x 0. Each column
 # leaves a first-metal stub downwards and each gate one upwards.
 proc ara::finger_row {params} {
@@ -65,8 +84,20 @@ proc ara::finger_row {params} {
     if {[llength $pattern] == 0} {
         error "$who: parameter pattern is empty, a row needs at least one finger"
     }
+    if {[dict exists $devices -]} {
+        error "$who: parameter devices names a device -, which marks a dummy in the pattern"
+    }
+    if {"-" in [list [lindex $pattern 0] [lindex $pattern end]]} {
+        error "$who: pattern [join $pattern] begins or ends with a dummy (-),\
+               but parameter dummies places those at the row ends"
+    }
+    dict set devices - [dict create d $rail g $rail s $rail]
     set lengths {}
     foreach name $pattern {
+        if {$name eq "-"} {
+            lappend lengths [lindex $lengths end]
+            continue
+        }
         if {![dict exists $devices $name]} {
             error "$who: pattern names device $name, which devices does not define"
         }
@@ -96,12 +127,27 @@ proc ara::finger_row {params} {
 
     # devices, with the dummy next to each end sharing that end's net
     set index [dict get $ends L]
+    set position 0
+    set between {}
     foreach name $pattern {
-        set spec [dict get $devices $name]
-        ara::add_device frag $name [dict create type $type model $model \
-            d [dict get $spec d] g [dict get $spec g] s [dict get $spec s] \
-            b $bulk w $wum l [ara::um [lindex $lengths $index]] nf 1]
+        set lum [ara::um [lindex $lengths $index]]
+        if {$name eq "-"} {
+            set sides [lsort [lrange $inner $position [expr {$position + 1}]]]
+            if {![dict exists $between $sides]} {
+                set count [dict size $between]
+                dict set between $sides DI$tag[expr {$count ? "_[incr count]" : ""}]
+            }
+            ara::add_device frag [dict get $between $sides] [dict create type $type \
+                model $model d [lindex $sides 0] g $rail s [lindex $sides 1] \
+                b $bulk w $wum l $lum nf 1]
+        } else {
+            set spec [dict get $devices $name]
+            ara::add_device frag $name [dict create type $type model $model \
+                d [dict get $spec d] g [dict get $spec g] s [dict get $spec s] \
+                b $bulk w $wum l $lum nf 1]
+        }
         incr index
+        incr position
     }
     foreach {side net} [list L [lindex $inner 0] R [lindex $inner end]] {
         set count [dict get $ends $side]

@@ -42,6 +42,9 @@ proc ara::routed_row {params} {
 
 # Common-centroid differential pair. Each row holds fingers/rows fingers of
 # each side in ABBA order, the next row BAAB, with one dummy at each end.
+# Every finger has a drain column of its own, and a dummy on the rail
+# stands between each DP and DN column, so that both drains see the same
+# junction and neighbours and the row ends are TAIL.
 proc ara::diffpair {params} {
     set who "diffpair"
     ara::check_known $who $params {type w l fingers rows dummies inp inn dp dn tail bulk}
@@ -71,7 +74,7 @@ proc ara::diffpair {params} {
 
     set groups {}
     for {set r 0} {$r < $rows} {incr r} {
-        set unit [expr {$r % 2 ? {M2 M1 M1 M2} : {M1 M2 M2 M1}}]
+        set unit [expr {$r % 2 ? {M2 - M1 M1 - M2} : {M1 - M2 M2 - M1}}]
         set pattern [concat {*}[lrepeat [expr {$each / 2}] $unit]]
         lappend groups [ara::routed_row [dict create type $type \
             w [dict get $params w] l [dict get $params l] pattern $pattern \

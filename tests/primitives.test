@@ -39,6 +39,79 @@ test mirror-ratio-counts {the 1:2:4 set holds its ratios in fingers} -setup sky1
     lmap name {R A B C} {dict get $frag devices $name nf}
 } -result {2 2 4 8}
 
+# FINGER ROW
+set halves {M1 {d DP g INP s TAIL} M2 {d DN g INN s TAIL}}
+
+test row-dummy-columns {each finger turns its drain towards the dummy beside it} -setup sky130 -body {
+    ara::share_diffusion row {M1 - M2 M2 - M1} [dict replace $halves - {d VSS g VSS s VSS}]
+} -result {TAIL DP DN TAIL DN DP TAIL}
+
+# B has a dummy on both sides and turns its drain to the second.
+test row-dummy-devices {dummies between one pair of nets are one device, between another pair a second} -setup sky130 -body {
+    set frag [ara::finger_row {type n w 1 l 0.5 pattern {A - B - C} dummies 0 bulk VSS tag 3
+        devices {A {d X g G s S} B {d Y g G s S} C {d Z g G s S}}}]
+    lmap name {DI3 DI3_2} {dict with frag devices $name {list $d $g $s $nf}}
+} -result {{S VSS X 1} {Y VSS Z 1}}
+
+test row-dummy-at-end {a dummy at the end of the pattern is refused} -setup sky130 -body {
+    message_of {ara::finger_row [dict create type n w 1 l 0.5 pattern {M1 M2 -} bulk VSS devices $halves]}
+} -result {finger row: pattern M1 M2 - begins or ends with a dummy (-), but parameter dummies places those at the row ends}
+
+test row-dummy-name-taken {a device named - is refused} -setup sky130 -body {
+    message_of {ara::finger_row [dict create type n w 1 l 0.5 pattern {M1} bulk VSS \
+        devices [dict replace $halves - {d A g B s C}]]}
+} -result {finger row: parameter devices names a device -, which marks a dummy in the pattern}
+
+test row-dummies-in-a-row {two dummies side by side share a rail column} -setup sky130 -body {
+    ara::share_diffusion row {M1 - - M2} [dict replace $halves - {d VSS g VSS s VSS}]
+} -result {TAIL DP VSS DN TAIL}
+
+# DIFFERENTIAL PAIR
+test pair-row-ends {every row of a pair ends on TAIL, with the end dummies on TAIL and the rail} -setup sky130 -body {
+    set frag [ara::diffpair {type n w 1 l 0.5 fingers 4 rows 2}]
+    lmap name {DL1 DR1 DL2 DR2 DI1 DI2} {dict with frag devices $name {list $d $g $s $nf}}
+} -result {{TAIL VSS VSS 1} {TAIL VSS VSS 1} {TAIL VSS VSS 1} {TAIL VSS VSS 1} {DN VSS DP 2} {DN VSS DP 2}}
+
+# The dummies between F1 and F2 of the OTA pair are off, with gate and bulk
+# on VSS. At slow_hot their conductance between F1 and F2 must stay below
+# 0.1 % of the folding node's own (about 290 nS, 1/3.46 MOhm) down to 0.2 V,
+# below the 0.23 V that the node falls to in a slewing step. It is taken
+# from the difference of two currents and from the model's gds, which must
+# agree within 10 % wherever the model gives more than 1e-25 S.
+proc dummy_leak {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set dir [file join $::project_dir build test leak]
+    file mkdir $dir
+    set out [open [file join $dir run.sp] w]
+    puts -nonewline $out [string map [list @PDK_ROOT@ $::env(PDK_ROOT)] \
+        [read_file [case_file pair_dummy_leak.spice]]]
+    close $out
+    set here [pwd]
+    cd $dir
+    lassign [run_program ngspice -b run.sp] status log
+    cd $here
+    set points [regexp -all -inline -line {^LEAK (\S+) (\S+) (\S+)$} $log]
+    if {$status != 0 || [llength $points] != 24} {
+        error "ngspice did not print the six leakage points: $log"
+    }
+    lmap {- volts difference model} $points {list $volts $difference $model}
+}
+
+test pair-dummy-leak {an inner dummy of the OTA pair leaks nothing that the folding node would see} -setup sky130 -body {
+    set worst 0
+    set agree 1
+    foreach point [dummy_leak] {
+        lassign $point volts difference model
+        if {$model > 1e-25 && abs($difference - $model) > 0.1 * $model} {
+            set agree 0
+        }
+        set worst [ara::max $worst $difference $model]
+    }
+    list [expr {$worst < 0.29e-9}] $agree [format %.2g $worst]
+} -result {1 1 4.7e-13}
+
 # RINGED PRIMITIVE
 test ringed-collector-ports {a collector ring adds its net after the pair's ports} -setup sky130 -body {
     dict get [ara::ringed {inner {diffpair {type n w 2 l 0.5 fingers 2 rows 1}} kinds {ntap} nets {VDD}}] ports

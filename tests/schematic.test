@@ -153,7 +153,7 @@ test schematic-limits {the kit minimum width and length and one finger are taken
     lassign [schematic_run limits {ARA_SIZES sizes/limits.tcl}] code errors netlist
     list $code $errors [device_line $netlist XM1] [device_line $netlist XM9] \
         [device_line $netlist XDA1] [device_line $netlist XDP1]
-} -result {0 {} {XM1 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1} {XM9 OUTN VCP F1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1} {XDA1 F1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1} {XDP1 OUTN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1}}
+} -result {0 {} {XM1 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1} {XM9 OUTN VCP F1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1} {XDA1 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1} {XDP1 OUTN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1}}
 
 test schematic-fingers-zero {zero fingers are refused} -body {
     sizes_error fingers_zero

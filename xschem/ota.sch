@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Folded cascode OTA. Sizes come from the ota dictionary of the kit's sizing table by role.} -400 -520 0 0 0.4 0.4 {}
-T {Dummies: one finger each, at the row ends} 1200 -520 0 0 0.4 0.4 {}
+T {Dummies: one finger each, at the row ends and between the input pair's drains} 1200 -520 0 0 0.4 0.4 {}
 C {pfet.sym} 0 -360 0 0 {name=M3 role=psource}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=F1}
 C {lab_pin.sym} -20 -360 0 0 {name=l2 lab=VBP}
@@ -82,25 +82,45 @@ C {lab_pin.sym} 1380 -240 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 1420 -210 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1420 -240 0 1 {name=l60 lab=VSS}
 C {nfet.sym} 1200 -80 0 0 {name=DA1 role=input dummy=true}
-C {lab_pin.sym} 1220 -110 0 1 {name=l61 lab=F1}
+C {lab_pin.sym} 1220 -110 0 1 {name=l61 lab=TAIL}
 C {lab_pin.sym} 1180 -80 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1220 -50 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 -80 0 1 {name=l64 lab=VSS}
 C {nfet.sym} 1400 -80 0 0 {name=DA2 role=input dummy=true}
-C {lab_pin.sym} 1420 -110 0 1 {name=l65 lab=F1}
+C {lab_pin.sym} 1420 -110 0 1 {name=l65 lab=TAIL}
 C {lab_pin.sym} 1380 -80 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1420 -50 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1420 -80 0 1 {name=l68 lab=VSS}
-C {nfet.sym} 1200 80 0 0 {name=DB1 role=input dummy=true}
-C {lab_pin.sym} 1220 50 0 1 {name=l69 lab=F2}
-C {lab_pin.sym} 1180 80 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 1220 110 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1220 80 0 1 {name=l72 lab=VSS}
-C {nfet.sym} 1400 80 0 0 {name=DB2 role=input dummy=true}
-C {lab_pin.sym} 1420 50 0 1 {name=l73 lab=F2}
-C {lab_pin.sym} 1380 80 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 1420 110 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1420 80 0 1 {name=l76 lab=VSS}
+C {nfet.sym} 1600 -80 0 0 {name=DA3 role=input dummy=true}
+C {lab_pin.sym} 1620 -110 0 1 {name=l69 lab=TAIL}
+C {lab_pin.sym} 1580 -80 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1620 -50 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1620 -80 0 1 {name=l72 lab=VSS}
+C {nfet.sym} 1800 -80 0 0 {name=DA4 role=input dummy=true}
+C {lab_pin.sym} 1820 -110 0 1 {name=l73 lab=TAIL}
+C {lab_pin.sym} 1780 -80 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 1820 -50 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1820 -80 0 1 {name=l76 lab=VSS}
+C {nfet.sym} 1200 80 0 0 {name=DI1 role=input dummy=true}
+C {lab_pin.sym} 1220 50 0 1 {name=l85 lab=F1}
+C {lab_pin.sym} 1180 80 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 1220 110 0 1 {name=l87 lab=F2}
+C {lab_pin.sym} 1220 80 0 1 {name=l88 lab=VSS}
+C {nfet.sym} 1400 80 0 0 {name=DI2 role=input dummy=true}
+C {lab_pin.sym} 1420 50 0 1 {name=l89 lab=F1}
+C {lab_pin.sym} 1380 80 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1420 110 0 1 {name=l91 lab=F2}
+C {lab_pin.sym} 1420 80 0 1 {name=l92 lab=VSS}
+C {nfet.sym} 1600 80 0 0 {name=DI3 role=input dummy=true}
+C {lab_pin.sym} 1620 50 0 1 {name=l93 lab=F1}
+C {lab_pin.sym} 1580 80 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1620 110 0 1 {name=l95 lab=F2}
+C {lab_pin.sym} 1620 80 0 1 {name=l96 lab=VSS}
+C {nfet.sym} 1800 80 0 0 {name=DI4 role=input dummy=true}
+C {lab_pin.sym} 1820 50 0 1 {name=l97 lab=F1}
+C {lab_pin.sym} 1780 80 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 1820 110 0 1 {name=l99 lab=F2}
+C {lab_pin.sym} 1820 80 0 1 {name=l100 lab=VSS}
 C {nfet.sym} 1200 240 0 0 {name=DT1 role=tail dummy=true}
 C {lab_pin.sym} 1220 210 0 1 {name=l77 lab=TAIL}
 C {lab_pin.sym} 1180 240 0 0 {name=l78 lab=VSS}
