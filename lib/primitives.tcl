@@ -215,11 +215,16 @@ proc ara::mirror {params} {
 
     set devices [dict create R [dict create d $ref g $ref s $source]]
     set ports [list $ref]
+    set taken [dict create $bulk "the bulk net" $source "the source net" $ref "the reference net"]
     dict for {name spec} $outputs {
         if {$name eq "R"} {
             error "$who: output device R clashes with the reference"
         }
         set net [ara::need_net "$who, output $name" $spec net]
+        if {[dict exists $taken $net]} {
+            error "$who: parameter outputs puts output $name on $net, which is [dict get $taken $net]"
+        }
+        dict set taken $net "the net of output $name"
         set ratio [ara::need "$who, output $name" $spec ratio]
         if {![string is double -strict $ratio] || $ratio <= 0} {
             error "$who: output $name has ratio $ratio, which is not a positive number"

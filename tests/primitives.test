@@ -39,6 +39,32 @@ test mirror-ratio-counts {the 1:2:4 set holds its ratios in fingers} -setup sky1
     lmap name {R A B C} {dict get $frag devices $name nf}
 } -result {2 2 4 8}
 
+test mirror-output-on-reference {an output on the reference net is refused} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror outputs {O {net IN ratio 1}}]}
+} -result {mirror: parameter outputs puts output O on IN, which is the reference net}
+
+test mirror-output-on-source {an output on the source net, the bulk by default, is refused} -setup sky130 -body {
+    message_of {ara::mirror {type n w 2 l 1 outputs {O {net VSS ratio 1}} rows {{O R}}}}
+} -result {mirror: parameter outputs puts output O on VSS, which is the source net}
+
+test mirror-output-on-given-source {an output on a source net of its own is refused} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror source VS outputs {O {net VS ratio 1}}]}
+} -result {mirror: parameter outputs puts output O on VS, which is the source net}
+
+test mirror-output-on-bulk {with a source of its own, an output on the bulk is refused} -setup sky130 -body {
+    message_of {ara::mirror [dict replace $mirror source VS outputs {O {net VSS ratio 1}}]}
+} -result {mirror: parameter outputs puts output O on VSS, which is the bulk net}
+
+test mirror-outputs-share-net {two outputs on one net are refused} -setup sky130 -body {
+    message_of {ara::mirror {type n w 1 l 1 outputs {A {net OUT ratio 0.5} B {net OUT ratio 0.5}}
+        rows {{A R R B}}}}
+} -result {mirror: parameter outputs puts output B on OUT, which is the net of output A}
+
+test mirror-outputs-distinct {outputs on nets of their own keep every port} -setup sky130 -body {
+    dict get [ara::mirror {type n w 1 l 1 outputs {A {net OUT1 ratio 0.5} B {net OUT2 ratio 0.5}}
+        rows {{A R R B}}}] ports
+} -result {IN OUT1 OUT2 VSS}
+
 # FINGER ROW
 set halves {M1 {d DP g INP s TAIL} M2 {d DN g INN s TAIL}}
 
