@@ -118,6 +118,9 @@ proc dummy_leak {} {
     cd $dir
     lassign [run_program ngspice -b run.sp] status log
     cd $here
+    set out [open [file join $dir run.log] w]
+    puts $out $log
+    close $out
     set points [regexp -all -inline -line {^LEAK (\S+) (\S+) (\S+)$} $log]
     if {$status != 0 || [llength $points] != 24} {
         error "ngspice did not print the six leakage points: $log"
