@@ -32,6 +32,13 @@ is given, and its inner diffusion is shared with the end device. The dummy
 is therefore an off transistor from the end net to the rail and appears in
 the netlist.
 
+A ``-`` in a row's pattern places a dummy between two fingers, with its
+gate on the rail and the length of the finger on its left. Each of its
+sides takes the net of the finger beside it, and a finger turns its drain
+towards such a dummy where the row allows. The dummies between one pair of
+nets form one device in the netlist, ``DI`` and the row's number. This
+keeps the drains of unlike nets apart within one diffusion.
+
 A device may have a gate length of its own within a row, so that a
 cascode can share its diffusion with the source or sink below it; each
 column is then as wide as the shorter of the gates beside it needs.
@@ -66,6 +73,63 @@ ends. The ring kinds are:
 
 VSS is the only net that taps the substrate.
 
+Each ring is placed by the kit table's distances, measured from what the
+fragment already holds, earlier rings included. Every layer but the n-well
+keeps the largest of the tap-to-diffusion, li, first-metal and
+poly-to-diffusion spacings from the ring's tap band. On top of that, each
+kind keeps these distances from the layers inside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - From
+     - Distance to the tap band
+     - On SKY130 (um)
+   * - ``ptap``
+     - n-well
+     - ``nwell,ptap_space``
+     - 0.13
+   * - ``ptap``
+     - diffusion and taps
+     - ``tap,diff_space``
+     - 0.27
+   * - ``ntap``
+     - p-tap
+     - ``nwell,ptap_space`` + ``nwell,ntap_enc``
+     - 0.31
+   * - ``ntap``
+     - n-diffusion
+     - ``nwell,ndiff_space`` + ``nwell,ntap_enc``
+     - 0.52
+   * - ``ntap``
+     - n-well
+     - ``nwell,space`` + ``nwell,ntap_enc``
+     - 1.45
+
+The n-well of an ``ntap`` ring reaches inwards by ``nwell,ntap_enc`` and
+stays a well of its own, because a well inside it may be biased from
+another net. An ``nwell`` ring fills its inside with n-well, so it is
+refused around n-diffusion, p-tap or an n-well, and it can only be the
+innermost ring. A first-metal track is never carried across an inner ring
+of another net, which it would short, and the procedure stops instead.
+
+``ara::ringed`` puts any primitive inside further rings. It takes the
+primitive's procedure and parameters (``inner``) and the ring kinds and
+nets from the inside out. The cell ``dpair_n_collector`` is the
+``dpair_n_abba`` pair inside an n-tap collector ring on VDD::
+
+    ringed {inner {diffpair {type n w 2 l 0.5 fingers 2 rows 1}} kinds {ntap} nets {VDD}}
+
+``tests/rings.test`` draws a ``ptap`` and an ``ntap`` ring around each kind
+of primitive (NMOS and PMOS pairs, a mirror, a transmission gate, each
+guarded-device style, a capacitor array and matched PMOS devices) and
+requires Magic's ``drc(full)`` style to find nothing. That style is clean
+on every layout that ``make`` builds, so no rule is left out. For each
+distance in the table, a ring drawn one grid step nearer must break the
+rule that sets it (for the ``ptap`` ring's 0.27 um, against another p-tap
+ring). An ``nwell`` ring around each of these primitives must be refused.
+
 Differential pair
 -----------------
 
@@ -73,6 +137,36 @@ Differential pair
 number of fingers of each side in ABBA order, the next row BAAB, so the
 finger count per side and row must be even. NMOS pairs sit in a ``ptap``
 ring, PMOS pairs in an ``nwell`` ring.
+
+Every finger has a drain column of its own, two fingers share each TAIL
+column, and a dummy with its gate on the rail stands between each DP and
+DN drain. One ABBA row is drawn as::
+
+    TAIL A DP x DN B TAIL B DN x DP A TAIL        (x: dummy on the rail)
+
+The row ends are TAIL, shared with the end dummies. Both drains therefore
+see the same junction area and the same neighbours with any row and
+finger count. A drain column needs a dummy beside it once it is neither
+shared nor at a row end, and one dummy can serve two drains, so a row with
+n fingers a side needs at least n dummies between its drains. The pair uses
+exactly n. With four fingers a side, a row could instead share each drain
+between two fingers of one side (AABBBBAA) and need no dummy between the
+drains, but a row of two fingers a side cannot, so the pair keeps one
+arrangement for every count.
+
+Each dummy between the drains is an off transistor from DP to DN. In the
+OTA it joins the folding nodes F1 and F2. At slow_hot (ss, 85 C), one
+5 um / 2 um finger of the OTA's pair with gate and bulk on VSS conducts at
+most 0.47 pS between its sides, with the node at 0.2 V, and less than
+2e-18 S with the node at 0.6 V or above. The folding node's own
+conductance there is about 290 nS (1/3.46 MOhm, from LR-6 of the review of
+the first blocks on SKY130), so the leakage is negligible. The ngspice
+deck ``tests/cases/pair_dummy_leak.spice`` gives the conductance both as
+the model's gds and as the difference of two currents 10 mV apart, which
+agree within 3 % wherever the model gives more than 1e-25 S. The test
+``pair-dummy-leak`` of ``make unit`` runs it, requires less than 0.29 nS,
+and leaves ngspice's output in ``build/test/leak/run.log``, which printed
+the figures above on commit fa4f182.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -156,6 +250,10 @@ mirrors in an ``nwell`` ring with their sources on VDD (``source`` gives
 another net). Ports: the reference net (IN), the output nets in the order
 given, and the bulk.
 
+Every output needs a net of its own. An output on the reference net, on
+the source net or on the bulk, or on the net of another output, is refused
+with a message that names the parameter ``outputs`` and the output.
+
 Transmission gate
 -----------------
 
@@ -207,8 +305,11 @@ Parameter sets on SKY130
 ------------------------
 
 The sets are in ``kits/sky130/sizes.tcl``. Area and wiring capacitance are
-the figures of ``signoff run signoff/prims_sky130.toml`` on the build of the
-commit that last changed this table (``build/signoff/prims_sky130/report.json``).
+the figures of ``signoff run signoff/prims_sky130.toml`` on the build of
+commit 44d7b08 (``build/signoff/prims_sky130/report.json``). The dummies
+between the drains (LR-7) made the pairs larger: ``dpair_n_abba`` was
+56.3 um2, ``dpair_p_2row`` 193.6 um2 and ``dpair_n_long`` 771.8 um2 on
+commit 11ffbbc.
 
 .. list-table::
    :header-rows: 1
@@ -219,16 +320,20 @@ commit that last changed this table (``build/signoff/prims_sky130/report.json``)
      - Wiring (fF)
    * - ``dpair_n_abba``
      - NMOS 2 um / 0.5 um, 2 fingers a side, ABBA in one row
-     - 56.3
-     - 7.7
+     - 70.1
+     - 9.8
    * - ``dpair_p_2row``
      - PMOS 2 um / 1 um, 4 fingers a side, ABBA over BAAB
-     - 193.6
-     - 53.3
+     - 236.6
+     - 63.9
    * - ``dpair_n_long``
      - NMOS 2 um / 4 um, 8 fingers a side in two rows
-     - 771.8
-     - 87.0
+     - 1055.6
+     - 109.6
+   * - ``dpair_n_collector``
+     - ``dpair_n_abba`` inside an n-tap collector ring on VDD
+     - 101.3
+     - 21.4
    * - ``guard_ptap``
      - NMOS 1 um / 0.5 um in a p-tap ring
      - 11.1

@@ -139,8 +139,9 @@ belongs to the integrator (Design review findings, Plan review, DR-2).
      - inout
      - supplies
 
-The layout draws a dummy finger at each end of each row, and LVS compares
-them, so the schematic holds them too. The sizes below are those of
+The layout draws a dummy finger at each end of each row, and in the input
+pair one between each F1 and F2 drain. LVS compares them, so the schematic
+holds them too. The sizes below are those of
 ``build/sky130/spice/ota.spice`` as ``make`` wrote it on the commit that
 added this table, with w the total width.
 
@@ -201,15 +202,15 @@ added this table, with w the total width.
      - 1
      - 0.5
      - 1
-   * - DA1, DA2
+   * - DA1 to DA4
      - ``input``, dummy
-     - F1 VSS VSS VSS
+     - TAIL VSS VSS VSS
      - 5
      - 2
      - 1
-   * - DB1, DB2
+   * - DI1 to DI4
      - ``input``, dummy
-     - F2 VSS VSS VSS
+     - F1 VSS F2 VSS
      - 5
      - 2
      - 1
