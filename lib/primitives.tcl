@@ -42,6 +42,9 @@ proc ara::routed_row {params} {
 
 # Common-centroid differential pair. Each row holds fingers/rows fingers of
 # each side in ABBA order, the next row BAAB, with one dummy at each end.
+# Every finger has a drain column of its own, and a dummy on the rail
+# stands between each DP and DN column, so that both drains see the same
+# junction and neighbours and the row ends are TAIL.
 proc ara::diffpair {params} {
     set who "diffpair"
     ara::check_known $who $params {type w l fingers rows dummies inp inn dp dn tail bulk}
@@ -71,7 +74,7 @@ proc ara::diffpair {params} {
 
     set groups {}
     for {set r 0} {$r < $rows} {incr r} {
-        set unit [expr {$r % 2 ? {M2 M1 M1 M2} : {M1 M2 M2 M1}}]
+        set unit [expr {$r % 2 ? {M2 - M1 M1 - M2} : {M1 - M2 M2 - M1}}]
         set pattern [concat {*}[lrepeat [expr {$each / 2}] $unit]]
         lappend groups [ara::routed_row [dict create type $type \
             w [dict get $params w] l [dict get $params l] pattern $pattern \
@@ -111,6 +114,27 @@ proc ara::guarded_device {params} {
         devices [dict create M1 [dict create d $d g $g s $s]]]]
     set frag [ara::label_tracks $frag $signals]
     ara::guard_ring $frag $kinds $nets
+}
+
+# A primitive inside further guard rings, such as an n-tap collector ring
+# around a pair in its p-tap ring. inner is the primitive's procedure and
+# its parameters; kinds and nets give the rings from the inside out.
+proc ara::ringed {params} {
+    set who "ringed"
+    ara::check_known $who $params {inner kinds nets}
+    set inner [ara::need $who $params inner]
+    set kinds [ara::need $who $params kinds]
+    set nets [ara::need $who $params nets]
+    set primitives {diffpair guarded_device matched mirror tgate caparray capacitors ringed}
+    if {[llength $inner] != 2 || [lindex $inner 0] ni $primitives} {
+        error "$who: parameter inner must be a primitive ([join $primitives {, }])\
+               and its parameters, not '$inner'"
+    }
+    lassign $inner procedure settings
+    foreach net $nets {
+        ara::need_net $who [dict create nets $net] nets
+    }
+    ara::guard_ring [ara::$procedure $settings] $kinds $nets
 }
 
 # Matched devices of one type in rows inside a guard ring. devices gives
@@ -191,11 +215,16 @@ proc ara::mirror {params} {
 
     set devices [dict create R [dict create d $ref g $ref s $source]]
     set ports [list $ref]
+    set taken [dict create $bulk "the bulk net" $source "the source net" $ref "the reference net"]
     dict for {name spec} $outputs {
         if {$name eq "R"} {
             error "$who: output device R clashes with the reference"
         }
         set net [ara::need_net "$who, output $name" $spec net]
+        if {[dict exists $taken $net]} {
+            error "$who: parameter outputs puts output $name on $net, which is [dict get $taken $net]"
+        }
+        dict set taken $net "the net of output $name"
         set ratio [ara::need "$who, output $name" $spec ratio]
         if {![string is double -strict $ratio] || $ratio <= 0} {
             error "$who: output $name has ratio $ratio, which is not a positive number"
