@@ -150,21 +150,26 @@ number of fingers of each side in ABBA order, the next row BAAB, so the
 finger count per side and row must be even. NMOS pairs sit in a ``ptap``
 ring, PMOS pairs in an ``nwell`` ring.
 
-Every finger has a drain column of its own, two fingers share each TAIL
-column, and a dummy with its gate on the rail stands between each DP and
-DN drain. One ABBA row is drawn as::
+Both drains see the same junction area and the same neighbours with any
+row and finger count, and every row ends on TAIL, shared with the end
+dummies. With a multiple of four fingers a side in a row, each letter of
+ABBA is two fingers that share their drain, and no dummy is needed inside
+the row::
+
+    TAIL A DP A TAIL B DN B TAIL B DN B TAIL A DP A TAIL
+
+With two fingers a side in a row (``dpair_n_abba``, ``dpair_p_2row`` and
+the OTA's pair), a drain cannot be shared within one side, so every finger
+has a drain column of its own, two fingers share each TAIL column, and a
+dummy with its gate on the rail stands between each DP and DN drain::
 
     TAIL A DP x DN B TAIL B DN x DP A TAIL        (x: dummy on the rail)
 
-The row ends are TAIL, shared with the end dummies. Both drains therefore
-see the same junction area and the same neighbours with any row and
-finger count. A drain column needs a dummy beside it once it is neither
-shared nor at a row end, and one dummy can serve two drains, so a row with
-n fingers a side needs at least n dummies between its drains. The pair uses
-exactly n. With four fingers a side, a row could instead share each drain
-between two fingers of one side (AABBBBAA) and need no dummy between the
-drains, but a row of two fingers a side cannot, so the pair keeps one
-arrangement for every count.
+A drain column needs a dummy beside it once it is neither shared nor at a
+row end, and one dummy can serve two drains, so such a row with n fingers
+a side needs at least n dummies between its drains, and the pair uses
+exactly n. A row whose count is even but no multiple of four takes this
+second arrangement too.
 
 Each dummy between the drains is an off transistor from DP to DN. In the
 OTA it joins the folding nodes F1 and F2. At slow_hot (ss, 85 C), one

@@ -42,9 +42,11 @@ proc ara::routed_row {params} {
 
 # Common-centroid differential pair. Each row holds fingers/rows fingers of
 # each side in ABBA order, the next row BAAB, with one dummy at each end.
-# Every finger has a drain column of its own, and a dummy on the rail
-# stands between each DP and DN column, so that both drains see the same
-# junction and neighbours and the row ends are TAIL.
+# Both drains see the same junction and neighbours, and the row ends are
+# TAIL. With a multiple of four fingers a side in a row, each letter is two
+# fingers that share their drain (AABBBBAA). Otherwise every finger has a
+# drain column of its own, and a dummy on the rail stands between each DP
+# and DN column.
 proc ara::diffpair {params} {
     set who "diffpair"
     ara::check_known $who $params {type w l fingers rows dummies inp inn dp dn tail bulk}
@@ -74,8 +76,13 @@ proc ara::diffpair {params} {
 
     set groups {}
     for {set r 0} {$r < $rows} {incr r} {
-        set unit [expr {$r % 2 ? {M2 - M1 M1 - M2} : {M1 - M2 M2 - M1}}]
-        set pattern [concat {*}[lrepeat [expr {$each / 2}] $unit]]
+        if {$each % 4 == 0} {
+            set unit [expr {$r % 2 ? {M2 M2 M1 M1 M1 M1 M2 M2} : {M1 M1 M2 M2 M2 M2 M1 M1}}]
+            set pattern [concat {*}[lrepeat [expr {$each / 4}] $unit]]
+        } else {
+            set unit [expr {$r % 2 ? {M2 - M1 M1 - M2} : {M1 - M2 M2 - M1}}]
+            set pattern [concat {*}[lrepeat [expr {$each / 2}] $unit]]
+        }
         lappend groups [ara::routed_row [dict create type $type \
             w [dict get $params w] l [dict get $params l] pattern $pattern \
             devices $devices dummies $dummies bulk $bulk tag [expr {$r + 1}]]]

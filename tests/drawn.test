@@ -141,8 +141,14 @@ test drawn-pair-drains-abba {the dpair_n_abba pair gives DP and DN the same drai
     pair_drains dpair_jn_abba {type n w 2 l 0.5 fingers 2 rows 1}
 } -result {DP 1.1200 DN 1.1200}
 
+# Four fingers a side share their drains in pairs, AABBBBAA, with no dummy
+# inside the row.
 test drawn-pair-drains-four {four fingers a side in one row} -setup sky130 -body {
     pair_drains dpair_jn_four {type n w 2 l 0.5 fingers 4 rows 1}
+} -result {DP 1.1200 DN 1.1200}
+
+test drawn-pair-drains-long {the dpair_n_long set, eight fingers a side in two rows} -setup sky130 -body {
+    pair_drains dpair_jn_long {type n w 2 l 4 fingers 8 rows 2}
 } -result {DP 2.2400 DN 2.2400}
 
 test drawn-pair-drains-three-rows {three rows, ABBA, BAAB and ABBA} -setup sky130 -body {

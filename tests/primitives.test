@@ -98,6 +98,12 @@ test pair-row-ends {every row of a pair ends on TAIL, with the end dummies on TA
     lmap name {DL1 DR1 DL2 DR2 DI1 DI2} {dict with frag devices $name {list $d $g $s $nf}}
 } -result {{TAIL VSS VSS 1} {TAIL VSS VSS 1} {TAIL VSS VSS 1} {TAIL VSS VSS 1} {DN VSS DP 2} {DN VSS DP 2}}
 
+test pair-row-pairs {four fingers a side in a row share their drains in pairs, with no dummy inside} -setup sky130 -body {
+    set frag [ara::diffpair {type n w 1 l 0.5 fingers 8 rows 2}]
+    list [lmap name {DL1 DR1 DL2 DR2} {dict with frag devices $name {list $d $g $s $nf}}] \
+        [lsearch -all -inline [dict keys [dict get $frag devices]] DI*]
+} -result {{{TAIL VSS VSS 1} {TAIL VSS VSS 1} {TAIL VSS VSS 1} {TAIL VSS VSS 1}} {}}
+
 # The dummies between F1 and F2 of the OTA pair are off, with gate and bulk
 # on VSS. At slow_hot their conductance between F1 and F2 must stay below
 # 0.1 % of the folding node's own (about 290 nS, 1/3.46 MOhm) down to 0.2 V,
