@@ -672,13 +672,16 @@ times are compared to 0.1 ns.
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The quantizer is not drawn yet, so the bench has run on its schematic
-only, with::
+This section is superseded. The quantizer has since been drawn and
+changed, and its current figures, on the extracted layout, are in the
+Quantizer design note, section Sign-off on the layout. The table below is
+the first schematic of approach B, before the buffers and the longer
+loads, from::
 
     signoff sim signoff/sdm_sky130.toml quant --schematic --samples 40 --corner <corner>
 
-on the build of the commit that added this section. The nominal runs
-gave (``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/run.log``):
+on the build of commit 673d9b9, as each nominal run printed it
+(``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/run.log``):
 
 .. list-table::
    :header-rows: 1
@@ -712,6 +715,7 @@ gave (``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/run.log``):
      - 99.99
      - 100.03
 
-At fast_cold the latches repeat the prior decision on +-3 mV, so the
-``quantizer`` row is missed there. The Quantizer design note, Offset
-study, gives the Monte Carlo and the cause.
+At fast_cold the latches repeated the prior decision on +-3 mV, so the
+``quantizer`` row was missed there. The Quantizer design note, Offset
+study, gives the Monte Carlo and the cause, and its section Approach B
+after the study gives the changes that mended it.

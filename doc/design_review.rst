@@ -3,7 +3,7 @@ Design review findings
 
 The modulator plan went through a design review before any block was drawn,
 and a second set of cases was raised against the plan and the specification
-later. Every finding is kept here with the case that fails, how serious it
+later. The first blocks on SKY130 were reviewed once they were built. Every finding is kept here with the case that fails, how serious it
 is, the fix or the reason for none, and the test or run that covers it. A
 finding that nothing in the project covers yet names the part that will.
 
@@ -246,8 +246,18 @@ of that issue that will cover them.
        n-well 0.105 um from the old p-tap ring against 0.13 um (nwell.1,
        diff/tap.10).
      - serious
-     - LIB-LR5-FIX
-     - LIB-LR5-COVER
+     - Every ring keeps the kit table's distances from what the fragment
+       already holds, layer by layer (Layout library, Drawing). An
+       ``nwell`` ring around n-diffusion, p-tap or an n-well is refused.
+       ``ara::ringed`` puts any primitive inside further rings.
+     - ``tests/rings.test`` draws a ``ptap`` and an ``ntap`` ring around
+       each kind of primitive and requires Magic's ``drc(full)`` style to
+       find nothing (``ring-ptap-*``, ``ring-ntap-*``), refuses an
+       ``nwell`` ring around each (``ring-nwell-*``), and shows that a ring
+       one grid step nearer breaks the rule that sets each distance
+       (``ring-*-limit``). The new cell ``dpair_n_collector``, the
+       ``dpair_n_abba`` pair inside an n-tap collector ring, passes DRC,
+       LVS and extraction in ``signoff run signoff/prims_sky130.toml``.
    * - LR-6
      - Cutting the input pair to 0.15 um takes the folding-node
        resistance from 3.46 MOhm to 1.64 MOhm at slow_hot, about 6 dB,
@@ -265,15 +275,27 @@ of that issue that will cover them.
        column on DP: the extracted ``dpair_n_abba`` gave DP 1.12 um2 of
        drain junction against 0.56 um2 on DN.
      - moderate
-     - LIB-LR7-FIX
-     - LIB-LR7-COVER
+     - Every row of a pair ends on TAIL, shared with the end dummies, and
+       both drains see the same junction. With four fingers a side in a
+       row, each drain is shared by two fingers of one side (AABBBBAA);
+       with two, each finger has its own drain column and a dummy on the
+       rail stands between DP and DN (Layout library, Differential pair).
+     - ``tests/drawn.test`` extracts pairs in Magic and sums the drain
+       junction areas on DP and DN from the netlist: the ``dpair_n_abba``
+       set gives 1.12 um2 on each, and four fingers a side, the
+       ``dpair_n_long`` set, three rows and two end dummies each give
+       equal areas on both (``drawn-pair-drains-*``). The leakage of
+       a dummy between the OTA's folding nodes at slow_hot is at most
+       0.47 pS against about 290 nS at the node (``pair-dummy-leak``).
    * - LR-8
      - ``mirror`` accepted an output on its own source net and shrank its
        ports to IN VSS.
      - moderate
      - An output on the reference or source net, or two outputs on one
        net, is an error naming the parameter.
-     - LIB-LR8-COVER
+     - ``tests/primitives.test``: ``mirror-output-on-reference``,
+       ``mirror-output-on-source``, ``mirror-output-on-given-source``,
+       ``mirror-output-on-bulk`` and ``mirror-outputs-share-net``.
    * - LR-9
      - Test tables were loaded as kits named broken, nosizes, partial and
        relabel, an unset ARA_KIT meant sky130 in the schematic tables, and

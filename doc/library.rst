@@ -318,6 +318,70 @@ riser keeps a pitch from every other whose span it overlaps. Those with the
 least room choose first, so the cell follows changes of size in the
 sizing table.
 
+Adding a cell
+-------------
+
+A primitive cell is one entry of the ``prims`` list in the kit's sizing
+table: the cell name, then the procedure and its parameters. The cell name
+tells the layout check what to judge, so a matched pair or mirror takes the
+prefix ``dpair_`` or ``mirror_`` and a capacitor array ``caparray_``. We
+added ``dpair_n_collector`` this way. The entry in
+``kits/sky130/sizes.tcl`` is::
+
+    dpair_n_collector {ringed {inner {diffpair {type n w 2 l 0.5 fingers 2 rows 1}}
+                               kinds {ntap} nets {VDD}}}
+
+Then:
+
+1. ``make prims`` runs ``cells/build.tcl`` in Magic with
+   ``ARA_CELLS=prims``. Its builder ``build_prims`` (``cells/prims.tcl``)
+   draws every entry of the list and writes the cell's GDS, .mag and the
+   netlist that LVS compares it with. A parameter out of range stops the
+   build with a message that names the primitive and the parameter.
+2. ``make check-layout`` judges the new layout with every other in
+   ``build/<kit>/gds/`` (Layout check). Here the inner p-tap ring and the
+   pair's end dummies are judged; the n-tap collector ring encloses no
+   PMOS and is not.
+3. The cell name goes into the ``cells`` list of
+   ``signoff/prims_<kit>.toml``, and ``signoff run
+   signoff/prims_<kit>.toml`` takes it through DRC, LVS and extraction.
+   signoff judges only the cells that its configuration lists.
+4. A unit test of any new parameter or error goes into ``tests/``.
+
+A block built from primitives, such as the OTA, has a builder of its own,
+``cells/<name>.tcl`` with a procedure ``build_<name>``, which reads its
+dictionary of the sizing table. The Makefile runs it with
+``ARA_CELLS=<name>`` in a Magic of its own, through a target
+``build/<kit>/<name>.done`` that ``all`` and ``check-layout`` depend on,
+and the cell goes into the ``cells`` list of ``signoff/sdm_<kit>.toml``
+with its xschem schematic as the netlist.
+
+Adding a kit
+------------
+
+A kit is a folder ``kits/<kit>/`` with two tables:
+
+- ``rules.tcl`` sets the arrays ``kit``, ``layer``, ``rule``, ``device``
+  and ``stack``. ``ara::kit_load`` refuses a table that lacks any key of
+  ``ara::required`` in ``lib/kit.tcl`` and names it. ``kit(magicrc)`` is
+  the Magic start-up file under ``PDK_ROOT`` and ``kit(magic_tech)`` the
+  technology that it loads. The layer keys map the library's layers to
+  Magic layer names, the rule keys give widths, spacings and enclosures in
+  um on ``kit(grid)``, and the device keys give the model names, least
+  sizes, instance prefix, finger parameter and the MIM capacitance.
+- ``sizes.tcl`` holds the ``prims`` list and the dictionaries of the
+  blocks (``modulator``, ``ota``, ``quantizer``), which the builders and
+  the xschem symbols read.
+
+``make KIT=<kit>`` then builds every layout and netlist into
+``build/<kit>/``, and ``make KIT=<kit> test`` checks them. A kit without a
+table stops the build at once with a message that names the missing file.
+The layout check loads the kit's table too, takes its layers from it, and
+refuses to run in a Magic whose technology is not ``kit(magic_tech)``. The
+sign-off configurations ``signoff/prims_<kit>.toml`` and
+``signoff/sdm_<kit>.toml`` each include the locked limits of that kit
+(``signoff/<name>.limits.toml``), and ``make signoff`` runs both.
+
 Parameter sets on SKY130
 ------------------------
 

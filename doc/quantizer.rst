@@ -177,8 +177,9 @@ of each approach at tt, slow_hot and fast_cold, with 40 mismatch samples
 under the cell's name, and the ``quantizer_netlist`` entry of ``[vars]``
 points the cell ``quantizer`` at it, so no second cell is signed off. The
 same runs were made with ``--at vsmall=1m``, which sets the small decisions
-to +-1 mV. All the figures below are from these runs on the build of the
-commit that added this section, read from each run's ``run.log``.
+to +-1 mV. All the figures below are from these runs on the build of
+commit 673d9b9, read from each run's ``run.log``
+(``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>_sample_<n>/``).
 
 .. list-table:: Samples resolved, of 40, and the nominal run
    :header-rows: 1
@@ -273,7 +274,7 @@ and were taken. These probes edited copies of the decks that
 
 The circuit now has both changes (the buffers and the loads in the tables
 above). The same runs on its schematic, with the commands above, on the
-build of the commit that added this section, gave:
+build of commit 2be18e3, gave (each run's ``run.log``, as above):
 
 .. list-table:: Approach B as built, samples resolved of 40 (nominal result in brackets)
    :header-rows: 1
@@ -322,7 +323,7 @@ no spec section, names no corners or has no ``quantizer_mc`` result with
 its sample count, and when a sample has no run folder, no seed or no
 single ``resolved`` figure of 0 or 1. Its tests (``tests/quant_misses.test``)
 use a hand-written report with two misses at tt and one at fast_cold, in
-either order of the corners.
+either order of the corners, and one garbled case for each of these stops.
 
 Layout
 ------

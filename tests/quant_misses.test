@@ -41,6 +41,14 @@ test quant-misses-no-samples {a report whose quantizer_mc row ran no samples fai
     message_of {misses_of no_samples.json}
 } -match glob -result {*no_samples.json: the spec section has no quantizer_mc result with its samples}
 
+test quant-misses-no-corners {a report whose spec section names no corners fails} -body {
+    message_of {misses_of no_corners.json}
+} -match glob -result {*no_corners.json: the spec section names no corners}
+
+test quant-misses-item-without-text {a spec item without its text fails} -body {
+    message_of {misses_of no_text.json}
+} -match glob -result {*no_text.json: a spec item has no name or text}
+
 test quant-misses-garbled {a garbled report fails} -body {
     message_of {misses_of garbled.json}
 } -match glob -result {*garbled.json is not a signoff report: *}
