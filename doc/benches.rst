@@ -115,9 +115,10 @@ three-group netlist.
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/prims_sky130.toml`` on the build of the commit that
-added this section gave these errors (``build/signoff/prims_sky130/spec/values.csv``),
-all within the 0.5 % of the ``cap_ratio`` row:
+``signoff run signoff/prims_sky130.toml`` in ``.ci/run`` on commit
+bbf1fcc gave these errors (``build/signoff/prims_sky130/spec/values.csv``),
+the same as on commit 66da5d9, which first measured them, and all within
+the 0.5 % of the ``cap_ratio`` row:
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +152,8 @@ all within the 0.5 % of the ``cap_ratio`` row:
      - 0.1005
      - 0.1304
 
-Every measured ratio is slightly below nominal. On the same extracted
-netlists, ``benches/capsum.tcl`` gives B/A = 1.998629 for ``caparray_12``
+Every measured ratio is slightly below nominal. On the extracted
+netlists of commit 66da5d9, ``benches/capsum.tcl`` gave B/A = 1.998629 for ``caparray_12``
 (555.040 fF and 1109.319 fF to TOP), an error of 0.0686 %, against the
 bench's 0.0686 % at tt. For ``caparray_1248`` it gives 1.999413, 3.996794
 and 7.990866, errors of 0.0294 %, 0.0802 % and 0.1142 %, again equal to the
@@ -335,10 +336,12 @@ in as a listed miss.
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm_sky130.toml`` on the build of the commit that
-last changed this table gave these figures
-(``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``), with the NMOS
-sinks 6 um long. The ``gain`` row is met at every corner.
+``signoff run signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc
+gave these figures (``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``).
+The ``gain`` row is met at every corner. The dummies between the input
+pair's drains (Layout library, Differential pair) load the folding nodes a
+little more than before and took 2.1 degrees of phase margin and 0.8 %
+of the unity-gain frequency at tt; the other figures did not move.
 
 .. list-table::
    :header-rows: 1
@@ -368,13 +371,13 @@ sinks 6 um long. The ``gain`` row is met at every corner.
      - 0.810
      - 0.990
    * - ``ugb_mhz``
-     - 2.58
-     - 2.10
-     - 3.33
+     - 2.56
+     - 2.09
+     - 3.29
    * - ``phase_margin_deg``
-     - 74.6
-     - 75.8
+     - 72.5
      - 73.8
+     - 71.6
    * - ``supply_ua``
      - 1.269
      - 1.257
@@ -437,8 +440,9 @@ The gain of a side is ``gm1 k (Rup || Rdown)``, with
 where ``gm'`` is gm + gmbs. This is the low-frequency gain of the half
 circuit, with the tail as a virtual ground for the differential signal. The differential gain is the mean of the two sides.
 
-At tt, on the same run as the results above, the script gives for each
-side:
+At tt, on the run of the results above (``tclsh benches/ota_gmro.tcl
+build/signoff/sdm_sky130/spec/ota/tt`` after ``.ci/run`` on commit
+bbf1fcc), the script gives for each side:
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +456,7 @@ side:
    * - 10.673
      - 0.9475
      - 718.2
-     - 4453.6
+     - 4453.8
      - 618.5
      - 6255 (75.92 dB)
 
@@ -491,9 +495,11 @@ counted as thermal noise: the channel noise ``id``, the resistances ``rd``,
 is zero here. Sources add as powers. The script stops when the sources
 do not add up to ngspice's own total within 0.1 %.
 
-The script on the tt run of ``signoff run signoff/sdm_sky130.toml``, on the
-build of the commit that last changed this table (sinks 6 um long), gave,
-input-referred from 1 Hz to 1 kHz:
+The script on the tt run of ``signoff run signoff/sdm_sky130.toml`` in
+``.ci/run`` on commit bbf1fcc (``tclsh benches/ota_noise.tcl
+build/signoff/sdm_sky130/spec/ota/tt``) gave, input-referred from 1 Hz to
+1 kHz, the same figures as on commit 0712cce, which made the sinks 6 um
+long:
 
 .. list-table::
    :header-rows: 1

@@ -272,8 +272,9 @@ of that issue that will cover them.
        attempts on the new OTA.
    * - LR-7
      - A one-row ABBA pair put both end dummies and the extra drain
-       column on DP: the extracted ``dpair_n_abba`` gave DP 1.12 um2 of
-       drain junction against 0.56 um2 on DN.
+       column on DP: ``dpair_n_abba``, extracted by ``signoff extract`` on
+       commit 11ffbbc, gave DP 1.12 um2 of drain junction against
+       0.56 um2 on DN.
      - moderate
      - Every row of a pair ends on TAIL, shared with the end dummies, and
        both drains see the same junction. With four fingers a side in a
@@ -316,7 +317,12 @@ of that issue that will cover them.
      - moderate
      - Superseded sections point to the current one, and each table of
        figures names its commit and report.
-     - DOC-LR10-COVER
+     - The bench document's results of the first quantizer schematic are
+       marked as superseded and point to the Quantizer design note,
+       section Sign-off on the layout. The schematic document gives M5 and
+       M6 a length of 6 um. Each table of figures names its commit and the
+       report or log that printed it, and the tables that the current
+       design changes were run again on commit bbf1fcc.
    * - LR-11
      - Phase margin was tested only on a one-pole stand-in, where a phase
        read at the wrong frequency still gives 90 degrees, and the flicker

@@ -149,8 +149,8 @@ Limits
 - Dummies, dummy units and the rail are judged only in cells named as
   matched primitives. A common-centroid pair or array in a cell of another
   name is held to the ring rule alone. The quantizer's latch input pair
-  (LI1 LI2 LI2 LI1 in ``latch_quantizer_n``, drawn without dummies on
-  purpose) is such a pair.
+  (LI1 LI2 LI2 LI1 in ``latch_quantizer_n``, drawn without dummies) is
+  such a pair.
 - Devices are found by the gate and MIM layers of the kit table, which
   names one transistor of each polarity. A device of another kind, such as
   a low-threshold NMOS, is not seen, so a cell that holds only such devices

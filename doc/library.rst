@@ -386,11 +386,12 @@ Parameter sets on SKY130
 ------------------------
 
 The sets are in ``kits/sky130/sizes.tcl``. Area and wiring capacitance are
-the figures of ``signoff run signoff/prims_sky130.toml`` on the build of
-commit 44d7b08 (``build/signoff/prims_sky130/report.json``). The dummies
-between the drains (LR-7) made the pairs larger: ``dpair_n_abba`` was
-56.3 um2, ``dpair_p_2row`` 193.6 um2 and ``dpair_n_long`` 771.8 um2 on
-commit 11ffbbc.
+the figures of ``signoff run signoff/prims_sky130.toml`` in ``.ci/run`` on
+commit bbf1fcc (``build/signoff/prims_sky130/report.json``). The dummies
+between the drains made the two pairs with two fingers a side in a row
+larger: ``dpair_n_abba`` was 56.3 um2 and ``dpair_p_2row`` 193.6 um2 on
+commit 11ffbbc. ``dpair_n_long`` shares its drains in pairs and keeps its
+area.
 
 .. list-table::
    :header-rows: 1
@@ -409,8 +410,8 @@ commit 11ffbbc.
      - 63.9
    * - ``dpair_n_long``
      - NMOS 2 um / 4 um, 8 fingers a side in two rows
-     - 1055.6
-     - 109.6
+     - 771.8
+     - 86.3
    * - ``dpair_n_collector``
      - ``dpair_n_abba`` inside an n-tap collector ring on VDD
      - 101.3

@@ -92,14 +92,15 @@ cascodes are short (0.5 um) to keep the capacitance at the folding nodes
 and outputs low. The cascode gates are set so that each source and sink
 keeps vmargin (0.2 V) across it.
 
-The ``ota`` bench on the extracted cell (Benches, OTA bench) gives a DC
-gain of 71.4 dB at slow_hot to 81.0 dB at fast_cold, above the plan's
+The ``ota`` bench on the extracted cell (Benches, OTA bench, from
+``.ci/run`` on commit bbf1fcc) gives a DC gain of 71.4 dB at slow_hot to
+81.0 dB at fast_cold, above the plan's
 66 dB to 72 dB aim at tt and fast_cold. The PMOS branch sets the output
 resistance (718 MOhm against 4,454 MOhm for the NMOS branch at tt). The
 gain stays at least 60 dB over a differential output of +-1.02 V at
 slow_hot, against the 1.6 FS plus 10 % (+-0.88 V with FS = 0.5 V) that the
-first integrator needs. The unity-gain bandwidth into 0.6 pF is 2.10 MHz
-at slow_hot with 75.8 degrees of phase margin, and the OTA draws 1.26 uA
+first integrator needs. The unity-gain bandwidth into 0.6 pF is 2.09 MHz
+at slow_hot with 73.8 degrees of phase margin, and the OTA draws 1.26 uA
 to 1.28 uA.
 
 The gain fault
@@ -109,7 +110,9 @@ The ``short_input_pair`` fault cuts the input pair to the kit's minimum
 length in the sizing table. The plan expected the gain to fall by 10 dB to
 15 dB, because the short input devices would set the folding-node
 resistance. On this design it falls by 7.5 dB at tt, to 68.4, 65.7 and
-73.0 dB at tt, slow_hot and fast_cold, because the PMOS folding sources
+73.0 dB at tt, slow_hot and fast_cold (the fault stage of ``signoff run
+signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc,
+``build/signoff/sdm_sky130/faults/short_input_pair/run/spec/ota/<corner>/run.log``), because the PMOS folding sources
 load the folding node about as much as the input devices do at their
 designed length. The gain row still holds, so the fault is not caught; it
 stays open in ``signoff/pending`` with these figures, and the design is not
@@ -143,7 +146,10 @@ ring, and stacks them from the bottom up:
 A cascode shares its diffusion with its source or sink, so each pair of
 stacked devices is one row with a gate length for each device, and the
 row is common centroid for both pairs. Each row has a dummy finger at
-each end, which the schematic carries too, so that LVS compares them.
+each end, and each row of the input pair one more between each F1 and F2
+drain, so that both folding nodes see the same junction (Layout library,
+Differential pair). The schematic carries every dummy too, so that LVS
+compares them.
 
 Third-metal risers join the blocks: the outputs from the NMOS to the PMOS
 block, F1 and F2 from the input pair to the PMOS block, TAIL from the pair
@@ -152,6 +158,7 @@ of nets stands mirrored about the middle of the cell, so the two halves
 see the same wiring. Every port has a pin on its riser in the top cell.
 
 The cell passes DRC, LVS against the xschem netlist, and extraction in
-``signoff run signoff/sdm_sky130.toml``, and the layout check finds the
-guard ring and end dummies of each of its four blocks. Its area is
-1,568 um2 (the same run, with the NMOS sinks 6 um long).
+``signoff run signoff/sdm_sky130.toml``, and the layout check judges the
+guard ring of each of its four blocks and the end dummies of every row.
+Its area is 1,568 um2 (``ota.area_um2`` of the same run on commit
+bbf1fcc, ``build/signoff/sdm_sky130/report.json``).

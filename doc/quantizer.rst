@@ -381,19 +381,25 @@ No riser crosses a MIM: the capacitors' tracks lie above them, at least
 riser clear of the third metal of the capacitor block. ON and OP are named
 in the top cell, so that the ``quant`` bench reaches them under a layout
 fault. The cell passes DRC, LVS against the xschem netlist and extraction
-in ``signoff run signoff/sdm_sky130.toml``, and the layout check finds the
-guard rings and end dummies of its two matched blocks. Its area is
-4,994 um2 (the same run); the plan's budget for the quantizer is
+in ``signoff run signoff/sdm_sky130.toml``, and the layout check judges
+the guard ring of each of its eight blocks and the end dummies of its two
+matched blocks. The latch input pair (LI1 LI2 LI2 LI1) has no dummies and
+its block is not named as a matched primitive, so the dummy rule does not
+judge it (Layout check, Limits). Its area is 4,994 um2
+(``quantizer.area_um2`` of ``signoff run signoff/sdm_sky130.toml`` in
+``.ci/run`` on commit bbf1fcc); the plan's budget for the quantizer is
 2,000 um2, which the tall stack of narrow blocks exceeds, and a more
 compact floorplan is open.
 
 Sign-off on the layout
 ----------------------
 
-``signoff run signoff/sdm_sky130.toml`` on the build of the commit that
-added this section ran the ``quant`` bench on the extracted quantizer at
-the three corners and on 40 mismatch samples at each
-(``build/signoff/sdm_sky130/spec/quant/``). The ``quantizer`` row is met
+``signoff run signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc
+ran the ``quant`` bench on the extracted quantizer at the three corners
+and on 40 mismatch samples at each
+(``build/signoff/sdm_sky130/spec/quant/<corner>/run.log`` and
+``<corner>_sample_<n>/run.log``), and printed the same figures as the
+first sign-off of this layout. The ``quantizer`` row is met
 at every corner and the ``quantizer_mc`` row with 40 of 40 samples at each
 corner; ``tclsh benches/quant_misses.tcl build/signoff/sdm_sky130/report.json``
 lists no sample that missed.

@@ -146,8 +146,8 @@ belongs to the integrator (Design review findings, Plan review, DR-2).
 The layout draws a dummy finger at each end of each row, and in the input
 pair one between each F1 and F2 drain. LVS compares them, so the schematic
 holds them too. The sizes below are those of
-``build/sky130/spice/ota.spice`` as ``make`` wrote it on the commit that
-added this table, with w the total width.
+``build/sky130/spice/ota.spice`` as ``make`` wrote it on commit bbf1fcc,
+with w the total width.
 
 .. list-table:: Devices on SKY130
    :header-rows: 1
@@ -192,7 +192,7 @@ added this table, with w the total width.
      - ``nsink``
      - N5 CMC VSS VSS, N6 CMC VSS VSS
      - 2
-     - 2
+     - 6
      - 2
    * - DP1, DP2
      - ``pcasc``, dummy

@@ -10,8 +10,9 @@ from a kit table (`kits/<kit>/rules.tcl`), so the library never branches on
 the kit, and each writes its own SPICE subcircuit beside its layout.
 
 The design is described in `doc/`. At present the five primitives are drawn
-for SKY130, three parameter sets each, and so are the integrator OTA and the
-quantizer; the blocks still to come are listed in `signoff/pending`.
+for SKY130, three parameter sets each and a pair inside a collector ring,
+and so are the integrator OTA and the quantizer; the blocks still to come
+are listed in `signoff/pending`.
 
 ## Commands
 
