@@ -3,7 +3,8 @@ Design review findings
 
 The modulator plan went through a design review before any block was drawn,
 and a second set of cases was raised against the plan and the specification
-later. The first blocks on SKY130 were reviewed once they were built. Every finding is kept here with the case that fails, how serious it
+later. A third set came from the library, the primitives, the OTA and the
+quantizer as built on SKY130. Every finding is kept here with the case that fails, how serious it
 is, the fix or the reason for none, and the test or run that covers it. A
 finding that nothing in the project covers yet names the part that will.
 
@@ -174,9 +175,10 @@ Second review of the plan
 Review of the first blocks
 --------------------------
 
-The library, the primitives, the OTA and the quantizer were reviewed as
-built on SKY130. Rows for findings that a later issue mends name the part
-of that issue that will cover them.
+These findings were raised on the library, the primitives, the OTA and
+the quantizer as built on SKY130 (Design review of the modulator plan,
+section Review of the first blocks on SKY130). Rows for findings that a
+later issue mends name the part of that issue that will cover them.
 
 .. list-table::
    :header-rows: 1

@@ -84,34 +84,24 @@ proc ara::add_device {fragVar name spec} {
 # Bounding box of shapes, optionally of some layers only; the boxes of
 # placed instances always count.
 proc ara::bbox {frag {layers {}}} {
-    set boxes {}
-    foreach key {shapes pins tracks} {
-        foreach item [dict get $frag $key] {
-            if {$key eq "shapes"} {
-                lassign $item layer x1 y1 x2 y2
-            } else {
-                lassign $item net layer x1 y1 x2 y2
-            }
-            if {![llength $layers] || $layer in $layers} {
-                lappend boxes [list $x1 $y1 $x2 $y2]
-            }
-        }
+    if {![llength $layers]} {
+        set layers [ara::layers_of $frag]
     }
+    set box [ara::layer_box $frag $layers]
     foreach inst [ara::optional $frag instances {}] {
-        lappend boxes [lrange $inst 1 4]
+        set box [ara::enclose $box [lrange $inst 1 4]]
     }
-    if {![llength $boxes]} {
+    if {$box eq ""} {
         error "bounding box of an empty fragment"
     }
-    lassign [lindex $boxes 0] bx1 by1 bx2 by2
-    foreach box [lrange $boxes 1 end] {
-        lassign $box x1 y1 x2 y2
-        set bx1 [expr {min($bx1, $x1)}]
-        set by1 [expr {min($by1, $y1)}]
-        set bx2 [expr {max($bx2, $x2)}]
-        set by2 [expr {max($by2, $y2)}]
-    }
-    list $bx1 $by1 $bx2 $by2
+    return $box
+}
+
+# Layers of the shapes, pins and tracks of a fragment.
+proc ara::layers_of {frag} {
+    lsort -unique [concat [lmap shape [dict get $frag shapes] {lindex $shape 0}] \
+        [lmap pin [dict get $frag pins] {lindex $pin 1}] \
+        [lmap track [dict get $frag tracks] {lindex $track 1}]]
 }
 
 # Bounding box of the shapes, pins and tracks on some layers, or "" when

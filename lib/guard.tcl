@@ -72,9 +72,7 @@ proc ara::ring_inner {frag kind} {
     variable ring_groups
     set clear [ara::max [ara::r tap,diff_space] [ara::r li,space] [ara::r m1,space] \
                         [ara::r poly,diff_space]]
-    set layers [lsort -unique [concat [lmap shape [dict get $frag shapes] {lindex $shape 0}] \
-        [lmap pin [dict get $frag pins] {lindex $pin 1}] \
-        [lmap track [dict get $frag tracks] {lindex $track 1}]]]
+    set layers [ara::layers_of $frag]
     set placed [lmap inst [ara::optional $frag instances {}] {lrange $inst 1 4}]
     set drawn [ara::enclose [ara::layer_box $frag [lsearch -all -inline -not -exact $layers nwell]] \
         {*}$placed]
