@@ -100,27 +100,26 @@ test: unit check-layout signoff
 # Magic exits 0 when a script stops at top level, so each check passes only
 # when its log ends in the pass verdict and Magic exits 0. Magic reads no
 # prompt from /dev/null, so a stopped script cannot wait for input.
+# $(call verdict,LOG,PASS LINE,FAIL LINE) judges a log after the shell has
+# set status to Magic's exit status.
+verdict = last=$$(tail -n 1 $(1)); \
+	[ "$$last" != "$(3)" ] || exit 1; \
+	[ "$$last" = "$(2)" ] || { tail -n 3 $(1); echo "error: $(1) does not end in a verdict"; exit 1; }; \
+	[ $$status -eq 0 ] || { echo "error: $(2), but Magic exited with status $$status"; exit 1; }
+
 # The layouts are listed by the shell, after prims has made them.
 check-layout: prims ota quantizer
 	@mkdir -p $(BUILD)/check
 	@ARA_KIT=$(KIT) ARA_RUN=$(BUILD)/check ARA_LAYOUTS="$$(echo $(BUILD)/gds/*.gds)" \
 		$(MAGIC) verify/check_layout.tcl < /dev/null > $(BUILD)/check.log 2>&1; status=$$?; \
 		grep -E '^(FAIL|error|checked|exempt|LAYOUT CHECK)' $(BUILD)/check.log; \
-		last=$$(tail -n 1 $(BUILD)/check.log); \
-		[ "$$last" != "LAYOUT CHECK FAIL" ] || exit 1; \
-		[ "$$last" = "LAYOUT CHECK PASS" ] || { tail -n 3 $(BUILD)/check.log; \
-			echo "error: $(BUILD)/check.log does not end in a verdict"; exit 1; }; \
-		[ $$status -eq 0 ] || { echo "error: LAYOUT CHECK PASS, but Magic exited with status $$status"; exit 1; }
+		$(call verdict,$(BUILD)/check.log,LAYOUT CHECK PASS,LAYOUT CHECK FAIL)
 
 unit: prims benches schematics
 	@mkdir -p build
 	@$(MAGIC) tests/all.tcl < /dev/null > build/unit.log 2>&1; status=$$?; \
 		grep -E '^(====|----|FAILED|listed|error|TESTS|all.tcl)' build/unit.log; \
-		last=$$(tail -n 1 build/unit.log); \
-		[ "$$last" != "TESTS FAILED" ] || exit 1; \
-		[ "$$last" = "TESTS PASSED" ] || { tail -n 3 build/unit.log; \
-			echo "error: build/unit.log does not end in a verdict"; exit 1; }; \
-		[ $$status -eq 0 ] || { echo "error: TESTS PASSED, but Magic exited with status $$status"; exit 1; }
+		$(call verdict,build/unit.log,TESTS PASSED,TESTS FAILED)
 
 # Each configuration is timed, so that CI can print wall time and core-minutes.
 signoff: all
