@@ -206,16 +206,16 @@ run again then.
      - VSS
    * - VBP
      - PMOS ``psource``
-     - ``itail``/2 + ``ibranch`` = 0.65 uA
+     - ``isource`` = 0.65 uA
      - VDD
    * - VCN
      - NMOS ``ncasc``
-     - ``ibranch`` = 0.2 uA
-     - ``vmargin`` = 0.2 V above VSS, from an ideal source
+     - ``isource`` - ``itail``/2 = 0.2 uA
+     - ``vmargin_n`` = 0.2 V above VSS, from an ideal source
    * - VCP
      - PMOS ``pcasc``
-     - ``ibranch``
-     - ``vmargin`` below VDD, from an ideal source
+     - ``isource`` - ``itail``/2
+     - ``vmargin_p`` below VDD, from an ideal source
 
 Figures
 ~~~~~~~

@@ -28,7 +28,7 @@ C {lab_pin.sym} -700 -190 0 1 {name=l9 lab=VDDB}
 C {lab_pin.sym} -740 -160 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} -700 -130 0 1 {name=l11 lab=VBP}
 C {lab_pin.sym} -700 -160 0 1 {name=l12 lab=VDDB}
-C {isource.sym} -700 -60 0 0 {name=IBP value=\{itail/2+ibranch\}}
+C {isource.sym} -700 -60 0 0 {name=IBP value=\{isource\}}
 C {lab_pin.sym} -700 -90 0 0 {name=l13 lab=VBP}
 C {gnd.sym} -700 -30 0 0 {name=g5 lab=GND}
 C {isource.sym} -520 -160 0 0 {name=ICN value=\{ibranch\}}
@@ -39,10 +39,10 @@ C {lab_pin.sym} -520 -90 0 1 {name=l16 lab=VCN}
 C {lab_pin.sym} -560 -60 0 0 {name=l17 lab=VCN}
 C {lab_pin.sym} -520 -30 0 1 {name=l18 lab=SN}
 C {lab_pin.sym} -520 -60 0 1 {name=l19 lab=GND}
-C {vsource.sym} -520 40 0 0 {name=VSN value=\{vmargin\} savecurrent=false}
+C {vsource.sym} -520 40 0 0 {name=VSN value=\{vmargin_n\} savecurrent=false}
 C {lab_pin.sym} -520 10 0 0 {name=l20 lab=SN}
 C {gnd.sym} -520 70 0 0 {name=g6 lab=GND}
-C {vsource.sym} -340 -240 0 0 {name=VSP value=\{vmargin\} savecurrent=false}
+C {vsource.sym} -340 -240 0 0 {name=VSP value=\{vmargin_p\} savecurrent=false}
 C {lab_pin.sym} -340 -270 0 0 {name=l21 lab=VDDB}
 C {lab_pin.sym} -340 -210 0 0 {name=l22 lab=SP}
 C {pfet.sym} -360 -160 0 0 {name=MCP role=pcasc table=ota}
@@ -87,7 +87,7 @@ C {gnd.sym} 480 350 0 0 {name=g14 lab=GND}
 C {bsource.sym} 620 320 0 0 {name=BINN VAR=V FUNC="v(vcm)-0.5*v(vid)" m=1}
 C {lab_pin.sym} 620 290 0 0 {name=l44 lab=INN}
 C {gnd.sym} 620 350 0 0 {name=g15 lab=GND}
-C {code_shown.sym} -900 160 0 0 {name=TABLE only_toplevel=false value="tcleval(.param itail=[ara::sizevalue ota itail] ibranch=[ara::sizevalue ota ibranch] vmargin=[ara::sizevalue ota vmargin] cload=[ara::sizevalue ota cload])"}
+C {code_shown.sym} -900 160 0 0 {name=TABLE only_toplevel=false value="tcleval(.param itail=[ara::sizevalue ota itail] isource=[ara::sizevalue ota isource] ibranch=\{isource-itail/2\} vmargin_n=[ara::sizevalue ota vmargin_n] vmargin_p=[ara::sizevalue ota vmargin_p] cload=[ara::sizevalue ota cload])"}
 C {code_shown.sym} -900 260 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 setplot new

@@ -32,7 +32,9 @@ set modulator {
 # cascodes M9/M10, NMOS cascodes M7/M8 on sinks M5/M6, whose gates are the
 # common-mode control CMC. w and l are one finger's, fingers counts each
 # device. A source or sink shares its row with its cascode, so the two
-# have the same w.
+# have the same w. isource is the current of each folding source, and the
+# cascode gates leave vmargin_n across each sink and vmargin_p across each
+# source.
 set ota {
     input   {type n w 5 l 2 fingers 4}
     tail    {type n w 2 l 2 fingers 2}
@@ -42,8 +44,9 @@ set ota {
     nsink   {type n w 1 l 6 fingers 2}
     dummies 1
     itail   0.9e-6
-    ibranch 0.2e-6
-    vmargin 0.2
+    isource 0.65e-6
+    vmargin_n 0.2
+    vmargin_p 0.2
     cload   0.6e-12
 }
 
