@@ -38,15 +38,15 @@ set modulator {
 set ota {
     input   {type n w 5 l 2 fingers 4}
     tail    {type n w 2 l 2 fingers 2}
-    psource {type p w 2 l 4 fingers 2}
-    pcasc   {type p w 2 l 0.5 fingers 2}
-    ncasc   {type n w 1 l 0.5 fingers 2}
-    nsink   {type n w 1 l 6 fingers 2}
+    psource {type p w 4 l 4 fingers 2}
+    pcasc   {type p w 4 l 0.5 fingers 2}
+    ncasc   {type n w 2 l 0.5 fingers 2}
+    nsink   {type n w 2 l 6 fingers 2}
     dummies 1
-    itail   0.9e-6
-    isource 0.65e-6
+    itail   0.8e-6
+    isource 0.96e-6
     vmargin_n 0.2
-    vmargin_p 0.2
+    vmargin_p 0.25
     cload   0.6e-12
 }
 
