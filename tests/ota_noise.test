@@ -54,6 +54,26 @@ test noise-unknown-device {a source of an OTA device that the netlist does not h
 } -result {noise source of m.xdut.x4.msky130_fd_pr__nfet_01v8, which the netlist does not hold}
 
 # RUNS
+# The stand-in bias of the deck follows the sizing table, so the copy gets
+# the currents and diode sizes at which the hand value was worked out.
+proc pin_bias {path params diodes} {
+    set text [read_file $path]
+    dict for {key value} $params {
+        if {![regsub "(\\.param \[^\n\]*\\m$key)=\\S+" $text "\\1=$value" text]} {
+            error "the deck sets no $key"
+        }
+    }
+    dict for {name size} $diodes {
+        lassign $size w l
+        if {![regsub -line "^($name \[^=\]*) w=\\S+ l=\\S+" $text "\\1 w=$w l=$l" text]} {
+            error "the deck has no diode $name"
+        }
+    }
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
 # Level-1 channel noise is 8kT gm/3. Referred to the input of both halves
 # it is 2 (8kT/3) (1 + gm3/gm1 + gm5/gm1) / gm1 with gm1 = 30.74 uS,
 # gm3 = 7.163 uS and gm5 = 6.193 uS at this operating point, which is
@@ -61,6 +81,8 @@ test noise-unknown-device {a source of an OTA device that the netlist does not h
 # cascodes add less than 0.01 uV.
 test noise-level1 {on level-1 stand-ins the OTA's thermal noise is the hand value} -body {
     set dir [level1_run_folder ota_noise level1 [case_file ota_noise/level1_ota.spice]]
+    pin_bias [file join $dir run.sp] {itail 0.9e-6 isource 0.65e-6 vmargin_n 0.2 vmargin_p 0.2} \
+        {XMBN {4 2} XMBP {4 4} XMCN {2 0.5} XMCP {4 0.5}}
     lassign [run_program tclsh [file join $::project_dir benches ota_noise.tcl] $dir \
         [file join $dir work]] code output
     regexp -line {^OTA thermal\s+(\S+) uV rms$} $output -> thermal
