@@ -50,6 +50,21 @@ set ota {
     cload   0.6e-12
 }
 
+# INTEGRATOR 1
+# Capacitors in F. csum on each summing node and cout on each output stand
+# for the wiring, the CMFB capacitors and the next stage. They give a
+# feedback factor of 0.63 and an effective load of 0.58 pF in p2:
+# csum = ci/0.63 - ci - cs and cout = 0.58 pF - (1 - 0.63) ci. Each switch
+# is a transmission gate of switch_n and switch_p.
+set integrator1 {
+    cs       0.5e-12
+    ci       1e-12
+    csum     0.087e-12
+    cout     0.21e-12
+    switch_n {type n w 0.84 l 0.15 fingers 1}
+    switch_p {type p w 0.84 l 0.15 fingers 1}
+}
+
 # QUANTIZER
 # Preamp with positive feedback and its offset stored on the input
 # capacitors in p2, a dynamic latch that decides when p1 falls, buffers,
