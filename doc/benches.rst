@@ -567,6 +567,266 @@ must report its OTA flicker noise within 5 % of the hand density
 integrated from 1 Hz to 1 kHz, 1.4266 uV rms. These runs load the tt
 corner of the kit's combined library.
 
+OTA step bench
+--------------
+
+The ``ota_step`` bench (``xschem/ota_step_tb.sch``) measures how fast the
+integrator OTA slews and settles where it matters, as integrator 1 in p2
+with the worst -3 dBFS step (Design review findings, Review of the first
+blocks, LR-1). It is a deck of its own because the stand-in OTAs of the
+``ota`` bench cannot run a transient, and a second OTA in that deck would
+double every operating point of its swing search.
+
+Circuit
+~~~~~~~
+
+The ``ota`` cell (``xdut``) is placed as a fully differential integrator.
+On each side a sampling capacitor Cs1 is bottom-plate sampled: its input
+plate goes to the input in p1d and to the reference in p2d, and its output
+plate goes to VCM in p1 and to the summing node in p2. CI1 joins each
+summing node to its output. The P path lands on INN, whose CI1 goes to
+OUTP, so OUTP - OUTN rises with the input. Every switch is a transmission
+gate, an nfet and a pfet in parallel driven by a phase and its
+complement.
+
+The values are in the ``integrator1`` dictionary of the sizing table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Value
+     - Where
+   * - ``cs``
+     - 0.5 pF
+     - Cs1, each side
+   * - ``ci``
+     - 1 pF
+     - CI1, each side
+   * - ``csum``
+     - 0.087 pF
+     - each summing node to VSS
+   * - ``cout``
+     - 0.21 pF
+     - each output to VSS
+   * - ``switch_n``
+     - w 0.84 um, l 0.15 um, 1 finger
+     - nfet of every transmission gate
+   * - ``switch_p``
+     - w 0.84 um, l 0.15 um, 1 finger
+     - pfet of every transmission gate
+
+``csum`` and ``cout`` stand for the wiring, the CMFB capacitors and the
+next stage. They are set from the budget's feedback factor of 0.63 and
+effective load of 0.58 pF for OTA1 in p2 at slow_hot (aralayout
+architecture, Budgets). With beta = CI / (CI + Cs + Csum), Csum = CI/0.63 -
+CI - Cs = 0.087 pF, and with Ceff = Cout + (1 - beta) CI, Cout = 0.58 pF -
+0.37 pF = 0.21 pF. The OTA's own input and output capacitances come on
+top in the bench, so its feedback factor is somewhat below 0.63 and its
+load somewhat above 0.58 pF.
+
+Each switch must stay at or below 60 kOhm at VCM at slow_hot
+(aralayout architecture, Integrators). The gate of the table measures
+36.4 kOhm there, 12.9 kOhm at tt and 4.36 kOhm at fast_cold. These are the
+``switch_kohm`` figures of ``signoff sim signoff/sdm_sky130.toml ota_step
+--schematic`` on commit c441cd1
+(``build/signoff/sdm_sky130.sim.ota_step/spec/ota_step/<corner>/run.log``),
+and they depend on the switches alone.
+
+Bias and common mode
+~~~~~~~~~~~~~~~~~~~~
+
+The bias comes from the stand-in network of the ``ota`` bench (see OTA
+bench), with every current and margin from the ``ota`` dictionary. A
+further NMOS diode sized as the sinks (role ``nsink``) carries ``ibranch``
+and gives CMREF, the gate voltage at which the sinks carry their share.
+
+The common-mode loop is the linear source
+``CMC = V(CMREF) + kcm ((V(OUTP) + V(OUTN))/2 - V(VCM))`` with kcm = 1.
+The tanh source of the ``ota`` bench switches CMC between the rails in a
+transient (LR-12), and the switched-capacitor network that the source
+stands for divides the output common mode onto CMC with a gain below one.
+We opened the loop by hand on a copy of the slow_hot deck of that run.
+The phases were held in p2, CI1 was bridged by 1 GOhm for the operating
+point, the loop was closed at DC through a 1 GOhm and 1 F low-pass, and
+an AC source was put in series with CMC. The loop gain crossed
+0 dB at 0.82 MHz with 89.9 degrees of margin at kcm = 1, and at 3.5 MHz
+with 86.9 degrees at kcm = 4. At kcm = 20 the margin was negative, and a
+transient of the bench with kcm = 20 oscillated. Between kcm = 0.5 and 4 the
+settling moved by less than 10 ns and the slew by less than 0.2 %.
+
+Each CI1 is shorted through 100 Ohm while RST is high, by a controlled
+current source whose conductance follows RST. RST falls at 1 us, so the
+operating point is defined at the start and the conductance is exactly
+zero afterwards.
+
+Timing
+~~~~~~
+
+The phases come from ideal pulse sources with 5 ns edges. Two cycles of
+8 us each run one step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Use
+   * - ``tgap``
+     - 60 ns
+     - both phases low between p1 and p2, the largest gap allowed
+   * - ``tedge``
+     - 5 ns
+     - every edge
+   * - ``tdelay``
+     - 20 ns
+     - p1d and p2d follow p1 and p2 on both edges, so p1d falls 40 ns
+       before p2 rises
+   * - ``tsample``
+     - 2 us
+     - from the start of a cycle to the start of p2's rise
+   * - ``tcycle``
+     - 8 us
+     - one cycle, so p2 lasts 5.935 us between the middles of its edges
+   * - ``treset``
+     - 1 us
+     - end of the reset, inside the first p1
+   * - ``thold``
+     - 2 us
+     - the end of p2 in which the output must be settled
+
+The input is sampled at +0.354 V differential in the first cycle and at
+-0.354 V in the second (FS 10^(-3/20), with FS the ``fs`` entry of the
+``modulator`` dictionary, 0.5 V). The reference taken in p2d is -0.5 V and
+then +0.5 V. Each step therefore moves Cs1 times 0.854 V, and the output
+moves by 0.427 V, up from the reset state and then back. The input changes
+in the middle of the first p2 and the reference in the middle of the
+second p1, when neither is connected.
+
+The transient runs in steps of at most 1 ns on one thread. At 2 ns,
+ngspice stopped with a time step too small at a source breakpoint in the
+quiet p1 before the second step, depending on where the breakpoint fell.
+
+Figures
+~~~~~~~
+
+Each step is taken from OUTP - OUTN as p2 begins to rise (its value
+before the step) to OUTP - OUTN as p2 begins to fall (its final value).
+The deck prints, each as ``name = number``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured
+   * - ``slew_v_us``
+     - V/us
+     - 0.4 times the step over the time between the crossings of 20 % and
+       60 % of the way to the final value, the smaller of the two steps
+   * - ``settle_us``
+     - us
+     - from the middle of p2's rising edge to the last time OUTP - OUTN
+       is outside 0.1 % of the step around its final value, interpolated
+       between time points, the larger of the two steps
+   * - ``switch_kohm``
+     - kOhm
+     - one transmission gate, on, between VCM and a 100 nA test current,
+       at the operating point
+
+When the reference is switched in, the output first jumps away from its
+final value through Cs1 and CI1, so the crossings are taken in the
+direction of the step only. The ``slew`` row needs at least 1 V/us and
+the ``settling`` row at most 1.89 us, the half period less the 60 ns gap.
+
+The run stops with exit status 1 before it prints any figure when:
+
+- the transient does not reach its end or OUTP, OUTN or TSW is missing
+- a step has the wrong sign or is less than half of the 0.427 V that its
+  charge gives
+- OUTP - OUTN does not cross 20 % and 60 % of a step
+- a step is outside 0.1 % of its final value in the last 2 us of its p2
+
+Once a step has the right sign, the output starts before 20 % of it and
+ends at 100 %, so it crosses both levels. The third stop is there for a
+measure that fails, and no stand-in reaches it.
+
+While designing, one corner is run on the schematic with::
+
+    signoff sim signoff/sdm_sky130.toml ota_step --schematic --corner slow_hot
+
+Tests
+~~~~~
+
+The unit tests (``make unit``, ``tests/ota_step.test``) run the built
+deck on a behavioural OTA from ``tests/cases/ota_step`` with level-1
+stand-ins for the switches and the bias devices (kp = 2 mA/V^2, so a
+switch is 111.6 Ohm and the switching is ideal for the figures). Each
+output of the stand-in takes ``gm vid / 2`` up to a clamp current, so it
+slews at a known rate and settles with a known time constant. The
+positive step runs on ``gup`` and ``iup`` and the negative one on
+``gdown`` and ``idown``. Each output also sinks ``gcm (CMC - vcmc)`` and
+has ``rout`` to ``cm0``.
+
+.. list-table:: Stand-in values
+   :header-rows: 1
+
+   * - Parameter
+     - Nominal
+     - Meaning
+   * - ``gup``, ``gdown``
+     - 9 uS
+     - transconductance, ``gm``
+   * - ``iup``, ``idown``
+     - 0.3 uA
+     - clamp current of each output, ``i``
+   * - ``gcm``
+     - 5 uS
+     - common-mode transconductance from CMC
+   * - ``vcmc``
+     - 0.524 V
+     - CMC at which the outputs sink nothing, about CMREF of the
+       level-1 diode
+   * - ``rout``, ``cm0``
+     - 1e15 Ohm, 0.9 V
+     - output resistance and the voltage it goes to
+
+With beta = 0.630120 and Ceff = 0.579880 pF from the table, the output
+first jumps 0.463980 V away from its final value of 0.426986 V. Clamped,
+it moves at 2 i / Ceff. It leaves the clamp 2 i / (gm beta) from the
+final value and then settles with a time constant Ceff / (gm beta) to the
+0.1 % band. The settling figure adds the 20 ns of ``tdelay``. The test
+comments work every case out by hand. The runs give:
+
+- the nominal stand-in prints 1.03468 V/us, 1.34337 us and 0.111607 kOhm,
+  against 1.03470 V/us, 1.3425 us and 111.607 Ohm by hand
+- clamp currents for 1.01 V/us and 0.99 V/us print 1.01001 and 0.990007
+- transconductances for 1.880 us and 1.900 us print 1.88091 and 1.90091
+- a positive step at 0.25 uA and a negative one at 0.35 uA, and the same
+  the other way round, both print 0.862247 V/us and 1.4969 us, the slower
+  step's hand figures (0.862247 V/us, 1.4961 us)
+- a step with a slow clamp and a fast tail (0.25 uA, 20 uS) and one with
+  a fast clamp and a slow tail (0.35 uA, 5 uS) print the slew of the first
+  and the settling of the second, 0.862247 V/us and 1.7261 us (1.7252 us
+  by hand), in either order
+- at gm = 0.3 uS the time constant is 3.07 us and the positive step stops
+  the run as never settling
+- an output resistance that leaves the first step at 51 % of its charge
+  passes, and one that leaves it at 49 % stops the run
+- swapped outputs latch at the rails after the reset, and the run stops
+  on the second step, which does not move
+- a missing ota, one without OUTP and OUTN, one that cannot be evaluated
+  after 4 us and one with an unclosed parenthesis each stop the run
+- ``make`` fails and leaves no deck when the sizing table has no
+  ``integrator1`` dictionary
+
+The level-1 reference switch turns on about 0.7 ns after the middle of
+its edge, so every settling figure is about 0.9 ns above its hand value.
+The tests take the settling within 5 ns and the slew and switch within
+0.5 %. A settling timed from the edge of p2d instead of p2 would be 20 ns
+short, and a slew off by a factor of 2 or taken on the wrong edge would
+be far outside.
+
 Quantizer bench
 ---------------
 
