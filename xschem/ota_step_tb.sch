@@ -233,7 +233,7 @@ C {lab_pin.sym} 400 70 0 1 {name=l162 lab=OUTP}
 C {lab_pin.sym} 400 130 0 1 {name=l163 lab=OUTN}
 C {lab_pin.sym} 300 -40 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} 300 240 0 0 {name=l165 lab=GND}
-T {Linear common-mode loop of gain kcm around CMREF} 500 20 0 0 0.3 0.3 {}
+T {Linear common-mode loop of gain kcm around CMREF} 480 180 0 0 0.3 0.3 {}
 C {bsource.sym} 540 120 0 0 {name=BCMC VAR=V FUNC="v(cmref)+kcm*(0.5*(v(outp)+v(outn))-v(vcm))" m=1}
 C {lab_pin.sym} 540 90 0 0 {name=l166 lab=CMC}
 C {lab_pin.sym} 540 150 0 0 {name=l167 lab=GND}
