@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims ota quantizer benches schematics test unit check-layout signoff clean
+.PHONY: all prims ota quantizer benches schematics test unit check-layout signoff clean study-gain-fault
 
 all: prims ota quantizer benches schematics
 
@@ -128,6 +128,31 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		/usr/bin/time -f '%e %U %S' -o build/timing/$$config.txt \
 			signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+# STUDIES
+# Each attempt of the gain-fault study is a patch to the sizing table, built
+# and simulated on the extracted OTA in a copy of the committed tree, with
+# and without the short_input_pair fault. Not part of CI.
+STUDY := build/study/gain_fault
+study-gain-fault:
+	@rm -rf $(STUDY) && mkdir -p $(STUDY)
+	@status=0; for attempt in design stiff_source cascode_035 cascode_025; do \
+		for fault in none short_input_pair; do \
+			copy=$(STUDY)/$$attempt-$$fault; mkdir -p $$copy; \
+			git archive HEAD | tar -x -C $$copy || exit 1; \
+			if [ $$attempt != design ]; then \
+				patch -s -d $$copy -p1 < studies/gain_fault/$$attempt.patch || exit 1; fi; \
+			if [ $$fault != none ]; then \
+				patch -s -d $$copy -p1 < tests/faults/$$fault.patch || exit 1; fi; \
+			$(MAKE) -s -C $$copy ota benches schematics > $$copy.log 2>&1 || { tail $$copy.log; exit 1; }; \
+			(cd $$copy && signoff sim signoff/sdm_sky130.toml ota) >> $$copy.log 2>&1; \
+			for corner in tt slow_hot fast_cold; do \
+				tclsh benches/ota_gmro.tcl $$copy/build/signoff/sdm_sky130.sim.ota/spec/ota/$$corner \
+					>> $$copy.log 2>&1 || { echo "error: ota_gmro failed at $$corner" >> $$copy.log; status=1; }; \
+			done; \
+			echo "== $$attempt, fault $$fault"; grep -E '^(ota |gain = |error)' $$copy.log; \
+		done; \
 	done; exit $$status
 
 clean:

@@ -722,8 +722,9 @@ The deck prints, each as ``name = number``:
      - Measured
    * - ``slew_v_us``
      - V/us
-     - 0.4 times the step over the time between the crossings of 20 % and
-       60 % of the way to the final value, the smaller of the two steps
+     - 0.4 times the distance from the turning point to the final value
+       over the time between the crossings of 20 % and 60 % of that
+       distance, the smaller of the two steps
    * - ``settle_us``
      - us
      - from the middle of p2's rising edge to the last time OUTP - OUTN
@@ -735,8 +736,12 @@ The deck prints, each as ``name = number``:
        at the operating point
 
 When the reference is switched in, the output first jumps away from its
-final value through Cs1 and CI1, so the crossings are taken in the
-direction of the step only. The ``slew`` row needs at least 1 V/us and
+final value through Cs1 and CI1, by about 0.46 V, and then slews back
+from that turning point. The levels are measured from the turning point,
+and the crossings are taken in the direction of the step only. Measured
+from the value before the step instead, the 60 % level would fall where
+the input pair of the SKY130 OTA is no longer fully steered, and the
+figure would read about 10 % below its slewing rate. The ``slew`` row needs at least 1 V/us and
 the ``settling`` row at most 1.89 us, the half period less the 60 ns gap.
 
 The run stops with exit status 1 before it prints any figure when:
@@ -747,8 +752,8 @@ The run stops with exit status 1 before it prints any figure when:
 - OUTP - OUTN does not cross 20 % and 60 % of a step
 - a step is outside 0.1 % of its final value in the last 2 us of its p2
 
-Once a step has the right sign, the output starts before 20 % of it and
-ends at 100 %, so it crosses both levels. The third stop is there for a
+Once a step has the right sign, the output starts at or beyond its
+turning point and ends at the final value, so it crosses both levels. The third stop is there for a
 measure that fails, and no stand-in reaches it.
 
 While designing, one corner is run on the schematic with::

@@ -132,6 +132,18 @@ test ota-step-settle-past {a stand-in settling in 1.90 us prints 1.90} -body {
     step_check settle_past ota_clamp.spice {gup 4.668530e-6 gdown 4.668530e-6} {settle_us 1.9000}
 } -result {0 {settle_us ok}}
 
+# THE TURNING POINT
+# At gm = 3.81 uS and i = 0.3 uA the stand-in leaves its clamp vlin =
+# 0.6 uA / (3.81 uS 0.630120) = 0.249943 V from the final value. The 60 %
+# level taken from the turning point, 0.4 (0.426986 V + 0.463980 V) =
+# 0.356386 V from the final value, is still clamped, so the slew is the
+# clamp's 1.03470 V/us. Taken from the value before the step, the 60 %
+# level would be 0.170794 V from the final value, on the exponential tail,
+# and the figure would be about 7 % lower.
+test ota-step-slew-turn {the slew is taken from the turning point of the step} -body {
+    step_check slew_turn ota_clamp.spice {gup 3.81e-6 gdown 3.81e-6} {slew_v_us 1.034696}
+} -result {0 {slew_v_us ok}}
+
 # UNEQUAL STEPS
 # The positive step runs on iup and gup, the negative one on idown and
 # gdown. At gm = 9 uS, i = 0.25 uA slews at 0.862247 V/us and settles in
@@ -171,10 +183,15 @@ test ota-step-never-settles {a step still moving at the end of its p2 prints no 
 
 # With its outputs swapped the OTA latches at the rails once the reset
 # ends. The first step pushes the outputs further out, and the second
-# cannot move them.
+# cannot move them. What is left of the second step is a few microvolts
+# of numerical noise, whose sign and size follow the bias currents of the
+# sizing table, so it is read as less than 1 mV.
 test ota-step-wrong-sign {an OTA with its outputs swapped prints no figure} -body {
-    step_error wrong_sign ota_swapped.spice
-} -result {1 {} {error: the negative step moved OUTP - OUTN by 0 V, not at least half of the 0.426986 V that its charge gives}}
+    lassign [step_error wrong_sign ota_swapped.spice] status figures line
+    set moved [regexp {moved OUTP - OUTN by (\S+) V,} $line -> step]
+    regsub {by \S+ V,} $line {by (step) V,} line
+    list $status $figures $line [expr {$moved && abs($step) < 1e-3}]
+} -result {1 {} {error: the negative step moved OUTP - OUTN by (step) V, not at least half of the 0.426986 V that its charge gives} 1}
 
 # A side of DC gain A settles to vf / (1 + 1 / (A beta)) when it ends
 # inside its clamp, so the clamp is taken to 5 uA. At gm = 9 uS,

@@ -313,10 +313,15 @@ foreach direction positive negative
   end
 
   * SLEW
-  * The output jumps away from its final value as the reference is
-  * switched in, so only crossings toward the final value count.
-  let level20 = od_before + 0.2 * step
-  let level60 = od_before + 0.6 * step
+  * The output first jumps away from its final value as the reference is
+  * switched in, and slews back from the furthest point of that jump. The
+  * levels are taken from there, so that the 60 % crossing still falls
+  * while the input pair is fully steered, and only crossings toward the
+  * final value count.
+  let window = (time ge start) * (time le end)
+  let turn = sign * vecmin(sign * od + (1 - window) * 1k)
+  let level20 = turn + 0.2 * (od_end - turn)
+  let level60 = turn + 0.6 * (od_end - turn)
   if sign gt 0
     meas tran t20 when od=$&level20 rise=1 from=$&start to=$&end
     meas tran t60 when od=$&level60 rise=1 from=$&start to=$&end
@@ -330,14 +335,13 @@ foreach direction positive negative
     echo \\"error: OUTP - OUTN does not cross 20 % and 60 % of the $direction step in its p2\\"
     quit 1
   end
-  let slew[k] = 0.4 * abs(step) / (t60 - t20) / 1e6
+  let slew[k] = 0.4 * abs(od_end - turn) / (t60 - t20) / 1e6
 
   * SETTLING
   * The last time point outside 0.1 % of the step around the final value,
   * interpolated to the edge of that band.
   let band = 1m * abs(step)
   let outside = abs(od - od_end) gt band
-  let window = (time ge start) * (time le end)
   let last = vecmax(outside * window * index)
   let next = last + 1
   let t0 = time[$&last]
