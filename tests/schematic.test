@@ -89,7 +89,7 @@ test schematic-kit-names {model, prefix and finger parameter come from the kit t
         list [string index $line 0] [lindex $line 5] [lindex [split [lindex $line end] =] 0]
     }]]
     list $code $kinds [device_line $netlist MM1] [device_line $netlist MM9]
-} -result {0 {{M test_nfet ng} {M test_pfet ng}} {MM1 F1 INP TAIL VSS test_nfet w=20 l=2 ng=4} {MM9 OUTN VCP F1 VDD test_pfet w=8 l=0.5 ng=2}}
+} -result {0 {{M test_nfet ng} {M test_pfet ng}} {MM1 F1 INP TAIL VSS test_nfet w=20 l=2 ng=4} {MM9 OUTN VCP F1 VDD test_pfet w=16 l=0.5 ng=2}}
 
 # KIT AND SIZING TABLES THAT DO NOT LOAD
 test schematic-nokit {a kit without a table stops the netlist} -body {
@@ -207,7 +207,7 @@ test schematic-table-attribute {a device with table=ota is sized from the ota di
     lassign [schematic_run tabled {} [case_file schematic/tabled.sch]] code errors netlist
     list $code $errors [device_line $netlist XM1] [device_line $netlist XM2] \
         [lsearch -inline [split $netlist \n] .param*]
-} -result {0 {} {XM1 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2} {XM2 D G S B sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2} {.param itail=0.8e-6}}
+} -result {0 {} {XM1 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2} {XM2 D G S B sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2} {.param itail=0.8e-6}}
 
 test schematic-table-missing {a table attribute naming no dictionary is refused} -body {
     schematic_error table_missing {} [case_file schematic/tablemissing.sch]

@@ -38,10 +38,10 @@ set modulator {
 set ota {
     input   {type n w 5 l 2 fingers 4}
     tail    {type n w 2 l 2 fingers 2}
-    psource {type p w 4 l 4 fingers 2}
-    pcasc   {type p w 4 l 0.5 fingers 2}
-    ncasc   {type n w 2 l 0.5 fingers 2}
-    nsink   {type n w 2 l 6 fingers 2}
+    psource {type p w 8 l 8 fingers 2}
+    pcasc   {type p w 8 l 0.5 fingers 2}
+    ncasc   {type n w 4 l 0.5 fingers 2}
+    nsink   {type n w 4 l 12 fingers 2}
     dummies 1
     itail   0.8e-6
     isource 0.96e-6
