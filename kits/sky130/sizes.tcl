@@ -44,7 +44,7 @@ set ota {
     nsink   {type n w 4 l 12 fingers 2}
     dummies 1
     itail   0.8e-6
-    isource 0.96e-6
+    isource 1.0e-6
     vmargin_n 0.2
     vmargin_p 0.25
     cload   0.6e-12
