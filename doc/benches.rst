@@ -202,20 +202,20 @@ run again then.
      - Source of the diode
    * - VBN
      - NMOS ``tail``
-     - ``itail`` = 0.9 uA
+     - ``itail`` = 0.8 uA
      - VSS
    * - VBP
      - PMOS ``psource``
-     - ``isource`` = 0.65 uA
+     - ``isource`` = 1.0 uA
      - VDD
    * - VCN
      - NMOS ``ncasc``
-     - ``isource`` - ``itail``/2 = 0.2 uA
+     - ``isource`` - ``itail``/2 = 0.6 uA
      - ``vmargin_n`` = 0.2 V above VSS, from an ideal source
    * - VCP
      - PMOS ``pcasc``
      - ``isource`` - ``itail``/2
-     - ``vmargin_p`` below VDD, from an ideal source
+     - ``vmargin_p`` = 0.25 V below VDD, from an ideal source
 
 Figures
 ~~~~~~~
@@ -336,12 +336,14 @@ in as a listed miss.
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc
-gave these figures (``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``).
-The ``gain`` row is met at every corner. The dummies between the input
-pair's drains (Layout library, Differential pair) load the folding nodes a
-little more than before and took 2.1 degrees of phase margin and 0.8 %
-of the unity-gain frequency at tt; the other figures did not move.
+``signoff run signoff/sdm_sky130.toml`` on commit 7875742 gave these
+figures (``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``). The
+``gain`` row is met at every corner. Against the sizes before the folding
+sources were raised to 1.2 times the tail (commit bbf1fcc), the gain is
+0.6 dB and 1.9 dB higher at tt and slow_hot, where the sources now have
+headroom, and 1.4 dB lower at fast_cold. Each edge of the swing is 0.06 V
+to 0.09 V nearer zero, because the cascode gates leave 0.25 V across the
+sources, and the OTA draws 0.64 uA to 0.67 uA more.
 
 .. list-table::
    :header-rows: 1
@@ -351,39 +353,39 @@ of the unity-gain frequency at tt; the other figures did not move.
      - slow_hot
      - fast_cold
    * - ``dc_gain_db``
-     - 75.89
-     - 71.38
-     - 81.02
+     - 76.51
+     - 73.31
+     - 79.59
    * - ``swing_neg_v``
-     - -1.246
-     - -1.017
-     - -1.471
+     - -1.169
+     - -0.954
+     - -1.382
    * - ``swing_pos_v``
-     - 1.246
-     - 1.017
-     - 1.471
+     - 1.169
+     - 0.954
+     - 1.382
    * - ``tail_v``
-     - 0.339
-     - 0.298
-     - 0.373
+     - 0.343
+     - 0.302
+     - 0.376
    * - ``vocm_v``
      - 0.900
      - 0.810
      - 0.990
    * - ``ugb_mhz``
-     - 2.56
-     - 2.09
-     - 3.29
+     - 2.37
+     - 1.96
+     - 3.02
    * - ``phase_margin_deg``
-     - 72.5
-     - 73.8
-     - 71.6
+     - 78.3
+     - 79.2
+     - 77.5
    * - ``supply_ua``
-     - 1.269
-     - 1.257
-     - 1.281
+     - 1.925
+     - 1.932
+     - 1.912
 
-The tail keeps at least 0.298 V across its device at every corner, and the
+The tail keeps at least 0.302 V across its device at every corner, and the
 common-mode loop holds the outputs within 0.5 mV of VCM.
 
 Gain from gm and output resistance
@@ -441,8 +443,9 @@ where ``gm'`` is gm + gmbs. This is the low-frequency gain of the half
 circuit, with the tail as a virtual ground for the differential signal. The differential gain is the mean of the two sides.
 
 At tt, on the run of the results above (``tclsh benches/ota_gmro.tcl
-build/signoff/sdm_sky130/spec/ota/tt`` after ``.ci/run`` on commit
-bbf1fcc), the script gives for each side:
+build/signoff/sdm_sky130/spec/ota/tt`` after ``signoff run
+signoff/sdm_sky130.toml`` on commit 7875742), the script gives for each
+side:
 
 .. list-table::
    :header-rows: 1
@@ -453,16 +456,16 @@ bbf1fcc), the script gives for each side:
      - Rdown (MOhm)
      - Rout (MOhm)
      - Gain
-   * - 10.673
-     - 0.9475
-     - 718.2
-     - 4453.8
-     - 618.5
-     - 6255 (75.92 dB)
+   * - 9.544
+     - 0.9884
+     - 1119.8
+     - 1955.8
+     - 712.1
+     - 6718 (76.54 dB)
 
-The bench gives 75.89 dB on the same run, 0.03 dB less. On the earlier
+The bench gives 76.51 dB on the same run, 0.03 dB less. On the earlier
 sizes (sinks 2 um long), where the two gave 75.12 dB and 75.09 dB, a copy
-of the tt deck with ``.option gmin=1e-18`` added, run by hand, gave
+of the tt deck with ``.option gmin=1e-18`` added, run on its own, gave
 75.12 dB, so the difference is ngspice's 1 pS gmin at each junction, which
 the formula leaves out. The PMOS branch sets the output resistance, because the
 cascode M9 sees only 1/(gds1 + gds3) at the folding node.
@@ -495,11 +498,10 @@ counted as thermal noise: the channel noise ``id``, the resistances ``rd``,
 is zero here. Sources add as powers. The script stops when the sources
 do not add up to ngspice's own total within 0.1 %.
 
-The script on the tt run of ``signoff run signoff/sdm_sky130.toml`` in
-``.ci/run`` on commit bbf1fcc (``tclsh benches/ota_noise.tcl
+The script on the tt run of ``signoff run signoff/sdm_sky130.toml`` on
+commit 7875742 (``tclsh benches/ota_noise.tcl
 build/signoff/sdm_sky130/spec/ota/tt``) gave, input-referred from 1 Hz to
-1 kHz, the same figures as on commit 0712cce, which made the sinks 6 um
-long:
+1 kHz:
 
 .. list-table::
    :header-rows: 1
@@ -507,42 +509,46 @@ long:
    * - Devices
      - Thermal (uV rms)
      - Flicker (uV rms)
-   * - sinks M5, M6 (gate CMC)
-     - 1.46
-     - 8.68
    * - input M1 (gate INP)
-     - 1.45
-     - 9.86
+     - 1.53
+     - 9.87
    * - input M2 (gate INN)
-     - 1.45
-     - 9.86
+     - 1.53
+     - 9.87
+   * - sinks M5, M6 (gate CMC)
+     - 2.66
+     - 8.77
    * - sources M3, M4 (gate VBP)
-     - 1.36
-     - 8.80
-   * - cascodes M9, M10 (gate VCP)
-     - 0.04
-     - 0.64
+     - 1.95
+     - 6.13
    * - cascodes M7, M8 (gate VCN)
      - 0.01
-     - 0.21
+     - 0.29
+   * - cascodes M9, M10 (gate VCP)
+     - 0.02
+     - 0.23
    * - whole OTA
-     - 2.86
-     - 18.65
+     - 3.95
+     - 17.59
    * - stand-in bias network
      - below 0.001
      - below 0.001
 
-The total is 18.86 uV rms. The plan's in-band thermal budget is about
+The total is 18.02 uV rms. The plan's in-band thermal budget is about
 16 uV rms for kT/C and about as much again for the OTA. The OTA's thermal
-noise takes 2.9 uV rms of its share and its flicker noise 18.6 uV rms,
-which is above the share. With the sinks 2 um long the flicker noise was
-24.8 uV rms, more than half of its power from the sinks (18.54 uV rms),
-so the sinks were made 6 um long; the input pair (9.86 uV rms a side) and
-the PMOS sources (8.80 uV rms) now share it about equally. With kT/C the
-in-band noise comes to about 25 uV rms, 80 dB below a -3 dBFS sine with
-FS = 0.5 V. How the flicker noise is booked in the noise budget is open. These figures are
-the continuous-time noise in the signal band. The sampled thermal noise
-of the switched-capacitor integrator, which folds the OTA's noise from its
+noise takes 3.9 uV rms of its share and its flicker noise 17.6 uV rms,
+which is above the share. The sources and sinks now carry 0.96 uA and
+0.58 uA, against 0.65 uA and 0.2 uA before the slew repair, and their
+flicker noise referred to the input grows with current over length
+squared. At their earlier lengths (4 um and 6 um) the OTA gave 25.0 uV rms
+of flicker noise, 17.0 uV rms of it from the sinks, so the sinks were made
+12 um long and the sources 8 um; the input pair (9.87 uV rms a side) is
+now the largest part. Earlier still, with the sinks 2 um long at 0.2 uA,
+the flicker noise was 24.8 uV rms. With kT/C the in-band noise comes to
+about 24 uV rms, 80 dB below a -3 dBFS sine with FS = 0.5 V. How the
+flicker noise is booked in the noise budget is open. These figures are the
+continuous-time noise in the signal band. The sampled thermal noise of
+the switched-capacitor integrator, which folds the OTA's noise from its
 whole bandwidth, is not part of this run.
 
 The script is tested (``tests/ota_noise.test``) on hand-written ngspice
@@ -646,7 +652,7 @@ The common-mode loop is the linear source
 The tanh source of the ``ota`` bench switches CMC between the rails in a
 transient (LR-12), and the switched-capacitor network that the source
 stands for divides the output common mode onto CMC with a gain below one.
-We opened the loop by hand on a copy of the slow_hot deck of that run.
+The loop was opened on an edited copy of the slow_hot deck, with the OTA of commit cd9eef9; the deck is not kept.
 The phases were held in p2, CI1 was bridged by 1 GOhm for the operating
 point, the loop was closed at DC through a 1 GOhm and 1 F low-pass, and
 an AC source was put in series with CMC. The loop gain crossed

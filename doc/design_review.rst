@@ -26,10 +26,11 @@ Plan review
        a starved amplifier.
      - serious
      - NMOS input pairs in the OTA and the preamp on both kits.
-     - The ``ota`` bench prints the tail voltage at every corner: 0.339 V
-       at tt, 0.298 V at slow_hot and 0.373 V at fast_cold, and the
-       ``gain`` row is met at fast_cold with 81.02 dB (Benches, OTA bench,
-       Results on SKY130). The bias is still the bench's stand-in.
+     - The ``ota`` bench prints the tail voltage at every corner: 0.343 V
+       at tt, 0.302 V at slow_hot and 0.376 V at fast_cold, and the
+       ``gain`` row is met at fast_cold with 79.58 dB (Benches, OTA bench,
+       Results on SKY130, commit 7875742). The bias is still the bench's
+       stand-in.
    * - DR-2
      - A switched-capacitor common-mode loop inside ``ota`` leaves .op, .ac
        and .dc without an operating point, and the outputs go to a rail.
@@ -197,9 +198,15 @@ later issue mends name the part of that issue that will cover them.
        1 V/us.
      - serious
      - Each folding source carries at least 1.2 times the tail current.
-     - Not yet covered. The OTA and quantizer repair issue, part 1 (OTA
-       currents), and part 2 (the ``ota`` bench's transient with its slew
-       and settling rows).
+     - The folding sources carry 1.24 to 1.25 times the tail as drawn
+       (Integrator OTA, Sizing). The ``ota_step`` bench runs the OTA as
+       integrator 1 in p2 with the plan's load and the worst -3 dBFS step
+       each way, and its ``slew`` and ``settling`` rows hold on the
+       extracted OTA at every corner in ``signoff run
+       signoff/sdm_sky130.toml`` on commit 7875742: 1.125 V/us and
+       1.534 us at slow_hot. On the earlier sizes the same bench gives
+       0.50 V/us. Its tests run a clamped stand-in of known slew and time
+       constant against hand figures (``tests/ota_step.test``).
    * - LR-2
      - At fast_cold every +-1 mV decision comes out inverted while the
        preamp output has the right sign, and the +-3 mV row passes with
@@ -269,9 +276,12 @@ later issue mends name the part of that issue that will cover them.
      - serious
      - None that keeps the design. The fault stays open with this
        analysis, and the PMOS sources get more headroom.
-     - Open in ``signoff/pending`` (``short_input_pair``). The OTA and
-       quantizer repair issue, part 4, records the analysis and three
-       attempts on the new OTA.
+     - Open in ``signoff/pending`` (``short_input_pair``), with 65.9 dB
+       at slow_hot as its best figure. The analysis from the operating
+       point and three attempts on the resized OTA, built with and
+       without the fault by ``make study-gain-fault`` on commit 7875742,
+       are in Integrator OTA, The gain fault. Only PMOS cascodes short
+       enough to take 7 dB off the designed gain catch it.
    * - LR-7
      - A one-row ABBA pair put both end dummies and the extra drain
        column on DP: ``dpair_n_abba``, extracted by ``signoff extract`` on
@@ -348,5 +358,8 @@ later issue mends name the part of that issue that will cover them.
      - moderate
      - Transient benches use a linear controlled source or the real
        switched-capacitor network.
-     - Not yet covered. The OTA and quantizer repair issue, part 2, and
-       the integrator issue, parts 1 and 2.
+     - The ``ota_step`` bench closes the common-mode loop with a linear
+       source of gain 1 around a diode copy of the sinks, whose loop
+       crosses over at 0.82 MHz with 89.9 degrees of margin at slow_hot
+       (Benches, OTA step bench). The real switched-capacitor network
+       comes with the integrator issue, parts 1 and 2.

@@ -55,53 +55,126 @@ Every size and current is in the ``ota`` dictionary of
      - 2
    * - M3, M4
      - PMOS folding sources
-     - 2
-     - 4
+     - 8
+     - 8
      - 2
    * - M9, M10
      - PMOS cascodes
-     - 2
+     - 8
      - 0.5
      - 2
    * - M7, M8
      - NMOS cascodes
-     - 1
+     - 4
      - 0.5
      - 2
    * - M5, M6
      - NMOS sinks
-     - 1
-     - 6
+     - 4
+     - 12
      - 2
 
-The tail carries 0.9 uA and each output branch 0.2 uA, so each folding
-source carries 0.65 uA and the OTA draws 1.3 uA from VDD, inside the
-1.5 uA target. The current per input device is set by the bandwidth: with
-the input pair in weak inversion, gm is at most I/(n Ut), about 25 /V at
-85 C, and 2 MHz into 0.6 pF needs gm of 7.5 uS, so each side needs at
-least 0.3 uA before the output parasitics are counted. 0.45 uA a side
-leaves room for them.
+The tail is set to 0.8 uA and each folding source to 1.0 uA (``itail`` and
+``isource``). As drawn, with 0.25 V across a source against about 0.6 V
+across the diode that sets its gate, the operating point of the schematic
+gives 0.77 uA in the tail and 0.96 uA in each source, so each source
+carries 1.243, 1.250 and 1.239 times the tail at tt, slow_hot and
+fast_cold. The rest, 0.58 uA, runs down each output branch. When a large
+step steers the whole tail into one input device, that side's cascode
+still carries 0.19 uA and its folding node stays up, so the outputs slew
+at the tail current over their load. With less than the tail in each
+source the folding node collapses and only the sink pulls that output,
+which halved the slew rate of the earlier sizes (LR-1).
+
+The tail is set by that slew rate and by the settling that follows it.
+As integrator 1 in p2 the OTA drives about 0.58 pF on each output from the
+integrator's capacitors, and its own drains add to that. The input pair
+is in weak inversion, where gm is at most I/(n Ut), about 21 /V at 85 C,
+so 0.39 uA a side gives 8.1 uS at slow_hot. Because each source must carry
+1.2 times the tail, the OTA draws 2.4 times its tail current, and 0.8 uA
+is close to the most that stays under 2 uA. The OTA draws 1.91 uA to
+1.93 uA from VDD. Its bias comes from the bias cell, which the plan's
+budget books on a line of its own (1.0 uA for IBIAS and every branch,
+shared by both OTAs, the preamp and the common-mode reference). The
+2 uA holds with that booking. Charged with a third of the bias line, an
+OTA would come to about 2.25 uA.
 
 The input pair is 40 um2 a side because its flicker noise falls inside
-the 1 kHz band. The NMOS sinks are 6 um long for the same reason: at 2 um
-they gave more than half of the OTA's in-band flicker noise power, and at
-6 um they give about as much as the input pair or the PMOS sources
-(Benches, Noise). The PMOS sources are 4 um long for output resistance;
-longer, they would need more than vmargin across them at 0.65 uA. The
+the 1 kHz band. The sources and sinks carry 0.96 uA and 0.58 uA, and
+their flicker noise referred to the input grows with their current over
+their length squared. The sinks are therefore 12 um long and the sources
+8 um, each twice as wide as before so that the saturation voltage stays
+where it was. At the earlier lengths (6 um and 4 um) these currents gave
+25.0 uV rms of in-band flicker noise, 17.0 uV of it from the sinks; at
+the present lengths the OTA gives 17.6 uV rms (Benches, Noise). The
 cascodes are short (0.5 um) to keep the capacitance at the folding nodes
-and outputs low. The cascode gates are set so that each source and sink
-keeps vmargin (0.2 V) across it.
+and outputs low. Their gates are set so that each sink keeps
+``vmargin_n`` (0.2 V) across it and each source ``vmargin_p`` (0.25 V).
+The extra 0.05 V at the sources is headroom for the larger current: at
+slow_hot a source now has 0.250 V across it against a saturation voltage
+of 0.129 V, where the earlier sizes had 0.199 V against 0.148 V. The
+price is 0.05 V of the upper output swing.
 
-The ``ota`` bench on the extracted cell (Benches, OTA bench, from
-``.ci/run`` on commit bbf1fcc) gives a DC gain of 71.4 dB at slow_hot to
-81.0 dB at fast_cold, above the plan's
-66 dB to 72 dB aim at tt and fast_cold. The PMOS branch sets the output
-resistance (718 MOhm against 4,454 MOhm for the NMOS branch at tt). The
-gain stays at least 60 dB over a differential output of +-1.02 V at
-slow_hot, against the 1.6 FS plus 10 % (+-0.88 V with FS = 0.5 V) that the
-first integrator needs. The unity-gain bandwidth into 0.6 pF is 2.09 MHz
-at slow_hot with 73.8 degrees of phase margin, and the OTA draws 1.26 uA
-to 1.28 uA.
+The ``ota`` bench on the extracted cell (Benches, OTA bench) gives a DC
+gain of 73.3 dB at slow_hot to 79.6 dB at fast_cold, above the plan's
+66 dB to 72 dB aim. The PMOS branch sets the output resistance. The gain
+stays at least 60 dB over a differential output of +-0.954 V at slow_hot,
+against the 1.6 FS plus 10 % (+-0.88 V with FS = 0.5 V) that the first
+integrator needs. The unity-gain bandwidth into 0.6 pF is 1.96 MHz at
+slow_hot, 2 % short of the plan's 2 MHz, with 79.2 degrees of phase
+margin. The settling below, for which that bandwidth target stands, holds
+with 0.36 us to spare. Every figure is from ``signoff run
+signoff/sdm_sky130.toml`` on commit 7875742
+(``build/signoff/sdm_sky130/report.json`` and the run logs under
+``build/signoff/sdm_sky130/spec/``).
+
+.. list-table:: Extracted OTA
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - DC gain (dB)
+     - 76.51
+     - 73.31
+     - 79.59
+   * - swing, negative and positive edge (V)
+     - +-1.169
+     - +-0.954
+     - +-1.382
+   * - unity-gain frequency (MHz)
+     - 2.37
+     - 1.96
+     - 3.02
+   * - phase margin (degrees)
+     - 78.3
+     - 79.2
+     - 77.5
+   * - supply current (uA)
+     - 1.925
+     - 1.932
+     - 1.912
+   * - slew rate as integrator 1 (V/us)
+     - 1.163
+     - 1.125
+     - 1.204
+   * - settling to 0.1 % as integrator 1 (us)
+     - 1.323
+     - 1.534
+     - 1.143
+
+Large steps
+-----------
+
+The ``ota_step`` bench (Benches, OTA step bench) runs the extracted OTA as
+integrator 1 in p2, with the plan's capacitors, transmission-gate
+switches of 36.4 kOhm at slow_hot and the worst -3 dBFS step each way. The
+``slew`` row asks for 1 V/us and the ``settling`` row for 1.89 us, the
+half period less the 60 ns gap. The OTA meets them with 1.125 V/us and
+1.534 us at slow_hot. On the sizes before this change the same bench gave
+0.50 V/us and 1.76 us at slow_hot on the schematic (commit cd9eef9), so the
+slew row failed there.
 
 The gain fault
 --------------
@@ -109,14 +182,108 @@ The gain fault
 The ``short_input_pair`` fault cuts the input pair to the kit's minimum
 length in the sizing table. The plan expected the gain to fall by 10 dB to
 15 dB, because the short input devices would set the folding-node
-resistance. On this design it falls by 7.5 dB at tt, to 68.4, 65.7 and
-73.0 dB at tt, slow_hot and fast_cold (the fault stage of ``signoff run
-signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc,
-``build/signoff/sdm_sky130/faults/short_input_pair/run/spec/ota/<corner>/run.log``), because the PMOS folding sources
-load the folding node about as much as the input devices do at their
-designed length. The gain row still holds, so the fault is not caught; it
-stays open in ``signoff/pending`` with these figures, and the design is not
-made weaker to catch it.
+resistance. It falls by about 8 dB, to 68.6, 66.6 and 72.0 dB at tt,
+slow_hot and fast_cold, so the gain row still holds and the fault is not
+caught.
+
+The operating point of the schematic shows why. The figures below were
+read from copies of the ``ota`` bench's schematic decks on commit 7875742
+(``signoff sim signoff/sdm_sky130.toml ota --schematic``), with a control
+block that prints each device's gm, gmbs and gds at the operating point;
+the copies are not kept. Each folding node is
+loaded by the input device and the folding source, and the PMOS cascode
+multiplies that node's resistance by its own gain A9 = (gm9 + gmbs9) /
+gds9. The half-circuit gain is gm1 (Rup || Rdown), with Rup = A9 / (gds1 +
+gds3) and Rdown the resistance of the NMOS cascode and sink.
+
+.. list-table:: Folding node at the operating point of the schematic
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow_hot
+     - fast_cold
+   * - gm1 (uS)
+     - 9.54
+     - 8.06
+     - 11.83
+   * - gds1, designed pair (nS)
+     - 60.7
+     - 53.8
+     - 71.4
+   * - gds1, pair at 0.15 um (nS)
+     - 413.9
+     - 350.5
+     - 432.1
+   * - gds3 (nS)
+     - 88.0
+     - 98.1
+     - 81.6
+   * - A9
+     - 163.5
+     - 146.4
+     - 192.3
+   * - Rdown (MOhm)
+     - 1934
+     - 1530
+     - 2094
+   * - gain from these, designed (dB)
+     - 76.5
+     - 73.6
+     - 79.4
+   * - gain from these, at 0.15 um (dB)
+     - 68.6
+     - 66.7
+     - 71.9
+   * - bound at 0.15 um, gds3 = 0 and Rdown infinite (dB)
+     - 71.6
+     - 70.5
+     - 74.8
+
+The short pair multiplies the folding-node conductance by 2.95 at
+slow_hot, from 152 nS to 448 nS, of which the short device is 78 %.
+That takes Rup down by 9.4 dB and the gain, with Rdown in parallel, by
+6.9 dB. The faulted gain cannot fall below gm1 A9 / gds1, the short
+device's own gain of 23 times the cascode's gain, whatever the source
+does, and that bound is 70.5 dB at slow_hot. The fault can therefore fail
+the row only through a smaller A9, which lowers the designed gain with it.
+Three attempts on the present OTA, each built and extracted with and
+without the fault by ``make study-gain-fault`` on commit 7875742 (patches
+in ``studies/gain_fault``, logs in ``build/study/gain_fault``), bear this
+out.
+
+.. list-table:: Attempts (DC gain in dB at tt, slow_hot and fast_cold, extracted)
+   :header-rows: 1
+
+   * - Attempt
+     - Designed
+     - With the fault
+   * - 1. The OTA as drawn
+     - 76.5, 73.3, 79.6
+     - 68.6, 66.6, 72.0
+   * - 2. Stiffer sources, 16 um by 16 um
+     - 76.6, 73.5, 79.5
+     - 68.6, 66.8, 71.9
+   * - 3a. PMOS cascodes at 0.35 um
+     - 71.0, 69.0, 73.1
+     - 61.9, 61.2, 64.0
+   * - 3b. PMOS cascodes at 0.25 um
+     - 66.4, 65.5, 67.3
+     - 56.7, 57.2, 57.7
+
+The stiffer sources move neither gain by more than 0.2 dB, because the
+folding node is already set by the input device when the fault is in, and
+the larger cascodes they need cost 4.5 degrees of phase margin at tt.
+Only the cascodes at 0.25 um catch the fault, at every corner, and they
+do it by taking 7.9 dB off the designed gain at slow_hot, which leaves
+5.5 dB of the row's 13.3 dB margin and falls below the plan's 66 dB aim.
+At 0.35 um the faulted gain still reaches 61.2 dB. Catching the fault
+thus needs a weaker design, so none of the attempts is taken. With the
+short cascodes the deck stops at the corners where the gain at zero
+output is below 60 dB, so those figures come from ``benches/ota_gmro.tcl``
+on the same runs. The fault stays open in ``signoff/pending`` with the
+faulted gain of the OTA as drawn, 66.6 dB at slow_hot, as its best
+figure.
 
 Layout
 ------
@@ -160,5 +327,7 @@ see the same wiring. Every port has a pin on its riser in the top cell.
 The cell passes DRC, LVS against the xschem netlist, and extraction in
 ``signoff run signoff/sdm_sky130.toml``, and the layout check judges the
 guard ring of each of its four blocks and the end dummies of every row.
-Its area is 1,568 um2 (``ota.area_um2`` of the same run on commit
-bbf1fcc, ``build/signoff/sdm_sky130/report.json``).
+Its area is 3,262 um2 (``ota.area_um2`` of the same run on commit
+7875742, ``build/signoff/sdm_sky130/report.json``), against 1,568 um2
+before the sources and sinks were made longer and wider. Two OTAs take
+6,525 um2 of the 10,000 um2 that the plan's area budget gives them.

@@ -146,7 +146,7 @@ belongs to the integrator (Design review findings, Plan review, DR-2).
 The layout draws a dummy finger at each end of each row, and in the input
 pair one between each F1 and F2 drain. LVS compares them, so the schematic
 holds them too. The sizes below are those of
-``build/sky130/spice/ota.spice`` as ``make`` wrote it on commit bbf1fcc,
+``build/sky130/spice/ota.spice`` as ``make`` wrote it on commit 7875742,
 with w the total width.
 
 .. list-table:: Devices on SKY130
@@ -173,37 +173,37 @@ with w the total width.
    * - M3, M4
      - ``psource``
      - F1 VBP VDD VDD, F2 VBP VDD VDD
-     - 4
-     - 4
+     - 16
+     - 8
      - 2
    * - M9, M10
      - ``pcasc``
      - OUTN VCP F1 VDD, OUTP VCP F2 VDD
-     - 4
+     - 16
      - 0.5
      - 2
    * - M7, M8
      - ``ncasc``
      - OUTN VCN N5 VSS, OUTP VCN N6 VSS
-     - 2
+     - 8
      - 0.5
      - 2
    * - M5, M6
      - ``nsink``
      - N5 CMC VSS VSS, N6 CMC VSS VSS
-     - 2
-     - 6
+     - 8
+     - 12
      - 2
    * - DP1, DP2
      - ``pcasc``, dummy
      - OUTN VDD VDD VDD
-     - 2
+     - 8
      - 0.5
      - 1
    * - DN1, DN2
      - ``ncasc``, dummy
      - OUTN VSS VSS VSS
-     - 1
+     - 4
      - 0.5
      - 1
    * - DA1 to DA4
