@@ -838,6 +838,49 @@ The tests take the settling within 5 ns and the slew and switch within
 short, and a slew off by a factor of 2 or taken on the wrong edge would
 be far outside.
 
+A stand-in that leaves its clamp 0.25 V from the final value
+(``ota-step-slew-turn``) prints its clamp's 1.0347 V/us. Its 60 % level
+from the value before the step would lie on the exponential tail and give
+about 7 % less, so the case tells the two references apart.
+
+Results on SKY130
+~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/sdm_sky130.toml`` on commit 7875742 gave these
+figures on the extracted OTA
+(``build/signoff/sdm_sky130/spec/ota_step/<corner>/run.log``). Both rows
+hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``slew_v_us``
+     - 1.163
+     - 1.125
+     - 1.204
+   * - ``settle_us``
+     - 1.323
+     - 1.534
+     - 1.143
+   * - ``switch_kohm``
+     - 12.86
+     - 36.43
+     - 4.36
+
+The same deck on the schematic with the OTA sizes of commit cd9eef9, whose
+folding sources carry less than the tail, gives 0.814, 0.763 and
+0.881 V/us and 1.566, 1.763 and 1.380 us. The settling of the slow_hot
+step there agrees with LR-1's 1.56 us after the step only once the
+bench's heavier load and real switches are taken out. With 10 Ohm ideal
+switches the slow_hot settling is 1.681 us, 82 ns less, and without the
+summing-node and output loads of the table it is 1.321 us, so LR-1 was
+run on a lighter load than the plan's 0.58 pF. These two decks were
+edited copies of the slow_hot deck and are not kept.
+
 Quantizer bench
 ---------------
 

@@ -204,8 +204,8 @@ later issue mends name the part of that issue that will cover them.
        each way, and its ``slew`` and ``settling`` rows hold on the
        extracted OTA at every corner in ``signoff run
        signoff/sdm_sky130.toml`` on commit 7875742: 1.125 V/us and
-       1.534 us at slow_hot. On the earlier sizes the same bench gives
-       0.50 V/us. Its tests run a clamped stand-in of known slew and time
+       1.534 us at slow_hot. With the sizing table of commit cd9eef9 the
+       same bench gives 0.76 V/us on the schematic at slow_hot. Its tests run a clamped stand-in of known slew and time
        constant against hand figures (``tests/ota_step.test``).
    * - LR-2
      - At fast_cold every +-1 mV decision comes out inverted while the

@@ -172,9 +172,12 @@ integrator 1 in p2, with the plan's capacitors, transmission-gate
 switches of 36.4 kOhm at slow_hot and the worst -3 dBFS step each way. The
 ``slew`` row asks for 1 V/us and the ``settling`` row for 1.89 us, the
 half period less the 60 ns gap. The OTA meets them with 1.125 V/us and
-1.534 us at slow_hot. On the sizes before this change the same bench gave
-0.50 V/us and 1.76 us at slow_hot on the schematic (commit cd9eef9), so the
-slew row failed there.
+1.534 us at slow_hot. The same bench on the schematic with the sizing
+table of commit cd9eef9, before this change, gives 0.76 V/us and 1.76 us at
+slow_hot (0.81 V/us and 0.88 V/us at tt and fast_cold), so the slew row
+fails there. Its slope falls as the folding node collapses, and measured
+from the value before the step instead of the turning point it reads
+0.50 V/us.
 
 The gain fault
 --------------
