@@ -877,9 +877,10 @@ folding sources carry less than the tail, gives 0.814, 0.763 and
 step there agrees with LR-1's 1.56 us after the step only once the
 bench's heavier load and real switches are taken out. With 10 Ohm ideal
 switches the slow_hot settling is 1.681 us, 82 ns less, and without the
-summing-node and output loads of the table it is 1.321 us, so LR-1 was
-run on a lighter load than the plan's 0.58 pF. These two decks were
-edited copies of the slow_hot deck and are not kept.
+summing-node and output loads of the table it is 1.321 us. LR-1 does not
+give its load, and these figures suggest one lighter than the plan's
+0.58 pF. The two decks were edited copies of the slow_hot deck and are
+not kept.
 
 Quantizer bench
 ---------------
