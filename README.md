@@ -18,7 +18,7 @@ are listed in `signoff/pending`.
 
     make          # every layout, netlist and bench deck for SKY130, into build/sky130/
     make test     # the unit tests and the layout check, then signoff run as CI does
-    make study-gain-fault   # the OTA gain-fault study, outside CI (doc/ota.rst)
+    make study-gain-fault   # the OTA gain-fault study, outside CI (Integrator OTA, The gain fault)
 
 `make KIT=<kit>` builds another kit that has a table. `PDK_ROOT` must name
 the folder that holds the process kits.
