@@ -202,20 +202,20 @@ run again then.
      - Source of the diode
    * - VBN
      - NMOS ``tail``
-     - ``itail`` = 0.9 uA
+     - ``itail`` = 0.8 uA
      - VSS
    * - VBP
      - PMOS ``psource``
-     - ``isource`` = 0.65 uA
+     - ``isource`` = 1.0 uA
      - VDD
    * - VCN
      - NMOS ``ncasc``
-     - ``isource`` - ``itail``/2 = 0.2 uA
+     - ``isource`` - ``itail``/2 = 0.6 uA
      - ``vmargin_n`` = 0.2 V above VSS, from an ideal source
    * - VCP
      - PMOS ``pcasc``
      - ``isource`` - ``itail``/2
-     - ``vmargin_p`` below VDD, from an ideal source
+     - ``vmargin_p`` = 0.25 V below VDD, from an ideal source
 
 Figures
 ~~~~~~~
@@ -336,12 +336,14 @@ in as a listed miss.
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc
-gave these figures (``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``).
-The ``gain`` row is met at every corner. The dummies between the input
-pair's drains (Layout library, Differential pair) load the folding nodes a
-little more than before and took 2.1 degrees of phase margin and 0.8 %
-of the unity-gain frequency at tt; the other figures did not move.
+``signoff run signoff/sdm_sky130.toml`` on commit 7875742 gave these
+figures (``build/signoff/sdm_sky130/spec/ota/<corner>/run.log``). The
+``gain`` row is met at every corner. Against the sizes before the folding
+sources were raised to 1.2 times the tail (commit bbf1fcc), the gain is
+0.6 dB and 1.9 dB higher at tt and slow_hot, where the sources now have
+headroom, and 1.4 dB lower at fast_cold. Each edge of the swing is 0.06 V
+to 0.09 V nearer zero, because the cascode gates leave 0.25 V across the
+sources, and the OTA draws 0.64 uA to 0.67 uA more.
 
 .. list-table::
    :header-rows: 1
@@ -351,39 +353,39 @@ of the unity-gain frequency at tt; the other figures did not move.
      - slow_hot
      - fast_cold
    * - ``dc_gain_db``
-     - 75.89
-     - 71.38
-     - 81.02
+     - 76.51
+     - 73.31
+     - 79.59
    * - ``swing_neg_v``
-     - -1.246
-     - -1.017
-     - -1.471
+     - -1.169
+     - -0.954
+     - -1.382
    * - ``swing_pos_v``
-     - 1.246
-     - 1.017
-     - 1.471
+     - 1.169
+     - 0.954
+     - 1.382
    * - ``tail_v``
-     - 0.339
-     - 0.298
-     - 0.373
+     - 0.343
+     - 0.302
+     - 0.376
    * - ``vocm_v``
      - 0.900
      - 0.810
      - 0.990
    * - ``ugb_mhz``
-     - 2.56
-     - 2.09
-     - 3.29
+     - 2.37
+     - 1.96
+     - 3.02
    * - ``phase_margin_deg``
-     - 72.5
-     - 73.8
-     - 71.6
+     - 78.3
+     - 79.2
+     - 77.5
    * - ``supply_ua``
-     - 1.269
-     - 1.257
-     - 1.281
+     - 1.925
+     - 1.932
+     - 1.912
 
-The tail keeps at least 0.298 V across its device at every corner, and the
+The tail keeps at least 0.302 V across its device at every corner, and the
 common-mode loop holds the outputs within 0.5 mV of VCM.
 
 Gain from gm and output resistance
@@ -441,8 +443,9 @@ where ``gm'`` is gm + gmbs. This is the low-frequency gain of the half
 circuit, with the tail as a virtual ground for the differential signal. The differential gain is the mean of the two sides.
 
 At tt, on the run of the results above (``tclsh benches/ota_gmro.tcl
-build/signoff/sdm_sky130/spec/ota/tt`` after ``.ci/run`` on commit
-bbf1fcc), the script gives for each side:
+build/signoff/sdm_sky130/spec/ota/tt`` after ``signoff run
+signoff/sdm_sky130.toml`` on commit 7875742), the script gives for each
+side:
 
 .. list-table::
    :header-rows: 1
@@ -453,16 +456,16 @@ bbf1fcc), the script gives for each side:
      - Rdown (MOhm)
      - Rout (MOhm)
      - Gain
-   * - 10.673
-     - 0.9475
-     - 718.2
-     - 4453.8
-     - 618.5
-     - 6255 (75.92 dB)
+   * - 9.544
+     - 0.9884
+     - 1119.8
+     - 1955.8
+     - 712.1
+     - 6718 (76.54 dB)
 
-The bench gives 75.89 dB on the same run, 0.03 dB less. On the earlier
+The bench gives 76.51 dB on the same run, 0.03 dB less. On the earlier
 sizes (sinks 2 um long), where the two gave 75.12 dB and 75.09 dB, a copy
-of the tt deck with ``.option gmin=1e-18`` added, run by hand, gave
+of the tt deck with ``.option gmin=1e-18`` added, run on its own, gave
 75.12 dB, so the difference is ngspice's 1 pS gmin at each junction, which
 the formula leaves out. The PMOS branch sets the output resistance, because the
 cascode M9 sees only 1/(gds1 + gds3) at the folding node.
@@ -495,11 +498,10 @@ counted as thermal noise: the channel noise ``id``, the resistances ``rd``,
 is zero here. Sources add as powers. The script stops when the sources
 do not add up to ngspice's own total within 0.1 %.
 
-The script on the tt run of ``signoff run signoff/sdm_sky130.toml`` in
-``.ci/run`` on commit bbf1fcc (``tclsh benches/ota_noise.tcl
+The script on the tt run of ``signoff run signoff/sdm_sky130.toml`` on
+commit 7875742 (``tclsh benches/ota_noise.tcl
 build/signoff/sdm_sky130/spec/ota/tt``) gave, input-referred from 1 Hz to
-1 kHz, the same figures as on commit 0712cce, which made the sinks 6 um
-long:
+1 kHz:
 
 .. list-table::
    :header-rows: 1
@@ -507,42 +509,46 @@ long:
    * - Devices
      - Thermal (uV rms)
      - Flicker (uV rms)
-   * - sinks M5, M6 (gate CMC)
-     - 1.46
-     - 8.68
    * - input M1 (gate INP)
-     - 1.45
-     - 9.86
+     - 1.53
+     - 9.87
    * - input M2 (gate INN)
-     - 1.45
-     - 9.86
+     - 1.53
+     - 9.87
+   * - sinks M5, M6 (gate CMC)
+     - 2.66
+     - 8.77
    * - sources M3, M4 (gate VBP)
-     - 1.36
-     - 8.80
-   * - cascodes M9, M10 (gate VCP)
-     - 0.04
-     - 0.64
+     - 1.95
+     - 6.13
    * - cascodes M7, M8 (gate VCN)
      - 0.01
-     - 0.21
+     - 0.29
+   * - cascodes M9, M10 (gate VCP)
+     - 0.02
+     - 0.23
    * - whole OTA
-     - 2.86
-     - 18.65
+     - 3.95
+     - 17.59
    * - stand-in bias network
      - below 0.001
      - below 0.001
 
-The total is 18.86 uV rms. The plan's in-band thermal budget is about
+The total is 18.02 uV rms. The plan's in-band thermal budget is about
 16 uV rms for kT/C and about as much again for the OTA. The OTA's thermal
-noise takes 2.9 uV rms of its share and its flicker noise 18.6 uV rms,
-which is above the share. With the sinks 2 um long the flicker noise was
-24.8 uV rms, more than half of its power from the sinks (18.54 uV rms),
-so the sinks were made 6 um long; the input pair (9.86 uV rms a side) and
-the PMOS sources (8.80 uV rms) now share it about equally. With kT/C the
-in-band noise comes to about 25 uV rms, 80 dB below a -3 dBFS sine with
-FS = 0.5 V. How the flicker noise is booked in the noise budget is open. These figures are
-the continuous-time noise in the signal band. The sampled thermal noise
-of the switched-capacitor integrator, which folds the OTA's noise from its
+noise takes 3.9 uV rms of its share and its flicker noise 17.6 uV rms,
+which is above the share. The sources and sinks now carry 0.96 uA and
+0.58 uA, against 0.65 uA and 0.2 uA before the slew repair, and their
+flicker noise referred to the input grows with current over length
+squared. At their earlier lengths (4 um and 6 um) the OTA gave 25.0 uV rms
+of flicker noise, 17.0 uV rms of it from the sinks, so the sinks were made
+12 um long and the sources 8 um; the input pair (9.87 uV rms a side) is
+now the largest part. Earlier still, with the sinks 2 um long at 0.2 uA,
+the flicker noise was 24.8 uV rms. With kT/C the in-band noise comes to
+about 24 uV rms, 80 dB below a -3 dBFS sine with FS = 0.5 V. How the
+flicker noise is booked in the noise budget is open. These figures are the
+continuous-time noise in the signal band. The sampled thermal noise of
+the switched-capacitor integrator, which folds the OTA's noise from its
 whole bandwidth, is not part of this run.
 
 The script is tested (``tests/ota_noise.test``) on hand-written ngspice
@@ -566,6 +572,315 @@ device adds 10 kOhm times its drain current to its input. The script
 must report its OTA flicker noise within 5 % of the hand density
 integrated from 1 Hz to 1 kHz, 1.4266 uV rms. These runs load the tt
 corner of the kit's combined library.
+
+OTA step bench
+--------------
+
+The ``ota_step`` bench (``xschem/ota_step_tb.sch``) measures how fast the
+integrator OTA slews and settles where it matters, as integrator 1 in p2
+with the worst -3 dBFS step (Design review findings, Review of the first
+blocks, LR-1). It is a deck of its own because the stand-in OTAs of the
+``ota`` bench cannot run a transient, and a second OTA in that deck would
+double every operating point of its swing search.
+
+Circuit
+~~~~~~~
+
+The ``ota`` cell (``xdut``) is placed as a fully differential integrator.
+On each side a sampling capacitor Cs1 is bottom-plate sampled: its input
+plate goes to the input in p1d and to the reference in p2d, and its output
+plate goes to VCM in p1 and to the summing node in p2. CI1 joins each
+summing node to its output. The P path lands on INN, whose CI1 goes to
+OUTP, so OUTP - OUTN rises with the input. Every switch is a transmission
+gate, an nfet and a pfet in parallel driven by a phase and its
+complement.
+
+The values are in the ``integrator1`` dictionary of the sizing table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Value
+     - Where
+   * - ``cs``
+     - 0.5 pF
+     - Cs1, each side
+   * - ``ci``
+     - 1 pF
+     - CI1, each side
+   * - ``csum``
+     - 0.087 pF
+     - each summing node to VSS
+   * - ``cout``
+     - 0.21 pF
+     - each output to VSS
+   * - ``switch_n``
+     - w 0.84 um, l 0.15 um, 1 finger
+     - nfet of every transmission gate
+   * - ``switch_p``
+     - w 0.84 um, l 0.15 um, 1 finger
+     - pfet of every transmission gate
+
+``csum`` and ``cout`` stand for the wiring, the CMFB capacitors and the
+next stage. They are set from the budget's feedback factor of 0.63 and
+effective load of 0.58 pF for OTA1 in p2 at slow_hot (aralayout
+architecture, Budgets). With beta = CI / (CI + Cs + Csum), Csum = CI/0.63 -
+CI - Cs = 0.087 pF, and with Ceff = Cout + (1 - beta) CI, Cout = 0.58 pF -
+0.37 pF = 0.21 pF. The OTA's own input and output capacitances come on
+top in the bench, so its feedback factor is somewhat below 0.63 and its
+load somewhat above 0.58 pF.
+
+Each switch must stay at or below 60 kOhm at VCM at slow_hot
+(aralayout architecture, Integrators). The gate of the table measures
+36.4 kOhm there, 12.9 kOhm at tt and 4.36 kOhm at fast_cold. These are the
+``switch_kohm`` figures of ``signoff sim signoff/sdm_sky130.toml ota_step
+--schematic`` on commit c441cd1
+(``build/signoff/sdm_sky130.sim.ota_step/spec/ota_step/<corner>/run.log``),
+and they depend on the switches alone.
+
+Bias and common mode
+~~~~~~~~~~~~~~~~~~~~
+
+The bias comes from the stand-in network of the ``ota`` bench (see OTA
+bench), with every current and margin from the ``ota`` dictionary. A
+further NMOS diode sized as the sinks (role ``nsink``) carries ``ibranch``
+and gives CMREF, the gate voltage at which the sinks carry their share.
+
+The common-mode loop is the linear source
+``CMC = V(CMREF) + kcm ((V(OUTP) + V(OUTN))/2 - V(VCM))`` with kcm = 1.
+The tanh source of the ``ota`` bench switches CMC between the rails in a
+transient (LR-12), and the switched-capacitor network that the source
+stands for divides the output common mode onto CMC with a gain below one.
+The loop was opened on an edited copy of the slow_hot deck, with the OTA of commit cd9eef9; the deck is not kept.
+The phases were held in p2, CI1 was bridged by 1 GOhm for the operating
+point, the loop was closed at DC through a 1 GOhm and 1 F low-pass, and
+an AC source was put in series with CMC. The loop gain crossed
+0 dB at 0.82 MHz with 89.9 degrees of margin at kcm = 1, and at 3.5 MHz
+with 86.9 degrees at kcm = 4. At kcm = 20 the margin was negative, and a
+transient of the bench with kcm = 20 oscillated. Between kcm = 0.5 and 4 the
+settling moved by less than 10 ns and the slew by less than 0.2 %.
+
+Each CI1 is shorted through 100 Ohm while RST is high, by a controlled
+current source whose conductance follows RST. RST falls at 1 us, so the
+operating point is defined at the start and the conductance is exactly
+zero afterwards.
+
+Timing
+~~~~~~
+
+The phases come from ideal pulse sources with 5 ns edges. Two cycles of
+8 us each run one step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Use
+   * - ``tgap``
+     - 60 ns
+     - both phases low between p1 and p2, the largest gap allowed
+   * - ``tedge``
+     - 5 ns
+     - every edge
+   * - ``tdelay``
+     - 20 ns
+     - p1d and p2d follow p1 and p2 on both edges, so p1d falls 40 ns
+       before p2 rises
+   * - ``tsample``
+     - 2 us
+     - from the start of a cycle to the start of p2's rise
+   * - ``tcycle``
+     - 8 us
+     - one cycle, so p2 lasts 5.935 us between the middles of its edges
+   * - ``treset``
+     - 1 us
+     - end of the reset, inside the first p1
+   * - ``thold``
+     - 2 us
+     - the end of p2 in which the output must be settled
+
+The input is sampled at +0.354 V differential in the first cycle and at
+-0.354 V in the second (FS 10^(-3/20), with FS the ``fs`` entry of the
+``modulator`` dictionary, 0.5 V). The reference taken in p2d is -0.5 V and
+then +0.5 V. Each step therefore moves Cs1 times 0.854 V, and the output
+moves by 0.427 V, up from the reset state and then back. The input changes
+in the middle of the first p2 and the reference in the middle of the
+second p1, when neither is connected.
+
+The transient runs in steps of at most 1 ns on one thread. At 2 ns,
+ngspice stopped with a time step too small at a source breakpoint in the
+quiet p1 before the second step, depending on where the breakpoint fell.
+
+Figures
+~~~~~~~
+
+Each step is taken from OUTP - OUTN as p2 begins to rise (its value
+before the step) to OUTP - OUTN as p2 begins to fall (its final value).
+The deck prints, each as ``name = number``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured
+   * - ``slew_v_us``
+     - V/us
+     - 0.4 times the distance from the turning point to the final value
+       over the time between the crossings of 20 % and 60 % of that
+       distance, the smaller of the two steps
+   * - ``settle_us``
+     - us
+     - from the middle of p2's rising edge to the last time OUTP - OUTN
+       is outside 0.1 % of the step around its final value, interpolated
+       between time points, the larger of the two steps
+   * - ``switch_kohm``
+     - kOhm
+     - one transmission gate, on, between VCM and a 100 nA test current,
+       at the operating point
+
+When the reference is switched in, the output first jumps away from its
+final value through Cs1 and CI1, by about 0.46 V, and then slews back
+from that turning point. The levels are measured from the turning point,
+and the crossings are taken in the direction of the step only. Measured
+from the value before the step instead, the 60 % level would fall where
+the input pair of the SKY130 OTA is no longer fully steered, and the
+figure would read about 10 % below its slewing rate. The ``slew`` row needs at least 1 V/us and
+the ``settling`` row at most 1.89 us, the half period less the 60 ns gap.
+
+The run stops with exit status 1 before it prints any figure when:
+
+- the transient does not reach its end or OUTP, OUTN or TSW is missing
+- a step has the wrong sign or is less than half of the 0.427 V that its
+  charge gives
+- OUTP - OUTN does not cross 20 % and 60 % of a step
+- a step is outside 0.1 % of its final value in the last 2 us of its p2
+
+Once a step has the right sign, the output starts at or beyond its
+turning point and ends at the final value, so it crosses both levels. The third stop is there for a
+measure that fails, and no stand-in reaches it.
+
+While designing, one corner is run on the schematic with::
+
+    signoff sim signoff/sdm_sky130.toml ota_step --schematic --corner slow_hot
+
+Tests
+~~~~~
+
+The unit tests (``make unit``, ``tests/ota_step.test``) run the built
+deck on a behavioural OTA from ``tests/cases/ota_step`` with level-1
+stand-ins for the switches and the bias devices (kp = 2 mA/V^2, so a
+switch is 111.6 Ohm and the switching is ideal for the figures). Each
+output of the stand-in takes ``gm vid / 2`` up to a clamp current, so it
+slews at a known rate and settles with a known time constant. The
+positive step runs on ``gup`` and ``iup`` and the negative one on
+``gdown`` and ``idown``. Each output also sinks ``gcm (CMC - vcmc)`` and
+has ``rout`` to ``cm0``.
+
+.. list-table:: Stand-in values
+   :header-rows: 1
+
+   * - Parameter
+     - Nominal
+     - Meaning
+   * - ``gup``, ``gdown``
+     - 9 uS
+     - transconductance, ``gm``
+   * - ``iup``, ``idown``
+     - 0.3 uA
+     - clamp current of each output, ``i``
+   * - ``gcm``
+     - 5 uS
+     - common-mode transconductance from CMC
+   * - ``vcmc``
+     - 0.524 V
+     - CMC at which the outputs sink nothing, about CMREF of the
+       level-1 diode
+   * - ``rout``, ``cm0``
+     - 1e15 Ohm, 0.9 V
+     - output resistance and the voltage it goes to
+
+With beta = 0.630120 and Ceff = 0.579880 pF from the table, the output
+first jumps 0.463980 V away from its final value of 0.426986 V. Clamped,
+it moves at 2 i / Ceff. It leaves the clamp 2 i / (gm beta) from the
+final value and then settles with a time constant Ceff / (gm beta) to the
+0.1 % band. The settling figure adds the 20 ns of ``tdelay``. The test
+comments work every case out by hand. The runs give:
+
+- the nominal stand-in prints 1.03468 V/us, 1.34337 us and 0.111607 kOhm,
+  against 1.03470 V/us, 1.3425 us and 111.607 Ohm by hand
+- clamp currents for 1.01 V/us and 0.99 V/us print 1.01001 and 0.990007
+- transconductances for 1.880 us and 1.900 us print 1.88091 and 1.90091
+- a positive step at 0.25 uA and a negative one at 0.35 uA, and the same
+  the other way round, both print 0.862247 V/us and 1.4969 us, the slower
+  step's hand figures (0.862247 V/us, 1.4961 us)
+- a step with a slow clamp and a fast tail (0.25 uA, 20 uS) and one with
+  a fast clamp and a slow tail (0.35 uA, 5 uS) print the slew of the first
+  and the settling of the second, 0.862247 V/us and 1.7261 us (1.7252 us
+  by hand), in either order
+- at gm = 0.3 uS the time constant is 3.07 us and the positive step stops
+  the run as never settling
+- an output resistance that leaves the first step at 51 % of its charge
+  passes, and one that leaves it at 49 % stops the run
+- swapped outputs latch at the rails after the reset, and the run stops
+  on the second step, which does not move
+- a missing ota, one without OUTP and OUTN, one that cannot be evaluated
+  after 4 us and one with an unclosed parenthesis each stop the run
+- ``make`` fails and leaves no deck when the sizing table has no
+  ``integrator1`` dictionary
+
+The level-1 reference switch turns on about 0.7 ns after the middle of
+its edge, so every settling figure is about 0.9 ns above its hand value.
+The tests take the settling within 5 ns and the slew and switch within
+0.5 %. A settling timed from the edge of p2d instead of p2 would be 20 ns
+short, and a slew off by a factor of 2 or taken on the wrong edge would
+be far outside.
+
+A stand-in that leaves its clamp 0.25 V from the final value
+(``ota-step-slew-turn``) prints its clamp's 1.0347 V/us. Its 60 % level
+from the value before the step would lie on the exponential tail and give
+about 7 % less, so the case tells the two references apart.
+
+Results on SKY130
+~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/sdm_sky130.toml`` on commit 7875742 gave these
+figures on the extracted OTA
+(``build/signoff/sdm_sky130/spec/ota_step/<corner>/run.log``). Both rows
+hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``slew_v_us``
+     - 1.163
+     - 1.125
+     - 1.204
+   * - ``settle_us``
+     - 1.323
+     - 1.534
+     - 1.143
+   * - ``switch_kohm``
+     - 12.86
+     - 36.43
+     - 4.36
+
+The same deck on the schematic with the OTA sizes of commit cd9eef9, whose
+folding sources carry less than the tail, gives 0.814, 0.763 and
+0.881 V/us and 1.566, 1.763 and 1.380 us. The settling of the slow_hot
+step there agrees with LR-1's 1.56 us after the step only once the
+bench's heavier load and real switches are taken out. With 10 Ohm ideal
+switches the slow_hot settling is 1.681 us, 82 ns less, and without the
+summing-node and output loads of the table it is 1.321 us. LR-1 does not
+give its load, and these figures suggest one lighter than the plan's
+0.58 pF. The two decks were edited copies of the slow_hot deck and are
+not kept.
 
 Quantizer bench
 ---------------

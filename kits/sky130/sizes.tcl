@@ -38,16 +38,31 @@ set modulator {
 set ota {
     input   {type n w 5 l 2 fingers 4}
     tail    {type n w 2 l 2 fingers 2}
-    psource {type p w 2 l 4 fingers 2}
-    pcasc   {type p w 2 l 0.5 fingers 2}
-    ncasc   {type n w 1 l 0.5 fingers 2}
-    nsink   {type n w 1 l 6 fingers 2}
+    psource {type p w 8 l 8 fingers 2}
+    pcasc   {type p w 8 l 0.5 fingers 2}
+    ncasc   {type n w 4 l 0.5 fingers 2}
+    nsink   {type n w 4 l 12 fingers 2}
     dummies 1
-    itail   0.9e-6
-    isource 0.65e-6
+    itail   0.8e-6
+    isource 1.0e-6
     vmargin_n 0.2
-    vmargin_p 0.2
+    vmargin_p 0.25
     cload   0.6e-12
+}
+
+# INTEGRATOR 1
+# Capacitors in F. csum on each summing node and cout on each output stand
+# for the wiring, the CMFB capacitors and the next stage. They give a
+# feedback factor of 0.63 and an effective load of 0.58 pF in p2:
+# csum = ci/0.63 - ci - cs and cout = 0.58 pF - (1 - 0.63) ci. Each switch
+# is a transmission gate of switch_n and switch_p.
+set integrator1 {
+    cs       0.5e-12
+    ci       1e-12
+    csum     0.087e-12
+    cout     0.21e-12
+    switch_n {type n w 0.84 l 0.15 fingers 1}
+    switch_p {type p w 0.84 l 0.15 fingers 1}
 }
 
 # QUANTIZER
