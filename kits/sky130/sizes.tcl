@@ -61,7 +61,7 @@ set quantizer {
     feedback   {type n w 0.42 l 0.15 fingers 1}
     switch_n   {type n w 0.84 l 0.15 fingers 1}
     switch_p   {type p w 0.84 l 0.15 fingers 1}
-    latch_in   {type n w 1 l 1 fingers 2}
+    latch_in   {type n w 2 l 1 fingers 2}
     latch_n    {type n w 1 l 0.5 fingers 1}
     latch_tail {type n w 1 l 0.15 fingers 1}
     latch_p    {type p w 1 l 0.5 fingers 1}
