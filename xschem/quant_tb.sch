@@ -39,9 +39,6 @@ C {gnd.sym} -520 90 0 0 {name=g8 lab=GND}
 C {vsource.sym} -340 60 0 0 {name=VP1B value="pulse(\{vdd\} 0 \{tclk/2+tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
 C {lab_pin.sym} -340 30 0 0 {name=l13 lab=P1B}
 C {gnd.sym} -340 90 0 0 {name=g9 lab=GND}
-C {vsource.sym} -160 60 0 0 {name=VP1DB value="pulse(\{vdd\} 0 \{tclk/2+tgap+tdelay\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
-C {lab_pin.sym} -160 30 0 0 {name=l30 lab=P1DB}
-C {gnd.sym} -160 90 0 0 {name=g14 lab=GND}
 T {Differential input: a new level as each p2 begins} -900 160 0 0 0.3 0.3 {}
 C {vsource.sym} -880 260 0 0 {name=VD value="pwl(0 \{vlarge\} \{1*tclk+tgap\} \{vlarge\} \{1*tclk+tgap+tramp\} \{-vsmall\} \{2*tclk+tgap\} \{-vsmall\} \{2*tclk+tgap+tramp\} \{-vsmall\} \{3*tclk+tgap\} \{-vsmall\} \{3*tclk+tgap+tramp\} \{vsmall\} \{4*tclk+tgap\} \{vsmall\} \{4*tclk+tgap+tramp\} \{vsmall\} \{5*tclk+tgap\} \{vsmall\} \{5*tclk+tgap+tramp\} \{-vsmall\} \{6*tclk+tgap\} \{-vsmall\} \{6*tclk+tgap+tramp\} \{-vlarge\} \{7*tclk+tgap\} \{-vlarge\} \{7*tclk+tgap+tramp\} \{vsmall\} \{8*tclk+tgap\} \{vsmall\} \{8*tclk+tgap+tramp\} \{vlarge\} \{9*tclk+tgap\} \{vlarge\} \{9*tclk+tgap+tramp\} \{vsmall\} \{10*tclk+tgap\} \{vsmall\} \{10*tclk+tgap+tramp\} \{-vlarge\} \{11*tclk+tgap\} \{-vlarge\} \{11*tclk+tgap+tramp\} \{-vsmall\} \{12*tclk+tgap\} \{-vsmall\} \{12*tclk+tgap+tramp\} \{vlarge\} \{13*tclk+tgap\} \{vlarge\} \{13*tclk+tgap+tramp\} \{-vsmall\} \{14*tclk+tgap\} \{-vsmall\} \{14*tclk+tgap+tramp\} \{-vsmall\} \{15*tclk+tgap\} \{-vsmall\} \{15*tclk+tgap+tramp\} \{vsmall\} \{16*tclk+tgap\} \{vsmall\} \{16*tclk+tgap+tramp\} \{vsmall\} \{17*tclk+tgap\} \{vsmall\} \{17*tclk+tgap+tramp\} \{-vsmall\} \{18*tclk+tgap\} \{-vsmall\} \{18*tclk+tgap+tramp\} \{-vlarge\} \{19*tclk+tgap\} \{-vlarge\} \{19*tclk+tgap+tramp\} \{vsmall\} \{20*tclk+tgap\} \{vsmall\} \{20*tclk+tgap+tramp\} \{vlarge\} \{21*tclk+tgap\} \{vlarge\} \{21*tclk+tgap+tramp\} \{vsmall\} \{22*tclk+tgap\} \{vsmall\} \{22*tclk+tgap+tramp\} \{-vlarge\} \{23*tclk+tgap\} \{-vlarge\} \{23*tclk+tgap+tramp\} \{-vsmall\})" savecurrent=false}
 C {lab_pin.sym} -880 230 0 0 {name=l14 lab=VD}
@@ -61,14 +58,13 @@ C {lab_pin.sym} 200 15 0 0 {name=l21 lab=P1B}
 C {lab_pin.sym} 200 45 0 0 {name=l22 lab=P2}
 C {lab_pin.sym} 200 75 0 0 {name=l23 lab=P2B}
 C {lab_pin.sym} 200 105 0 0 {name=l24 lab=VBNQ}
-C {lab_pin.sym} 200 125 0 0 {name=l29 lab=P1DB}
 C {lab_pin.sym} 400 -30 0 1 {name=l25 lab=DOUT}
 C {lab_pin.sym} 400 30 0 1 {name=l26 lab=DOUTB}
 C {lab_pin.sym} 270 -150 0 0 {name=l27 lab=AVDD}
 C {lab_pin.sym} 330 -150 0 0 {name=l28 lab=DVDD}
 C {gnd.sym} 300 150 0 0 {name=g13 lab=GND}
 C {code_shown.sym} -900 380 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ipre=[ara::sizevalue quantizer ipre] fs=[ara::sizevalue modulator fs])"}
-C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value=".param tclk=\{1/256e3\} tgap=20n tedge=2n tramp=5n tdelay=10n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
+C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value=".param tclk=\{1/256e3\} tgap=20n tedge=2n tramp=5n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
 .csparam tclk=\{tclk\}
 .csparam tgap=\{tgap\}
 .csparam tedge=\{tedge\}

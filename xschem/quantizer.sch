@@ -102,7 +102,7 @@ C {lab_pin.sym} 620 140 0 1 {name=l72 lab=AVDD}
 T {Dynamic latch: precharged in p1, decides when p1 falls} 0 260 0 0 0.3 0.3 {}
 C {nfet.sym} 0 360 0 0 {name=LT role=latch_tail}
 C {lab_pin.sym} 20 330 0 1 {name=l73 lab=LT}
-C {lab_pin.sym} -20 360 0 0 {name=l74 lab=P1DB}
+C {lab_pin.sym} -20 360 0 0 {name=l74 lab=P1B}
 C {lab_pin.sym} 20 390 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 360 0 1 {name=l76 lab=VSS}
 C {nfet.sym} 200 360 0 0 {name=LI1 role=latch_in}
@@ -137,22 +137,22 @@ C {lab_pin.sym} 1220 330 0 1 {name=l99 lab=DVDD}
 C {lab_pin.sym} 1220 360 0 1 {name=l100 lab=DVDD}
 C {pfet.sym} 0 500 0 0 {name=LR1 role=precharge}
 C {lab_pin.sym} 20 530 0 1 {name=l101 lab=LA}
-C {lab_pin.sym} -20 500 0 0 {name=l102 lab=P1DB}
+C {lab_pin.sym} -20 500 0 0 {name=l102 lab=P1B}
 C {lab_pin.sym} 20 470 0 1 {name=l103 lab=DVDD}
 C {lab_pin.sym} 20 500 0 1 {name=l104 lab=DVDD}
 C {pfet.sym} 200 500 0 0 {name=LR2 role=precharge}
 C {lab_pin.sym} 220 530 0 1 {name=l105 lab=LB}
-C {lab_pin.sym} 180 500 0 0 {name=l106 lab=P1DB}
+C {lab_pin.sym} 180 500 0 0 {name=l106 lab=P1B}
 C {lab_pin.sym} 220 470 0 1 {name=l107 lab=DVDD}
 C {lab_pin.sym} 220 500 0 1 {name=l108 lab=DVDD}
 C {pfet.sym} 400 500 0 0 {name=LR3 role=precharge}
 C {lab_pin.sym} 420 530 0 1 {name=l109 lab=X1}
-C {lab_pin.sym} 380 500 0 0 {name=l110 lab=P1DB}
+C {lab_pin.sym} 380 500 0 0 {name=l110 lab=P1B}
 C {lab_pin.sym} 420 470 0 1 {name=l111 lab=DVDD}
 C {lab_pin.sym} 420 500 0 1 {name=l112 lab=DVDD}
 C {pfet.sym} 600 500 0 0 {name=LR4 role=precharge}
 C {lab_pin.sym} 620 530 0 1 {name=l113 lab=X2}
-C {lab_pin.sym} 580 500 0 0 {name=l114 lab=P1DB}
+C {lab_pin.sym} 580 500 0 0 {name=l114 lab=P1B}
 C {lab_pin.sym} 620 470 0 1 {name=l115 lab=DVDD}
 C {lab_pin.sym} 620 500 0 1 {name=l116 lab=DVDD}
 T {Static latch: cross-coupled NAND pair} 0 620 0 0 0.3 0.3 {}
@@ -230,7 +230,6 @@ C {ipin.sym} -400 -280 0 0 {name=p5 lab=P1B}
 C {ipin.sym} -400 -240 0 0 {name=p6 lab=P2}
 C {ipin.sym} -400 -200 0 0 {name=p7 lab=P2B}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=VBNQ}
-C {ipin.sym} -400 -140 0 0 {name=p14 lab=P1DB}
 C {opin.sym} -400 -120 0 0 {name=p9 lab=DOUT}
 C {opin.sym} -400 -80 0 0 {name=p10 lab=DOUTB}
 C {iopin.sym} -400 -40 0 0 {name=p11 lab=AVDD}

@@ -19,7 +19,6 @@ B 5 -102.5 12.5 -97.5 17.5 {name=P1B dir=in}
 B 5 -102.5 42.5 -97.5 47.5 {name=P2 dir=in}
 B 5 -102.5 72.5 -97.5 77.5 {name=P2B dir=in}
 B 5 -102.5 102.5 -97.5 107.5 {name=VBNQ dir=in}
-B 5 -102.5 122.5 -97.5 127.5 {name=P1DB dir=in}
 B 5 97.5 -32.5 102.5 -27.5 {name=DOUT dir=out}
 B 5 97.5 27.5 102.5 32.5 {name=DOUTB dir=out}
 B 5 -32.5 -152.5 -27.5 -147.5 {name=AVDD dir=inout}
@@ -41,8 +40,6 @@ L 4 -100 75 -80 75 {}
 T {P2B} -75 70 0 0 0.2 0.2 {}
 L 4 -100 105 -80 105 {}
 T {VBNQ} -75 100 0 0 0.2 0.2 {}
-L 4 -100 125 -80 125 {}
-T {P1DB} -75 120 0 0 0.2 0.2 {}
 L 4 80 -30 100 -30 {}
 T {DOUT} 75 -35 0 1 0.2 0.2 {}
 L 4 80 30 100 30 {}
