@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
-set quant_figures {resolved resolve_ns preamp_gain hysteresis_mv settle50_pct settle75_pct}
+set quant_figures {resolved resolve_ns preamp_gain hysteresis_mv settle50_pct settle75_pct resolved_1mv}
 
 # A clean stand-in: gain 100, no offset or hysteresis, a preamp that
 # settles in 1 ns, and DOUT and DOUTB that slew from rail to rail in 1 ns
 # and 0.1 ns.
 set quant_nominal {
     vdd 1.8 a0 100 vos 0 hyst 0 tau_pre 1n t_rise 1n t_fall 1n t_b 0.1n
-    margin 0 quiet_start 0 quiet_stop 0
+    margin 0 quiet_start 0 quiet_stop 0 flip_start 0 flip_stop 0
 }
 
 # Run the built quant deck on the stand-in quantizer of
@@ -65,70 +65,109 @@ proc quant_error {name files {params {}}} {
     list $status $figures [lsearch -inline [split $log \n] error:*]
 }
 
-# DOUT enters its band after 0.9 of its slewing time.
+# The stand-in decides half way down p1's 5 ns fall, and DOUT enters its
+# band after 0.9 of its slewing time, 2.5 + 0.9 ns after p1 begins to fall.
 test quant-bench-standin {the clean stand-in resolves, with its gain and resolve time} -body {
     quant_figures standin {} {resolved %d resolve_ns %.1f preamp_gain %.2f hysteresis_mv %.3f
-        settle50_pct %.1f settle75_pct %.1f}
-} -result {0 1 0.9 100.00 0.000 100.0 100.0}
+        settle50_pct %.1f settle75_pct %.1f resolved_1mv %d}
+} -result {0 1 3.4 100.00 0.000 100.0 100.0 1}
 
 # OFFSET
 # +3 mV and -3 mV leave 0.1 mV to the sign of the decision at 2.9 mV of
 # offset, and 0.1 mV of the wrong sign at 3.1 mV.
 test quant-bench-offset-inside {2.9 mV of offset resolves} -body {
-    quant_figures offset_inside {vos 2.9m} {resolved %d}
-} -result {0 1}
+    quant_figures offset_inside {vos 2.9m} {resolved %d resolved_1mv %d}
+} -result {0 1 0}
 
 test quant-bench-offset-past {3.1 mV of offset does not resolve} -body {
-    quant_figures offset_past {vos 3.1m} {resolved %d}
-} -result {0 0}
+    quant_figures offset_past {vos 3.1m} {resolved %d resolved_1mv %d}
+} -result {0 0 0}
 
 test quant-bench-offset-negative-inside {-2.9 mV of offset resolves} -body {
-    quant_figures offset_negative_inside {vos -2.9m} {resolved %d}
-} -result {0 1}
+    quant_figures offset_negative_inside {vos -2.9m} {resolved %d resolved_1mv %d}
+} -result {0 1 0}
 
 test quant-bench-offset-negative-past {-3.1 mV of offset does not resolve} -body {
-    quant_figures offset_negative_past {vos -3.1m} {resolved %d}
-} -result {0 0}
+    quant_figures offset_negative_past {vos -3.1m} {resolved %d resolved_1mv %d}
+} -result {0 0 0}
+
+# The second pass, at +-1 mV, leaves 0.1 mV at 0.9 mV of offset and 0.1 mV
+# of the wrong sign at 1.1 mV.
+test quant-bench-fine-inside {0.9 mV of offset resolves +-1 mV} -body {
+    quant_figures fine_inside {vos 0.9m} {resolved %d resolved_1mv %d}
+} -result {0 1 1}
+
+test quant-bench-fine-past {1.1 mV of offset does not resolve +-1 mV} -body {
+    quant_figures fine_past {vos 1.1m} {resolved %d resolved_1mv %d}
+} -result {0 1 0}
+
+test quant-bench-fine-negative-inside {-0.9 mV of offset resolves +-1 mV} -body {
+    quant_figures fine_negative_inside {vos -0.9m} {resolved %d resolved_1mv %d}
+} -result {0 1 1}
+
+test quant-bench-fine-negative-past {-1.1 mV of offset does not resolve +-1 mV} -body {
+    quant_figures fine_negative_past {vos -1.1m} {resolved %d resolved_1mv %d}
+} -result {0 1 0}
 
 # THE DEADLINE
-# The deadline, T/2 after p1 rises, lies 42 ns after the strobe. An
-# output enters its band 41 ns after the strobe when it slews in
-# 45.556 ns, and 43 ns after it in 47.778 ns. A missed decision counts as
-# the whole window.
+# The deadline, T/2 after p1 rises, lies 27.5 ns after p1 begins to fall
+# and 25 ns after the stand-in decides. An output enters its band 26.5 ns
+# after p1 begins to fall when it slews in 26.667 ns, and 28.5 ns after
+# in 28.889 ns. A missed decision counts as the whole window.
 test quant-bench-deadline-inside {outputs settled 1 ns before the deadline resolve} -body {
-    quant_figures deadline_inside {t_rise 45.556n t_fall 45.556n} {resolved %d resolve_ns %.1f}
-} -result {0 1 41.0}
+    quant_figures deadline_inside {t_rise 26.667n t_fall 26.667n} {resolved %d resolve_ns %.1f}
+} -result {0 1 26.5}
 
 test quant-bench-deadline-past {outputs settled 1 ns after the deadline do not resolve} -body {
-    quant_figures deadline_past {t_rise 47.778n t_fall 47.778n} {resolved %d resolve_ns %.1f}
-} -result {0 0 42.0}
+    quant_figures deadline_past {t_rise 28.889n t_fall 28.889n} {resolved %d resolve_ns %.1f}
+} -result {0 0 27.5}
 
 test quant-bench-doutb-past {DOUTB settled 1 ns after the deadline does not resolve} -body {
-    quant_figures doutb_past {t_b 47.778n} {resolved %d resolve_ns %.1f}
-} -result {0 0 42.0}
+    quant_figures doutb_past {t_b 28.889n} {resolved %d resolve_ns %.1f}
+} -result {0 0 27.5}
 
-# The worst resolve time is taken over rising and falling decisions, 18 ns
-# for 20 ns of slewing either way round. The stand-in's outputs start to
-# slew about 10 ps after the strobe, so resolve times are compared to
+# The worst resolve time is taken over rising and falling decisions, 20.5
+# ns for 20 ns of slewing either way round. The stand-in's outputs start
+# to slew about 10 ps after it decides, so resolve times are compared to
 # 0.1 ns.
 test quant-bench-slow-rise {a slow rising DOUT gives the worst resolve time} -body {
     quant_figures slow_rise {t_rise 20n t_fall 1n} {resolved %d resolve_ns %.1f}
-} -result {0 1 18.0}
+} -result {0 1 20.5}
 
 test quant-bench-slow-fall {a slow falling DOUT gives the worst resolve time} -body {
     quant_figures slow_fall {t_rise 1n t_fall 20n} {resolved %d resolve_ns %.1f}
-} -result {0 1 18.0}
+} -result {0 1 20.5}
+
+# THE HOLD
+# Decision 3 (+3 mV after -3 mV) has its deadline at 15.6375 us and the
+# next p1 begins to rise at 17.588125 us. DOUT that heads for the wrong
+# rail inside that span fails the decision, as a miss, in both passes.
+test quant-bench-hold-after-deadline {DOUT that flips 1 ns after the deadline does not resolve} -body {
+    quant_figures hold_after_deadline {flip_start 15.6385u flip_stop 15.66u} \
+        {resolved %d resolve_ns %.1f resolved_1mv %d}
+} -result {0 0 27.5 0}
+
+test quant-bench-hold-before-p1 {DOUT that flips until 1 ns before the next p1 does not resolve} -body {
+    quant_figures hold_before_p1 {flip_start 17.56u flip_stop 17.587u} \
+        {resolved %d resolve_ns %.1f resolved_1mv %d}
+} -result {0 0 27.5 0}
+
+test quant-bench-hold-in-p1 {DOUT that flips 1 ns after the next p1 begins to rise resolves} -body {
+    quant_figures hold_in_p1 {flip_start 17.589125u flip_stop 17.61u} \
+        {resolved %d resolve_ns %.1f resolved_1mv %d}
+} -result {0 1 3.4 1}
 
 # THE RAILS
 # Outputs that settle 9 % inside the rails and slew 0.82 vdd in 1 ns reach
-# the 10 % band 0.81 / 0.82 ns after the strobe. At 11 % they never do.
+# the 10 % band 0.81 / 0.82 ns after the stand-in decides, 2.5 ns after p1
+# begins to fall. At 11 % they never do.
 test quant-bench-rails-inside {outputs settled 9 % inside the rails resolve} -body {
     quant_figures rails_inside {margin 0.09} {resolved %d resolve_ns %.1f}
-} -result {0 1 1.0}
+} -result {0 1 3.5}
 
 test quant-bench-rails-past {outputs settled 11 % inside the rails do not resolve} -body {
     quant_figures rails_past {margin 0.11} {resolved %d resolve_ns %.1f}
-} -result {0 0 42.0}
+} -result {0 0 27.5}
 
 # HYSTERESIS AND SETTLING
 # A prior decision shifts the input by +-hyst/2, so the bench's figure,
@@ -141,20 +180,23 @@ test quant-bench-hysteresis-negative {-2 mV of hysteresis is printed as -2.000 m
     quant_figures hysteresis_negative {hyst -2m} {resolved %d hysteresis_mv %.3f}
 } -result {0 1 -2.000}
 
-# p1 lasts 1911.125 ns from its rise to the strobe, and the preamp is read
-# 1 ns before the strobe. With tau = 1911.125 ns / 4 the output has moved
-# (1 - e^-2) / (1 - e^-(4 x 1910.125 / 1911.125)) = 88.08 % of its change
-# at half of p1, and (1 - e^-3) / (...) = 96.80 % at three quarters.
+# p1 lasts 1928.125 ns from the middle of its rise to the middle of its
+# fall, and the preamp is read 2.5 ns before that, where p1 begins to
+# fall. With tau = 1928.125 ns / 4 the output has moved
+# (1 - e^-2) / (1 - e^-(4 x 1925.625 / 1928.125)) = 88.09 % of its change
+# at half of p1, and (1 - e^-3) / (...) = 96.80 % at three quarters. Gear
+# integration in steps of up to 5 ns prints 88.08 for the first, so both
+# are compared to 0.1 %.
 test quant-bench-settling {a preamp with tau of a quarter of p1 gives the hand values} -body {
-    quant_figures settling {tau_pre 477.78125n} {resolved %d settle50_pct %.2f settle75_pct %.2f}
-} -result {0 1 88.08 96.80}
+    quant_figures settling {tau_pre 482.03125n} {resolved %d settle50_pct %.1f settle75_pct %.1f}
+} -result {0 1 88.1 96.8}
 
 # STOPS
 test quant-bench-inverted {a preamp whose output falls as INP - INN rises stops the run} -body {
     quant_error inverted quantizer.spice {a0 -100}
 } -result {1 {} {error: the preamp output does not rise with INP - INN, so its gain and the hysteresis cannot be taken}}
 
-# Decision 3 takes p1 from 13.69 us to 15.60 us.
+# Decision 3 takes p1 from 13.68 us to 15.62 us.
 test quant-bench-still {a preamp that does not move in p1 of decision 3 stops the run} -body {
     quant_error still quantizer.spice {quiet_start 13u quiet_stop 16u}
 } -result {1 {} {error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken}}

@@ -64,6 +64,10 @@ C {lab_pin.sym} 270 -150 0 0 {name=l27 lab=AVDD}
 C {lab_pin.sym} 330 -150 0 0 {name=l28 lab=DVDD}
 C {gnd.sym} 300 150 0 0 {name=g13 lab=GND}
 C {code_shown.sym} -900 380 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ipre=[ara::sizevalue quantizer ipre] fs=[ara::sizevalue modulator fs])"}
+C {code_shown.sym} -900 960 0 0 {name=GRID only_toplevel=false value="tcleval(* A time point every 0.25 ns from the start of p1's fall to the deadline,
+* where the latch decides and DOUT must settle. Steps of tmax elsewhere.
+VGRID GRID GND pwl(0 0 [ara::time_grid 0.25 110] \{tclk\} 0) r=0 td=\{tclk-tgap-tedge\}
+RGRID GRID GND 1k)"}
 C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value="* The phases are 2 tgap apart, from the end of one edge to the start of the next.
 .param tclk=\{1/256e3\} tgap=10n tedge=5n tramp=5n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
 .csparam tclk=\{tclk\}
@@ -102,6 +106,22 @@ while pass lt 2
     echo \\"error: the transient or a probe of DOUT, DOUTB, xdut.on or xdut.op failed\\"
     quit 1
   end
+
+  * A transient that stopped early, or a pass that ran at the level of
+  * the one before, stops the run. Decision 3 is +vsmall.
+  let reached = time[length(time) - 1]
+  if reached lt tstop - 1n
+    echo \\"error: the transient stopped before its end\\"
+    quit 1
+  end
+  let level_at = 4 * tclk - tgap - tedge
+  meas tran level find v(vd) at=$&level_at
+  let wanted = pass * 1m + (1 - pass) * vsmall
+  if abs(level - wanted) gt 1u
+    echo \\"error: the input of decision 3 is not the small level of this pass\\"
+    quit 1
+  end
+
   let high = 0.9 * supply
   let low = 0.1 * supply
   let index = vector(length(time))

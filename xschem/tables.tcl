@@ -166,6 +166,16 @@ proc ara::sizevalue {table key} {
     return $value
 }
 
+# Corners of a flat PWL, every step ns from 0, count of them, so that a
+# testbench source can force time points where a fine step matters.
+proc ara::time_grid {step count} {
+    set points {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend points "[expr {$i * $step}]n 0"
+    }
+    return [join $points " "]
+}
+
 proc ara::SizeValue {table key} {
     variable tables_error
     if {$tables_error ne ""} {
