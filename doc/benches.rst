@@ -579,13 +579,14 @@ the bias block is drawn, VBNQ comes from a stand-in NMOS diode sized as the
 preamp tail (role ``tail`` of ``quantizer``) and fed by ``ipre`` (0.5 uA)
 from its own supply.
 
-Each period T begins with p2 and ends with p1. The phases have 2 ns edges
-and 40 ns between the end of one and the start of the other, so p1 lasts
-1911.1 ns from the middle of its rise to the middle of its fall, the
-strobe. The input takes its next level as p2
-begins, so the preamp stores its offset in the p2 before every decision,
-the first included. The deadline is T/2 after the middle of p1's rise,
-42 ns after the strobe.
+Each period T begins with p2 and ends with p1. The phases have 5 ns
+edges and 20 ns between the end of one edge and the start of the next
+(``tgap`` = 10 ns is half of that gap), as the clock generator must give
+at least. p1 lasts 1928.1 ns from the middle of its rise to the middle of
+its fall. The input takes its next level as p2 begins, so the preamp
+stores its offset in the p2 before every decision, the first included.
+The deadline is T/2 after the middle of p1's rise, 27.5 ns after p1
+begins to fall.
 
 The 24 decisions are two blocks of these twelve levels:
 
@@ -594,7 +595,10 @@ The 24 decisions are two blocks of these twelve levels:
 
 Each block therefore holds +3 mV and -3 mV after a small decision of
 either sign, +3 mV after -1.6 FS and -3 mV after +1.6 FS (DR-9), and +3 mV
-after +1.6 FS and -3 mV after -1.6 FS for the hysteresis.
+after +1.6 FS and -3 mV after -1.6 FS for the hysteresis. The control
+block runs the transient twice. The first pass uses the small level
+``vsmall`` (3 mV) and gives every figure but one. The second pass sets
+``vsmall`` to 1 mV with ``alterparam`` and gives ``resolved_1mv``.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -605,41 +609,64 @@ after +1.6 FS and -3 mV after -1.6 FS for the hysteresis.
    * - ``resolved``
      - 1 or 0
      - 1 when at every deadline DOUT is within 10 % of vdd of the rail of
-       the input's sign and DOUTB within 10 % of the other rail
+       the input's sign and DOUTB within 10 % of the other rail, and both
+       stay there until the next p1 begins to rise
+   * - ``resolved_1mv``
+     - 1 or 0
+     - the same for the second pass, at +-1 mV
    * - ``resolve_ns``
      - ns
-     - the worst, over the decisions, of the time from the strobe to the
-       last entry of DOUT or DOUTB into its band, interpolated between
-       time points; an output that stayed in its band adds nothing, and a
-       missed decision counts as the whole 42 ns
+     - the worst, over the decisions, of the time from the start of p1's
+       fall to the last entry of DOUT or DOUTB into its band, interpolated
+       between time points; an output that stayed in its band adds
+       nothing, and a missed decision counts as the whole 27.5 ns
    * - ``preamp_gain``
      - V/V
-     - mean OP - ON at the strobe for +3 mV less its mean for -3 mV, over
-       the small prior decisions of both signs, divided by 6 mV
+     - mean OP - ON where p1 begins to fall for +3 mV less its mean for
+       -3 mV, over the small prior decisions of both signs, divided by
+       6 mV
    * - ``hysteresis_mv``
      - mV
-     - the mean difference in OP - ON at the strobe between the same
-       +-3 mV after +1.6 FS and after -1.6 FS, divided by the gain; positive
+     - the mean difference in OP - ON at the same point between +-3 mV
+       after +1.6 FS and after -1.6 FS, divided by the gain; positive
        when a prior decision favours its own sign
    * - ``settle50_pct``, ``settle75_pct``
      - %
      - for +3 mV after -3 mV (the fourth decision), the change of OP - ON
-       from the rise of p1 to half and three quarters of p1, as a share of
-       its change up to the strobe
+       from the middle of p1's rise to half and three quarters of p1, as
+       a share of its change up to where p1 begins to fall
 
-OP - ON is read 1 ns before the strobe, where p1 begins to fall, so the
-latch's kickback is not in it. The bench probes ``xdut.on`` and
-``xdut.op``, so the layout must label ON and OP. The hysteresis is taken
-from the preamp and does not see memory in the latches. The run takes
-about 7 s at tt on one thread, with time steps of at most 5 ns. The small
-level is the parameter ``vsmall``, so ``--at vsmall=1m`` runs the same
-decisions at +-1 mV.
+The resolve time counts from the start of p1's fall because with 5 ns
+edges the latch can decide before p1 is half way down. The hold from the
+deadline to the next p1 stands for the DAC switch logic, which takes the
+bit in p2 and p2d. It is judged at the time points, at most 5 ns apart
+there, so a glitch shorter than one step can pass.
 
-The run stops with exit status 1 before it prints any figure when the
-transient fails or DOUT, DOUTB, ON or OP is missing, when the gain is not
-positive, and when OP - ON moves less than 1 uV in p1 of the fourth
-decision. The measures only read values at set times, and their results
-(``dout_end``, ``op_rise`` and the like) are intermediate values.
+OP - ON is read where p1 begins to fall, so the latch's kickback is not
+in it. The bench probes ``xdut.on`` and ``xdut.op``, so the layout must
+label ON and OP. The hysteresis is taken from the preamp and does not see
+memory in the latches. The small level is the parameter ``vsmall``, so
+``--at vsmall=2m`` runs the first pass at +-2 mV.
+
+The integration needs care. With the trapezoidal rule and steps of up to
+5 ns, ngspice stepped across the whole regeneration of the dynamic latch
+at fast_cold and finished small decisions on the wrong side (Quantizer
+design note, Small decisions at fast_cold). The bench therefore uses
+Gear integration. A source VGRID, which drives only a resistor, adds a
+time point every 0.25 ns from the start of p1's fall to the deadline, and
+steps of up to ``tmax`` (5 ns) elsewhere. On the schematic at tt the worst
+resolve time was 4.01 ns with this grid, 4.02 ns with a 0.1 ns grid and
+2.32 ns with no grid (hand edits of the ``signoff sim`` deck of commit
+3e4aedc, and its own run at commit 46bdf03). The two passes take about
+35 s at tt on one thread.
+
+The run stops with exit status 1 before it prints the figures of a pass
+when the transient fails or stops before its end, when DOUT, DOUTB, ON or
+OP is missing, when the input of the fourth decision is not the small
+level of that pass, when the gain is not positive, and when OP - ON moves
+less than 1 uV in p1 of the fourth decision. The measures only read
+values at set times, and their results (``dout_end``, ``level``,
+``op_rise`` and the like) are intermediate values.
 
 While designing, one corner is run on the schematic with::
 
@@ -653,27 +680,49 @@ deck on a behavioural quantizer from ``tests/cases/quant_bench``. Its
 preamp output settles with a time constant toward
 ``a0 (INP - INN - vos +- hyst/2)``, the sign of the prior decision
 choosing the sign of the last term, and it decides on the sign of OP - ON
-at the strobe. Its outputs slew to levels a set margin inside the rails in
-set times. The runs give:
+half way down p1's fall. Its outputs slew to levels a set margin inside
+the rails in set times, and DOUT can be sent to the wrong level for a set
+span. The runs give:
 
-- the clean stand-in (a0 = 100) resolves with 0.9 ns, a gain of 100.00, a
+- the clean stand-in (a0 = 100) resolves both passes with 3.4 ns (2.5 ns
+  to its decision and 0.9 of its 1 ns slew), a gain of 100.00, a
   hysteresis of 0.000 mV and 100 % settling
-- 2.9 mV of offset of either sign resolves and 3.1 mV does not
-- outputs that enter their bands 41 ns after the strobe resolve with
-  41.0 ns, and 43 ns after it (DOUT, or DOUTB alone) do not, with 42.0 ns
-- a slow rising DOUT and a slow falling DOUT each give 18.0 ns, the worst
+- 2.9 mV of offset of either sign resolves +-3 mV and 3.1 mV does not,
+  and neither resolves +-1 mV
+- 0.9 mV of offset of either sign resolves +-1 mV and 1.1 mV does not,
+  while both resolve +-3 mV
+- outputs that enter their bands 26.5 ns after p1 begins to fall resolve
+  with 26.5 ns, and 28.5 ns after it (DOUT, or DOUTB alone) do not, with
+  27.5 ns
+- a slow rising DOUT and a slow falling DOUT each give 20.5 ns, the worst
+- DOUT sent to the wrong level 1 ns after the deadline of the fourth
+  decision, or until 1.125 ns before the next p1 begins to rise, fails
+  both passes with 27.5 ns, and DOUT sent there 1 ns after that p1 begins
+  to rise does not
 - outputs settled 9 % inside the rails resolve and 11 % inside do not
 - 2 mV and -2 mV of hysteresis print 2.000 mV and -2.000 mV
-- a preamp time constant of a quarter of p1 prints 88.08 % and 96.80 %,
-  the hand values
+- a preamp time constant of a quarter of p1 prints 88.1 % and 96.8 %, the
+  hand values 88.09 % and 96.80 % to 0.1 %
 - an inverted preamp, one that does not move in p1 of the fourth decision,
   a stand-in without ON and OP, a missing quantizer, a missing file, and
-  a stand-in cut off or with a garbled value each stop the run
+  a stand-in cut off or with a garbled value each stop the run with no
+  figure of either pass
 - ``make`` fails and leaves no deck when the sizing table has no
   ``modulator`` dictionary
 
-The stand-in starts to slew about 10 ps after the strobe, so resolve
+When the bench moved to 5 ns edges and a 20 ns gap, the expected figures
+of these tests moved by hand-derived amounts only. Resolve times gained
+the 2.5 ns from the start of p1's fall to the stand-in's decision. The
+window shrank from 42 ns to 27.5 ns, so the slewing times that put an
+output 1 ns inside and outside it became 26.667 ns and 28.889 ns. p1
+became 1928.125 ns long, so the settling case takes tau = 482.03125 ns.
+The stand-in starts to slew about 10 ps after it decides, so resolve
 times are compared to 0.1 ns.
+
+Two tests apply a deliberate bug to a copy of the deck. A transient cut
+short at 50 us stops the run with its error line. A second pass left at
+3 mV stops it after the first pass has printed its figures, with no
+``resolved_1mv``.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~

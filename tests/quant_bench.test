@@ -12,9 +12,10 @@ set quant_nominal {
 
 # Run the built quant deck on the stand-in quantizer of
 # tests/cases/quant_bench, with the supply and the stand-in's values as
-# parameters after the title line. Returns the exit status, the figures
-# printed and the whole output.
-proc quant_run {name files {params {}}} {
+# parameters after the title line, and the string map edits applied to a
+# copy of the deck. Returns the exit status, the figures printed and the
+# whole output.
+proc quant_run {name files {params {}} {edits {}}} {
     set deck [file join $::project_dir build sky130 benches quant_tb.spice]
     set dir [file join $::project_dir build test quant_bench $name]
     file delete -force $dir
@@ -29,7 +30,7 @@ proc quant_run {name files {params {}}} {
     foreach file $files {
         puts $out ".include [case_file [file join quant_bench $file]]"
     }
-    puts $out [join [deck_body $lines quantizer] \n]
+    puts $out [string map $edits [join [deck_body $lines quantizer] \n]]
     close $out
 
     set here [pwd]
@@ -60,8 +61,8 @@ proc quant_figures {name params formats} {
 }
 
 # Status, figures and the deck's own error line of a run that should stop.
-proc quant_error {name files {params {}}} {
-    lassign [quant_run $name $files $params] status figures log
+proc quant_error {name files {params {}} {edits {}}} {
+    lassign [quant_run $name $files $params $edits] status figures log
     list $status $figures [lsearch -inline [split $log \n] error:*]
 }
 
@@ -200,6 +201,19 @@ test quant-bench-inverted {a preamp whose output falls as INP - INN rises stops 
 test quant-bench-still {a preamp that does not move in p1 of decision 3 stops the run} -body {
     quant_error still quantizer.spice {quiet_start 13u quiet_stop 16u}
 } -result {1 {} {error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken}}
+
+# Deliberate test bugs in a copy of the deck: a transient that ends at
+# 50 us, and a second pass left at 3 mV.
+test quant-bench-short-transient {a transient that ends early stops the run} -body {
+    quant_error short_transient quantizer.spice {} {{tran 0.1n $&tstop} {tran 0.1n 50u}}
+} -result {1 {} {error: the transient stopped before its end}}
+
+# The first pass has printed its figures by then, but not resolved_1mv.
+test quant-bench-wrong-level {a second pass at the first pass's level stops the run} -body {
+    lassign [quant_error wrong_level quantizer.spice {} {{alterparam vsmall=1m} {alterparam vsmall=3m}}] \
+        code figures message
+    list $code [dict exists $figures resolved] [dict exists $figures resolved_1mv] $message
+} -result {1 1 0 {error: the input of decision 3 is not the small level of this pass}}
 
 test quant-bench-no-preamp {a stand-in without ON and OP stops the run} -body {
     quant_error no_preamp quantizer_no_preamp.spice
