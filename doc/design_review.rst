@@ -208,8 +208,19 @@ later issue mends name the part of that issue that will cover them.
      - Find and mend the mechanism (the strobe apart from the edge that
        opens the sampling switches, smaller latch inputs); the ``quant``
        bench runs with a 20 ns gap and 5 ns edges.
-     - Not yet covered. The OTA and quantizer repair issue, part 3, and
-       the bias and clock issue, part 5 (phases from ``clockgen``).
+     - The inversion was the bench's trapezoidal integration, not the
+       circuit (Quantizer design note, Small decisions at fast_cold,
+       trials at commits d33e11f and f67a7ab and ``--at tmax=0.5n`` at
+       95b3cf4). The ``quant`` bench now uses Gear integration, a 20 ns
+       gap, 5 ns edges, a second pass at +-1 mV (``resolved_1mv``) and a
+       hold check, and ``signoff run signoff/sdm_sky130.toml --only
+       spec -j 2`` on commit 3e4aedc (``report.json``) ran it on the
+       extracted quantizer at the three corners with 40 samples each.
+       The ``quantizer`` and ``quantizer_mc`` rows are met, the latter
+       with 38 of 40 at fast_cold. The extracted quantizer misses
+       +-1 mV at tt and fast_cold from an offset of the layout, which is
+       open. The phases from ``clockgen`` remain for the bias and clock
+       issue, part 5.
    * - LR-3
      - The layout check judged only cells named ``dpair_*``, ``mirror_*``
        or ``caparray_*``. 12 of 29 layouts were judged by nothing, and a

@@ -305,9 +305,9 @@ build of commit 2be18e3, gave (each run's ``run.log``, as above):
      - 0.82 ns
 
 Every sample resolves +-3 mV at every corner. At fast_cold even the
-nominal run misses +-1 mV, so there is an offset of between 1 mV and 3 mV
-there that mismatch does not cause; its source is not found, and it takes
-most of the margin at that corner. The hysteresis the bench prints stays
+nominal run missed +-1 mV. We took this for an offset at first, but it
+came from the bench's integration and not from the circuit (Small
+decisions at fast_cold, below). The hysteresis the bench prints stays
 under 0.04 mV.
 
 To list the samples that missed, with their seeds, from a ``signoff run``
@@ -324,6 +324,133 @@ its sample count, and when a sample has no run folder, no seed or no
 single ``resolved`` figure of 0 or 1. Its tests (``tests/quant_misses.test``)
 use a hand-written report with two misses at tt and one at fast_cold, in
 either order of the corners, and one garbled case for each of these stops.
+
+Small decisions at fast_cold
+----------------------------
+
+At fast_cold the ``quant`` bench as it stood at commit 1cfedde (40 ns
+between phases, 2 ns edges, trapezoidal integration in steps of up to
+5 ns) resolved +-3 mV but not +-1 mV. All 16 small decisions came out
+inverted whatever the prior bit, all 8 large ones were right, and OP - ON
+had the right sign (+-10.6 mV) where p1 began to fall (LR-2). We tried
+the two changes that the design review proposed, in its order, on the
+schematic at the three corners, with::
+
+    signoff sim signoff/sdm_sky130.toml quant --schematic --samples 0 --at vsmall=3m
+    signoff sim signoff/sdm_sky130.toml quant --schematic --samples 0 --at vsmall=1m
+
+Each trial was a commit of its own and was reverted after its runs:
+
+- Trial 1 (commit d33e11f): the latch tail LT and the precharge devices
+  LR1 to LR4 on a new input P1DB, which the bench drives as P1B delayed
+  by 10 ns, so that the latch fires after the sampling switches open.
+- Trial 2 (commit f67a7ab): trial 1 with the latch inputs halved
+  (``latch_in`` two fingers of 1 um by 1 um, 2 um in all).
+- Trial 3 (commit 95b3cf4, the circuit and bench of commit 1cfedde):
+  steps of at most 0.5 ns, with ``--at vsmall=1m --at tmax=0.5n``.
+
+.. list-table:: Result of the nominal run, with the worst resolve time
+   :header-rows: 1
+
+   * - Run
+     - tt, 3 mV / 1 mV
+     - slow_hot, 3 mV / 1 mV
+     - fast_cold, 3 mV / 1 mV
+   * - As built (1cfedde)
+     - 1 (1.52 ns) / 1 (2.12 ns)
+     - 1 (3.57 ns) / 1 (3.62 ns)
+     - 1 (0.82 ns) / 0, 16 of 16 inverted
+   * - Trial 1, strobe 10 ns later
+     - 1 (11.52 ns) / 1 (12.12 ns)
+     - 1 (13.56 ns) / 1 (13.62 ns)
+     - 1 (10.82 ns) / 0, 16 of 16 inverted
+   * - Trial 2, latch inputs halved
+     - 1 (12.08 ns) / 1 (12.18 ns)
+     - 1 (13.81 ns) / 1 (13.90 ns)
+     - 1 (10.90 ns) / 1 (10.93 ns)
+   * - Trial 3, steps of 0.5 ns
+     - not run / 1 (1.73 ns)
+     - not run / 1 (3.73 ns)
+     - not run / 1 (0.99 ns)
+
+The figures are from each run's ``run.log`` in
+``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>_vsmall_<level>/``
+(``<corner>_tmax_0.5n_vsmall_1m/`` for trial 3). The resolve time then
+counted from the middle of p1's fall, so trials 1 and 2 include the
+10 ns delay. The counts of inverted decisions come from those decks run
+again by hand with a control block that compares DOUT with the expected
+bit at each deadline. The preamp gain was 10.61 at +-1 mV in every
+fast_cold run.
+
+The delayed strobe changed nothing. The halved latch inputs cleared the
+symptom, and so did a finer step on the unchanged circuit, so the fault
+was in the simulation. The time points of the fourth decision of the
+fast_cold deck (+1 mV after -1 mV) show how. ngspice took one step of
+0.64 ns across the whole regeneration of the dynamic latch, from 0.27 ns
+after the middle of p1's fall, where X1 (1.21 V) was below X2 (1.35 V)
+as the input's sign requires, to 0.91 ns, where LA (1.03 V) was above LB
+(0.90 V). The trapezoidal rule does not damp a fast mode, and in that
+step it carried the latch past its balance point, so the regeneration
+finished on the wrong side. Gear integration with the same 5 ns limit,
+added by hand to that deck, gave every decision right and a resolve
+time of 0.96 ns, against 0.99 ns from trapezoidal steps of at
+most 0.5 ns. Halving the latch inputs changed the node capacitances and
+with them the steps that ngspice chose, which is why trial 2 passed.
+
+The circuit is therefore unchanged, and the mend is in the bench, which
+now uses Gear integration and a time point every 0.25 ns from the start
+of p1's fall to the deadline (Benches, Quantizer bench). The strobe stays
+on P1B, the edge on which the sampling switches open. Hand runs of the
+fast_cold, tt and slow_hot decks with Gear integration, a 20 ns gap and
+5 ns edges resolved +-1 mV with the strobe on P1B and with it delayed by
+5 ns or 10 ns, so a delayed strobe bought nothing that the bench could
+show. The architecture note (Quantizer) asks for the strobe to be apart
+from that edge; this is left to its owners, and P1DB can still be added
+from p1d if the clock generator's edges show a need. The quantizer
+keeps its 13 ports, so approach A (``xschem/quantizer_split.sch``) still
+runs in its place with the ``-D quantizer_netlist`` command above. On the
+new bench it resolved +-3 mV and +-1 mV at the three corners
+(``signoff sim ... --samples 0 --corner <corner> -D quantizer_netlist=...``
+on commit 3e4aedc).
+
+The ``quant`` bench now runs with the plan's minimum of 20 ns between the
+phases, both from p2 to p1 and from p1 to p2, and 5 ns edges, runs the 24
+decisions once at +-3 mV and again at +-1 mV, and fails a decision whose
+DOUT or DOUTB leaves its band between the deadline and the next p1. On
+the schematic, with ``signoff sim signoff/sdm_sky130.toml quant
+--schematic --samples 0`` on commit 3e4aedc (each corner's ``run.log`` in
+``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/``):
+
+.. list-table:: Schematic on the new bench, nominal runs
+   :header-rows: 1
+
+   * - Corner
+     - ``resolved``
+     - ``resolved_1mv``
+     - Worst resolve time
+     - Gain
+     - Settled at 50 % / 75 % of p1
+   * - tt
+     - 1
+     - 1
+     - 4.01 ns
+     - 12.71
+     - 91.8 % / 98.1 %
+   * - slow_hot
+     - 1
+     - 1
+     - 5.83 ns
+     - 13.98
+     - 86.7 % / 96.3 %
+   * - fast_cold
+     - 1
+     - 1
+     - 3.33 ns
+     - 10.70
+     - 96.3 % / 99.4 %
+
+The trials above were run on the schematic only. The layout was not
+changed, and its figures on the new bench are in Sign-off on the layout.
 
 Layout
 ------
@@ -394,47 +521,66 @@ compact floorplan is open.
 Sign-off on the layout
 ----------------------
 
-``signoff run signoff/sdm_sky130.toml`` in ``.ci/run`` on commit bbf1fcc
-ran the ``quant`` bench on the extracted quantizer at the three corners
-and on 40 mismatch samples at each
-(``build/signoff/sdm_sky130/spec/quant/<corner>/run.log`` and
-``<corner>_sample_<n>/run.log``), and printed the same figures as the
-first sign-off of this layout. The ``quantizer`` row is met
-at every corner and the ``quantizer_mc`` row with 40 of 40 samples at each
-corner; ``tclsh benches/quant_misses.tcl build/signoff/sdm_sky130/report.json``
-lists no sample that missed.
+``signoff run signoff/sdm_sky130.toml --only drc,lvs,pex`` on commit
+3e4aedc passed DRC, LVS and extraction for the quantizer (the ``sdm``
+items are open). ``signoff run signoff/sdm_sky130.toml --only spec -j 2``
+on the same commit ran the ``quant`` bench on the extracted quantizer at
+the three corners and on 40 mismatch samples at each (``report.json``,
+and ``spec/quant/<corner>/run.log`` and ``<corner>_sample_<n>/run.log``
+beside it). The ``quantizer`` row is met at every corner. The
+``quantizer_mc`` row is met with 40, 40 and 38 of 40 samples at tt,
+slow_hot and fast_cold, so fast_cold sits at the row's limit of 0.95.
+``tclsh benches/quant_misses.tcl build/signoff/sdm_sky130/report.json``
+lists samples 30 and 31 (seeds 30 and 31) at fast_cold. Run again by
+hand at +-3 mV, sample 30 read 7 of the 16 small decisions wrong and
+sample 31 two, with every large decision right, so both are offsets.
 
-.. list-table:: Extracted quantizer, +-3 mV
+.. list-table:: Extracted quantizer on the new bench
    :header-rows: 1
 
    * - Corner
-     - Resolved, nominal / samples
+     - +-3 mV, nominal / samples
+     - +-1 mV, nominal / samples
      - Worst resolve time, nominal (samples)
      - Gain, nominal (samples)
      - Settled at 50 % / 75 % of p1
      - Hysteresis, largest in the samples
    * - tt
      - 1 / 40 of 40
-     - 7.33 ns (8.70 ns)
-     - 8.99 (8.18 to 10.58)
-     - 81.7 % / 94.5 %
-     - 0.03 mV
+     - 0 / 11 of 40
+     - 10.60 ns (11.51 ns)
+     - 9.00 (8.14 to 10.58)
+     - 82.1 % / 94.6 %
+     - 0.06 mV
    * - slow_hot
      - 1 / 40 of 40
-     - 14.75 ns (16.57 ns)
-     - 9.65 (8.89 to 11.13)
-     - 74.9 % / 91.3 %
+     - 1 / 16 of 40
+     - 19.67 ns (21.53 ns)
+     - 9.67 (8.90 to 11.15)
+     - 75.3 % / 91.5 %
      - 0.05 mV
    * - fast_cold
-     - 1 / 40 of 40
-     - 4.83 ns (5.28 ns)
-     - 7.74 (6.92 to 9.37)
-     - 88.7 % / 97.2 %
-     - 0.13 mV
+     - 1 / 38 of 40
+     - 0 / 5 of 40
+     - 7.14 ns (27.5 ns, missed)
+     - 7.75 (6.94 to 9.38)
+     - 89.5 % / 97.4 %
+     - 0.18 mV
 
-The resolve time counts from the fall of p1 and has 42 ns before the
-deadline. The wiring of the layout lowers the preamp's gain at the strobe
-by about a quarter against the schematic and slows its settling, but
-every decision is still made with room. The ``open_latch`` fault, which
-cuts LN1's drain from LA, is caught: the ``quantizer`` row gives 0 at
-every corner with it.
+The resolve time counts from the start of p1's fall and has 27.5 ns
+before the deadline, so the worst sample at slow_hot keeps 6 ns. The
+``+-1 mV`` column is the stretch row ``quantizer_1mv``, which the
+extracted quantizer misses at tt and fast_cold in the nominal run. Runs
+of the tt and fast_cold nominal decks by hand, one pass with the counting
+control above, read every -1 mV decision as a 1 and resolved +-2 mV at
+tt. At tt OP - ON just before p1 falls was -4.2 mV for -1 mV and
++13.7 mV for +1 mV, so the preamp adds about +0.5 mV referred to its
+input, and the extracted latch needs more than 4.2 mV at its inputs to
+decide. The schematic resolves +-1 mV at every corner, so this offset
+comes from the layout. Its source is open.
+
+The figures of the first sign-off of this layout, on the bench of
+commit bbf1fcc (40 ns gap, 2 ns edges, trapezoidal integration), were 40
+of 40 samples at every corner. The ``open_latch`` fault, which cuts
+LN1's drain from LA, was caught on that bench, with the ``quantizer`` row
+at 0 at every corner.
