@@ -583,4 +583,8 @@ The figures of the first sign-off of this layout, on the bench of
 commit bbf1fcc (40 ns gap, 2 ns edges, trapezoidal integration), were 40
 of 40 samples at every corner. The ``open_latch`` fault, which cuts
 LN1's drain from LA, was caught on that bench, with the ``quantizer`` row
-at 0 at every corner.
+at 0 at every corner. On the new bench, ``signoff run
+signoff/sdm_sky130.toml --only faults -j 2`` on commit ec29523 was
+stopped by hand while it ran its clean Monte Carlo, so the faults check
+has no verdict. The fault's own runs had finished by then, and each
+printed ``resolved = 0`` (``faults/open_latch/run/spec/quant/<corner>/run.log``).
