@@ -972,7 +972,8 @@ time point every 0.25 ns from the start of p1's fall to the deadline, and
 steps of up to ``tmax`` (5 ns) elsewhere. On the schematic at tt the worst
 resolve time was 2.32 ns with no grid (``signoff sim`` at commit
 46bdf03), 4.01 ns with this grid (``signoff sim`` at commit 3e4aedc) and
-4.02 ns with a 0.1 ns grid added by hand to the deck of commit 46bdf03.
+4.02 ns with a 0.1 ns grid in an edited copy of the deck of commit
+46bdf03.
 The two passes take about 35 s at tt on one thread.
 
 The run stops with exit status 1 before it prints the figures of a pass

@@ -225,8 +225,10 @@ later issue mends name the part of that issue that will cover them.
        extracted quantizer at the three corners with 40 samples each.
        The ``quantizer`` and ``quantizer_mc`` rows are met, the latter
        with 38 of 40 at fast_cold. The extracted quantizer misses
-       +-1 mV at tt and fast_cold from an offset of the layout, which is
-       open. The phases from ``clockgen`` remain for the bias and clock
+       +-1 mV at tt and fast_cold from an offset of the layout, traced
+       to unequal wiring capacitance on the two sides of the dynamic latch
+       (Quantizer design note, Sign-off on the layout); risers drawn
+       mirrored about the latch's middle are open. The phases from ``clockgen`` remain for the bias and clock
        issue, part 5.
    * - LR-3
      - The layout check judged only cells named ``dpair_*``, ``mirror_*``

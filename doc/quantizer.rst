@@ -377,9 +377,9 @@ The figures are from each run's ``run.log`` in
 ``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>_vsmall_<level>/``
 (``<corner>_tmax_0.5n_vsmall_1m/`` for trial 3). The resolve time then
 counted from the middle of p1's fall, so trials 1 and 2 include the
-10 ns delay. The counts of inverted decisions come from those decks run
-again by hand with a control block that compares DOUT with the expected
-bit at each deadline. The preamp gain was 10.61 at +-1 mV in every
+10 ns delay. The counts of inverted decisions come from copies of those
+decks, run again with a control block that compares DOUT with the
+expected bit at each deadline; the copies are not kept. The preamp gain was 10.61 at +-1 mV in every
 fast_cold run.
 
 The delayed strobe changed nothing. The halved latch inputs cleared the
@@ -392,7 +392,7 @@ as the input's sign requires, to 0.91 ns, where LA (1.03 V) was above LB
 (0.90 V). The trapezoidal rule does not damp a fast mode, and in that
 step it carried the latch past its balance point, so the regeneration
 finished on the wrong side. Gear integration with the same 5 ns limit,
-added by hand to that deck, gave every decision right and a resolve
+in an edited copy of that deck, gave every decision right and a resolve
 time of 0.96 ns, against 0.99 ns from trapezoidal steps of at
 most 0.5 ns. Halving the latch inputs changed the node capacitances and
 with them the steps that ngspice chose, which is why trial 2 passed.
@@ -400,7 +400,7 @@ with them the steps that ngspice chose, which is why trial 2 passed.
 The circuit is therefore unchanged, and the mend is in the bench, which
 now uses Gear integration and a time point every 0.25 ns from the start
 of p1's fall to the deadline (Benches, Quantizer bench). The strobe stays
-on P1B, the edge on which the sampling switches open. Hand runs of the
+on P1B, the edge on which the sampling switches open. Edited copies of the
 fast_cold, tt and slow_hot decks with Gear integration, a 20 ns gap and
 5 ns edges resolved +-1 mV with the strobe on P1B and with it delayed by
 5 ns or 10 ns, so a delayed strobe bought nothing that the bench could
@@ -570,14 +570,27 @@ sample 31 two, with every large decision right, so both are offsets.
 The resolve time counts from the start of p1's fall and has 27.5 ns
 before the deadline, so the worst sample at slow_hot keeps 6 ns. The
 ``+-1 mV`` column is the stretch row ``quantizer_1mv``, which the
-extracted quantizer misses at tt and fast_cold in the nominal run. Runs
-of the tt and fast_cold nominal decks by hand, one pass with the counting
+extracted quantizer misses at tt and fast_cold in the nominal run. Copies
+of the tt and fast_cold nominal decks, run with one pass and the counting
 control above, read every -1 mV decision as a 1 and resolved +-2 mV at
 tt. At tt OP - ON just before p1 falls was -4.2 mV for -1 mV and
 +13.7 mV for +1 mV, so the preamp adds about +0.5 mV referred to its
 input, and the extracted latch needs more than 4.2 mV at its inputs to
 decide. The schematic resolves +-1 mV at every corner, so this offset
-comes from the layout. Its source is open.
+comes from the layout. The wiring capacitance of the extracted cell
+(``signoff extract signoff/sdm_sky130.toml quantizer`` on commit 7eec5b5)
+is not the same on the two sides of the dynamic latch: X2 has 20.05 fF
+against 18.28 fF on X1 and LB 29.09 fF against 27.40 fF on LA, X2
+couples 1.60 fF to LA where X1 couples 0.45 fF to LB, and LB couples
+0.67 fF to ON where LA couples 0.01 fF to OP. The heavier X2 and LB
+discharge later, which favours LA falling first and DOUT = 1, the sign
+of the misses. The coupling comes from the third-metal risers of LA,
+LB, X1 and X2 and where they cross the other side's tracks. In trial
+builds that are not kept, swapping the rows of LN1 and LN2 or listing X1
+and X2 before LA and LB among the risers moved the X1 and X2 figures by
+0.2 fF at most, and pairing the buffers and the precharge devices across
+the two sides took LA and LB further apart (2.74 fF). The latch needs
+risers drawn mirrored about its middle, which is open.
 
 The figures of the first sign-off of this layout, on the bench of
 commit bbf1fcc (40 ns gap, 2 ns edges, trapezoidal integration), were 40
@@ -585,6 +598,6 @@ of 40 samples at every corner. The ``open_latch`` fault, which cuts
 LN1's drain from LA, was caught on that bench, with the ``quantizer`` row
 at 0 at every corner. On the new bench, ``signoff run
 signoff/sdm_sky130.toml --only faults -j 2`` on commit ec29523 was
-stopped by hand while it ran its clean Monte Carlo, so the faults check
+stopped while it ran its clean Monte Carlo, so the faults check
 has no verdict. The fault's own runs had finished by then, and each
 printed ``resolved = 0`` (``faults/open_latch/run/spec/quant/<corner>/run.log``).
