@@ -911,9 +911,14 @@ The 24 decisions are two blocks of these twelve levels:
 Each block therefore holds +3 mV and -3 mV after a small decision of
 either sign, +3 mV after -1.6 FS and -3 mV after +1.6 FS (DR-9), and +3 mV
 after +1.6 FS and -3 mV after -1.6 FS for the hysteresis. The control
-block runs the transient twice. The first pass uses the small level
-``vsmall`` (3 mV) and gives every figure but one. The second pass sets
-``vsmall`` to 1 mV with ``alterparam`` and gives ``resolved_1mv``.
+block runs one transient at the small level ``vsmall``, 3 mV in the deck.
+The stretch row ``quantizer_1mv`` takes the same ``resolved`` figure at
+``vsmall`` = 1 mV (``at = {vsmall = "1m"}`` in the configuration), so
+signoff runs the deck a second time at each corner and prints the two
+rows side by side. The Monte Carlo of ``quantizer_mc`` runs at 3 mV only.
+An earlier form of the deck ran both levels in every run, the Monte Carlo
+samples included, and took ``signoff run signoff/sdm_sky130.toml`` to
+114.5 core-minutes in ``.ci/run`` on commit fefa6ee.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -926,9 +931,6 @@ block runs the transient twice. The first pass uses the small level
      - 1 when at every deadline DOUT is within 10 % of vdd of the rail of
        the input's sign and DOUTB within 10 % of the other rail, and both
        stay there until the next p1 begins to rise
-   * - ``resolved_1mv``
-     - 1 or 0
-     - the same for the second pass, at +-1 mV
    * - ``resolve_ns``
      - ns
      - the worst, over the decisions, of the time from the start of p1's
@@ -961,7 +963,7 @@ OP - ON is read where p1 begins to fall, so the latch's kickback is not
 in it. The bench probes ``xdut.on`` and ``xdut.op``, so the layout must
 label ON and OP. The hysteresis is taken from the preamp and does not see
 memory in the latches. The small level is the parameter ``vsmall``, so
-``--at vsmall=2m`` runs the first pass at +-2 mV.
+``--at vsmall=2m`` runs it at +-2 mV.
 
 The integration needs care. With the trapezoidal rule and steps of up to
 5 ns, ngspice stepped across the whole regeneration of the dynamic latch
@@ -974,10 +976,9 @@ resolve time was 2.32 ns with no grid (``signoff sim`` at commit
 46bdf03), 4.01 ns with this grid (``signoff sim`` at commit 3e4aedc) and
 4.02 ns with a 0.1 ns grid in an edited copy of the deck of commit
 46bdf03.
-The two passes take about 35 s at tt on one thread.
+One run takes about 30 s of one core on the extracted quantizer.
 
-The run stops with exit status 1 before it prints the figures of a pass
-when the transient fails or stops before its end, when DOUT, DOUTB, ON or
+The run stops with exit status 1 before it prints any figure when the transient fails or stops before its end, when DOUT, DOUTB, ON or
 OP is missing, when the input of the fourth decision is not the small
 level of that pass, when the gain is not positive, and when OP - ON moves
 less than 1 uV in p1 of the fourth decision. The measures only read
@@ -1000,20 +1001,19 @@ half way down p1's fall. Its outputs slew to levels a set margin inside
 the rails in set times, and DOUT can be sent to the wrong level for a set
 span. The runs give:
 
-- the clean stand-in (a0 = 100) resolves both passes with 3.4 ns (2.5 ns
+- the clean stand-in (a0 = 100) resolves with 3.4 ns (2.5 ns
   to its decision and 0.9 of its 1 ns slew), a gain of 100.00, a
   hysteresis of 0.000 mV and 100 % settling
-- 2.9 mV of offset of either sign resolves +-3 mV and 3.1 mV does not,
-  and neither resolves +-1 mV
-- 0.9 mV of offset of either sign resolves +-1 mV and 1.1 mV does not,
-  while both resolve +-3 mV
+- 2.9 mV of offset of either sign resolves +-3 mV and 3.1 mV does not
+- at ``vsmall`` = 1 mV, 0.9 mV of offset of either sign resolves and
+  1.1 mV does not
 - outputs that enter their bands 26.5 ns after p1 begins to fall resolve
   with 26.5 ns, and 28.5 ns after it (DOUT, or DOUTB alone) do not, with
   27.5 ns
 - a slow rising DOUT and a slow falling DOUT each give 20.5 ns, the worst
 - DOUT sent to the wrong level 1 ns after the deadline of the fourth
   decision, or until 1.125 ns before the next p1 begins to rise, fails
-  both passes with 27.5 ns, and DOUT sent there 1 ns after that p1 begins
+  with 27.5 ns, and DOUT sent there 1 ns after that p1 begins
   to rise does not
 - outputs settled 9 % inside the rails resolve and 11 % inside do not
 - 2 mV and -2 mV of hysteresis print 2.000 mV and -2.000 mV
@@ -1022,7 +1022,7 @@ span. The runs give:
 - an inverted preamp, one that does not move in p1 of the fourth decision,
   a stand-in without ON and OP, a missing quantizer, a missing file, and
   a stand-in cut off or with a garbled value each stop the run with no
-  figure of either pass
+  figure
 - ``make`` fails and leaves no deck when the sizing table has no
   ``modulator`` dictionary
 
@@ -1036,9 +1036,8 @@ The stand-in starts to slew about 10 ps after it decides, so resolve
 times are compared to 0.1 ns.
 
 Two tests apply a deliberate bug to a copy of the deck. A transient cut
-short at 50 us stops the run with its error line. A second pass left at
-3 mV stops it after the first pass has printed its figures, with no
-``resolved_1mv``.
+short at 50 us stops the run with its error line, and so does an input
+source whose level at decision 3 is not ``vsmall``.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~

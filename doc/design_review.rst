@@ -219,8 +219,8 @@ later issue mends name the part of that issue that will cover them.
        circuit (Quantizer design note, Small decisions at fast_cold,
        trials at commits d33e11f and f67a7ab and ``--at tmax=0.5n`` at
        95b3cf4). The ``quant`` bench now uses Gear integration, a 20 ns
-       gap, 5 ns edges, a second pass at +-1 mV (``resolved_1mv``) and a
-       hold check, and ``signoff run signoff/sdm_sky130.toml --only
+       gap, 5 ns edges and a hold check, the stretch row ``quantizer_1mv``
+       runs it at +-1 mV, and ``signoff run signoff/sdm_sky130.toml --only
        spec -j 2`` on commit 3e4aedc (``report.json``) ran it on the
        extracted quantizer at the three corners with 40 samples each.
        The ``quantizer`` and ``quantizer_mc`` rows are met, the latter

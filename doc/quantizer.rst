@@ -419,7 +419,10 @@ decisions once at +-3 mV and again at +-1 mV, and fails a decision whose
 DOUT or DOUTB leaves its band between the deadline and the next p1. On
 the schematic, with ``signoff sim signoff/sdm_sky130.toml quant
 --schematic --samples 0`` on commit 3e4aedc (each corner's ``run.log`` in
-``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/``):
+``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/``). At that
+commit the deck ran both levels in one run and printed the +-1 mV result
+as ``resolved_1mv``. It now runs one level, and the stretch row
+``quantizer_1mv`` runs it at ``vsmall`` = 1 mV (Benches, Quantizer bench).
 
 .. list-table:: Schematic on the new bench, nominal runs
    :header-rows: 1

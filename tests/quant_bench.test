@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
-set quant_figures {resolved resolve_ns preamp_gain hysteresis_mv settle50_pct settle75_pct resolved_1mv}
+set quant_figures {resolved resolve_ns preamp_gain hysteresis_mv settle50_pct settle75_pct}
 
 # A clean stand-in: gain 100, no offset or hysteresis, a preamp that
 # settles in 1 ns, and DOUT and DOUTB that slew from rail to rail in 1 ns
@@ -47,8 +47,8 @@ proc quant_run {name files {params {}} {edits {}}} {
 }
 
 # Status and the figures named, rounded as given.
-proc quant_figures {name params formats} {
-    lassign [quant_run $name quantizer.spice $params] status figures
+proc quant_figures {name params formats {edits {}}} {
+    lassign [quant_run $name quantizer.spice $params $edits] status figures
     set result [list $status]
     foreach {key format} $formats {
         if {[dict exists $figures $key]} {
@@ -70,45 +70,47 @@ proc quant_error {name files {params {}} {edits {}}} {
 # band after 0.9 of its slewing time, 2.5 + 0.9 ns after p1 begins to fall.
 test quant-bench-standin {the clean stand-in resolves, with its gain and resolve time} -body {
     quant_figures standin {} {resolved %d resolve_ns %.1f preamp_gain %.2f hysteresis_mv %.3f
-        settle50_pct %.1f settle75_pct %.1f resolved_1mv %d}
-} -result {0 1 3.4 100.00 0.000 100.0 100.0 1}
+        settle50_pct %.1f settle75_pct %.1f}
+} -result {0 1 3.4 100.00 0.000 100.0 100.0}
 
 # OFFSET
 # +3 mV and -3 mV leave 0.1 mV to the sign of the decision at 2.9 mV of
 # offset, and 0.1 mV of the wrong sign at 3.1 mV.
 test quant-bench-offset-inside {2.9 mV of offset resolves} -body {
-    quant_figures offset_inside {vos 2.9m} {resolved %d resolved_1mv %d}
-} -result {0 1 0}
+    quant_figures offset_inside {vos 2.9m} {resolved %d}
+} -result {0 1}
 
 test quant-bench-offset-past {3.1 mV of offset does not resolve} -body {
-    quant_figures offset_past {vos 3.1m} {resolved %d resolved_1mv %d}
-} -result {0 0 0}
+    quant_figures offset_past {vos 3.1m} {resolved %d}
+} -result {0 0}
 
 test quant-bench-offset-negative-inside {-2.9 mV of offset resolves} -body {
-    quant_figures offset_negative_inside {vos -2.9m} {resolved %d resolved_1mv %d}
-} -result {0 1 0}
+    quant_figures offset_negative_inside {vos -2.9m} {resolved %d}
+} -result {0 1}
 
 test quant-bench-offset-negative-past {-3.1 mV of offset does not resolve} -body {
-    quant_figures offset_negative_past {vos -3.1m} {resolved %d resolved_1mv %d}
-} -result {0 0 0}
+    quant_figures offset_negative_past {vos -3.1m} {resolved %d}
+} -result {0 0}
 
-# The second pass, at +-1 mV, leaves 0.1 mV at 0.9 mV of offset and 0.1 mV
-# of the wrong sign at 1.1 mV.
+# At vsmall = 1 mV, as the quantizer_1mv row runs the bench, 0.9 mV of
+# offset leaves 0.1 mV to the sign of the decision and 1.1 mV leaves 0.1 mV
+# of the wrong sign. The deck sets vsmall after the stand-in's values, so
+# the copy's own value is changed.
 test quant-bench-fine-inside {0.9 mV of offset resolves +-1 mV} -body {
-    quant_figures fine_inside {vos 0.9m} {resolved %d resolved_1mv %d}
-} -result {0 1 1}
+    quant_figures fine_inside {vos 0.9m} {resolved %d} {vsmall=3m vsmall=1m}
+} -result {0 1}
 
 test quant-bench-fine-past {1.1 mV of offset does not resolve +-1 mV} -body {
-    quant_figures fine_past {vos 1.1m} {resolved %d resolved_1mv %d}
-} -result {0 1 0}
+    quant_figures fine_past {vos 1.1m} {resolved %d} {vsmall=3m vsmall=1m}
+} -result {0 0}
 
 test quant-bench-fine-negative-inside {-0.9 mV of offset resolves +-1 mV} -body {
-    quant_figures fine_negative_inside {vos -0.9m} {resolved %d resolved_1mv %d}
-} -result {0 1 1}
+    quant_figures fine_negative_inside {vos -0.9m} {resolved %d} {vsmall=3m vsmall=1m}
+} -result {0 1}
 
 test quant-bench-fine-negative-past {-1.1 mV of offset does not resolve +-1 mV} -body {
-    quant_figures fine_negative_past {vos -1.1m} {resolved %d resolved_1mv %d}
-} -result {0 1 0}
+    quant_figures fine_negative_past {vos -1.1m} {resolved %d} {vsmall=3m vsmall=1m}
+} -result {0 0}
 
 # THE DEADLINE
 # The deadline, T/2 after p1 rises, lies 27.5 ns after p1 begins to fall
@@ -142,21 +144,21 @@ test quant-bench-slow-fall {a slow falling DOUT gives the worst resolve time} -b
 # THE HOLD
 # Decision 3 (+3 mV after -3 mV) has its deadline at 15.6375 us and the
 # next p1 begins to rise at 17.588125 us. DOUT that heads for the wrong
-# rail inside that span fails the decision, as a miss, in both passes.
+# rail inside that span fails the decision, as a miss.
 test quant-bench-hold-after-deadline {DOUT that flips 1 ns after the deadline does not resolve} -body {
     quant_figures hold_after_deadline {flip_start 15.6385u flip_stop 15.66u} \
-        {resolved %d resolve_ns %.1f resolved_1mv %d}
-} -result {0 0 27.5 0}
+        {resolved %d resolve_ns %.1f}
+} -result {0 0 27.5}
 
 test quant-bench-hold-before-p1 {DOUT that flips until 1 ns before the next p1 does not resolve} -body {
     quant_figures hold_before_p1 {flip_start 17.56u flip_stop 17.587u} \
-        {resolved %d resolve_ns %.1f resolved_1mv %d}
-} -result {0 0 27.5 0}
+        {resolved %d resolve_ns %.1f}
+} -result {0 0 27.5}
 
 test quant-bench-hold-in-p1 {DOUT that flips 1 ns after the next p1 begins to rise resolves} -body {
     quant_figures hold_in_p1 {flip_start 17.589125u flip_stop 17.61u} \
-        {resolved %d resolve_ns %.1f resolved_1mv %d}
-} -result {0 1 3.4 1}
+        {resolved %d resolve_ns %.1f}
+} -result {0 1 3.4}
 
 # THE RAILS
 # Outputs that settle 9 % inside the rails and slew 0.82 vdd in 1 ns reach
@@ -203,17 +205,14 @@ test quant-bench-still {a preamp that does not move in p1 of decision 3 stops th
 } -result {1 {} {error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken}}
 
 # Deliberate test bugs in a copy of the deck: a transient that ends at
-# 50 us, and a second pass left at 3 mV.
+# 50 us, and an input source at twice vsmall.
 test quant-bench-short-transient {a transient that ends early stops the run} -body {
     quant_error short_transient quantizer.spice {} {{tran 0.1n $&tstop} {tran 0.1n 50u}}
 } -result {1 {} {error: the transient stopped before its end}}
 
-# The first pass has printed its figures by then, but not resolved_1mv.
-test quant-bench-wrong-level {a second pass at the first pass's level stops the run} -body {
-    lassign [quant_error wrong_level quantizer.spice {} {{alterparam vsmall=1m} {alterparam vsmall=3m}}] \
-        code figures message
-    list $code [dict exists $figures resolved] [dict exists $figures resolved_1mv] $message
-} -result {1 1 0 {error: the input of decision 3 is not the small level of this pass}}
+test quant-bench-wrong-level {an input source that is not at vsmall stops the run} -body {
+    quant_error wrong_level quantizer.spice {} {{{-vsmall} {3*tclk+tgap+tramp} {vsmall}} {{-vsmall} {3*tclk+tgap+tramp} {2*vsmall}}}
+} -result {1 {} {error: the input of decision 3 is not vsmall}}
 
 test quant-bench-no-preamp {a stand-in without ON and OP stops the run} -body {
     quant_error no_preamp quantizer_no_preamp.spice

@@ -84,172 +84,156 @@ C {code_shown.sym} 0 380 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 let tstop = 24 * tclk + tclk / 2 + 2 * tgap
 
-* Two passes over the same 24 decisions, the first at vsmall and the
-* second at 1 mV. Vectors made after a tran stay in its plot, so each
-* pass prints its own figures.
-let pass = 0
-while pass lt 2
-  if pass eq 1
-    alterparam vsmall=1m
-    reset
-  end
-  tran 0.1n $&tstop 0 $&tmax
+tran 0.1n $&tstop 0 $&tmax
 
-  * SUPPLY AND PROBES
-  * A missing net leaves its vector undefined, so the let fails and ok
-  * stays 0.
-  let ok = 0
-  let supply = v(avdd)[0]
-  let preamp = v(xdut.op) - v(xdut.on)
-  let ok = length(supply) eq 1 and length(preamp) eq length(time) and length(v(dout)) eq length(time) and length(v(doutb)) eq length(time)
-  if ok eq 0
-    echo \\"error: the transient or a probe of DOUT, DOUTB, xdut.on or xdut.op failed\\"
-    quit 1
-  end
-
-  * A transient that stopped early, or a pass that ran at the level of
-  * the one before, stops the run. Decision 3 is +vsmall.
-  let reached = time[length(time) - 1]
-  if reached lt tstop - 1n
-    echo \\"error: the transient stopped before its end\\"
-    quit 1
-  end
-  let level_at = 4 * tclk - tgap - tedge
-  meas tran level find v(vd) at=$&level_at
-  let wanted = pass * 1m + (1 - pass) * vsmall
-  if abs(level - wanted) gt 1u
-    echo \\"error: the input of decision 3 is not the small level of this pass\\"
-    quit 1
-  end
-
-  let high = 0.9 * supply
-  let low = 0.1 * supply
-  let index = vector(length(time))
-
-  * DECISIONS
-  * Two blocks of twelve, each with the small level after small decisions
-  * of both signs and after 1.6 FS of either sign. expect holds the bit
-  * that each decision must give, as the input source steps.
-  compose expect values 1 0 0 1 1 0 0 1 1 1 0 0 1 0 0 1 1 0 0 1 1 1 0 0
-  let preamp_at = vector(24)
-  let resolved = 1
-  let resolve_worst = 0
-  let k = 0
-  while k lt 24
-    let rise = k * tclk + tclk / 2 + tgap + tedge / 2
-    let fall = (k + 1) * tclk - tgap - tedge
-    let deadline = rise + tclk / 2
-    let next_p1 = (k + 1) * tclk + tclk / 2 + tgap
-    meas tran dout_end find v(dout) at=$&deadline
-    meas tran doutb_end find v(doutb) at=$&deadline
-    meas tran op_end find v(xdut.op) at=$&fall
-    meas tran on_end find v(xdut.on) at=$&fall
-    let preamp_at[k] = op_end - on_end
-
-    * Each output must lie within 10 % of its rail at the deadline and
-    * stay there until the next p1 begins to rise, where the DAC takes
-    * the bit. The hold is judged at the time points, which lie at most
-    * tmax apart. The resolve time runs from the start of p1's fall to the
-    * last entry of either output into its band, interpolated between time
-    * points, because with slow edges the latch can decide before p1 is
-    * half way down. An output that never left its band adds nothing, and
-    * a missed decision counts as the whole window.
-    let bit_dout = expect[k]
-    let bit_doutb = 1 - expect[k]
-    let end_dout = dout_end
-    let end_doutb = doutb_end
-    let settled = 1
-    let resolve = 0
-    let window = (time ge fall) * (time le deadline)
-    let hold = (time gt deadline) * (time lt next_p1)
-    foreach output dout doutb
-      let bit = bit_$output
-      let target = bit * high + (1 - bit) * low
-      if bit * (end_$output lt high) + (1 - bit) * (end_$output gt low)
-        let settled = 0
-      end
-      let outside = bit * (v($output) lt high) + (1 - bit) * (v($output) gt low)
-      if vecmax(outside * hold) gt 0
-        let settled = 0
-      end
-      let last = vecmax(outside * window * index)
-      if last gt 0
-        let next = last + 1
-        let t0 = time[$&last]
-        let t1 = time[$&next]
-        let v0 = v($output)[$&last]
-        let v1 = v($output)[$&next]
-        let entry = t0 + (target - v0) * (t1 - t0) / (v1 - v0) - fall
-        if entry gt resolve
-          let resolve = entry
-        end
-      end
-    end
-    if settled eq 0
-      let resolved = 0
-      let resolve = deadline - fall
-    end
-    if resolve gt resolve_worst
-      let resolve_worst = resolve
-    end
-    let k = k + 1
-  end
-
-  if pass eq 1
-    echo \\"resolved_1mv = $&resolved\\"
-  else
-
-    * PREAMP GAIN AND HYSTERESIS
-    * The preamp output is taken where p1 begins to fall. In each block,
-    * decisions 3 and 4 are +vsmall and 2 and 5 are -vsmall after small
-    * decisions of both signs, so the gain leaves the memory of the prior
-    * decision out. Decisions 9 and 7 are +vsmall, 1 and 11 -vsmall,
-    * after +1.6 FS and -1.6 FS.
-    compose gain_plus values 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0
-    compose gain_minus values 0 0 1 0 0 1 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 0
-    compose after_plus values 0 1 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 0 0
-    compose after_minus values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 0 0 0 1
-    let preamp_gain = 24 * mean((gain_plus - gain_minus) * preamp_at) / 4 / (2 * vsmall)
-    if preamp_gain le 0
-      echo \\"error: the preamp output does not rise with INP - INN, so its gain and the hysteresis cannot be taken\\"
-      quit 1
-    end
-    let hysteresis_mv = 1e3 * 24 * mean((after_plus - after_minus) * preamp_at) / 4 / preamp_gain
-
-    * PREAMP SETTLING
-    * Decision 3, +vsmall after -vsmall: the change of the preamp output
-    * from the rise of p1 to half and three quarters of p1, against its
-    * change up to where p1 begins to fall.
-    let rise = 3 * tclk + tclk / 2 + tgap + tedge / 2
-    let strobe = 4 * tclk - tgap - tedge / 2
-    let half = rise + 0.5 * (strobe - rise)
-    let three_quarters = rise + 0.75 * (strobe - rise)
-    meas tran op_rise find v(xdut.op) at=$&rise
-    meas tran on_rise find v(xdut.on) at=$&rise
-    let preamp_rise = op_rise - on_rise
-    meas tran op_half find v(xdut.op) at=$&half
-    meas tran on_half find v(xdut.on) at=$&half
-    let preamp_half = op_half - on_half
-    meas tran op_three_quarters find v(xdut.op) at=$&three_quarters
-    meas tran on_three_quarters find v(xdut.on) at=$&three_quarters
-    let preamp_three_quarters = op_three_quarters - on_three_quarters
-    let change = preamp_at[3] - preamp_rise
-    if abs(change) lt 1u
-      echo \\"error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken\\"
-      quit 1
-    end
-    let settle50_pct = 100 * (preamp_half - preamp_rise) / change
-    let settle75_pct = 100 * (preamp_three_quarters - preamp_rise) / change
-    let resolve_ns = 1e9 * resolve_worst
-
-    * FIGURES
-    echo \\"resolved = $&resolved\\"
-    echo \\"resolve_ns = $&resolve_ns\\"
-    echo \\"preamp_gain = $&preamp_gain\\"
-    echo \\"hysteresis_mv = $&hysteresis_mv\\"
-    echo \\"settle50_pct = $&settle50_pct\\"
-    echo \\"settle75_pct = $&settle75_pct\\"
-  end
-  let pass = pass + 1
+* SUPPLY AND PROBES
+* A missing net leaves its vector undefined, so the let fails and ok
+* stays 0.
+let ok = 0
+let supply = v(avdd)[0]
+let preamp = v(xdut.op) - v(xdut.on)
+let ok = length(supply) eq 1 and length(preamp) eq length(time) and length(v(dout)) eq length(time) and length(v(doutb)) eq length(time)
+if ok eq 0
+  echo \\"error: the transient or a probe of DOUT, DOUTB, xdut.on or xdut.op failed\\"
+  quit 1
 end
+
+* A transient that stopped early, or an input source that is not at
+* vsmall, stops the run. Decision 3 is +vsmall.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1n
+  echo \\"error: the transient stopped before its end\\"
+  quit 1
+end
+let level_at = 4 * tclk - tgap - tedge
+meas tran level find v(vd) at=$&level_at
+if abs(level - vsmall) gt 1u
+  echo \\"error: the input of decision 3 is not vsmall\\"
+  quit 1
+end
+
+let high = 0.9 * supply
+let low = 0.1 * supply
+let index = vector(length(time))
+
+* DECISIONS
+* Two blocks of twelve, each with the small level after small decisions
+* of both signs and after 1.6 FS of either sign. expect holds the bit
+* that each decision must give, as the input source steps.
+compose expect values 1 0 0 1 1 0 0 1 1 1 0 0 1 0 0 1 1 0 0 1 1 1 0 0
+let preamp_at = vector(24)
+let resolved = 1
+let resolve_worst = 0
+let k = 0
+while k lt 24
+  let rise = k * tclk + tclk / 2 + tgap + tedge / 2
+  let fall = (k + 1) * tclk - tgap - tedge
+  let deadline = rise + tclk / 2
+  let next_p1 = (k + 1) * tclk + tclk / 2 + tgap
+  meas tran dout_end find v(dout) at=$&deadline
+  meas tran doutb_end find v(doutb) at=$&deadline
+  meas tran op_end find v(xdut.op) at=$&fall
+  meas tran on_end find v(xdut.on) at=$&fall
+  let preamp_at[k] = op_end - on_end
+
+  * Each output must lie within 10 % of its rail at the deadline and
+  * stay there until the next p1 begins to rise, where the DAC takes
+  * the bit. The hold is judged at the time points, which lie at most
+  * tmax apart. The resolve time runs from the start of p1's fall to the
+  * last entry of either output into its band, interpolated between time
+  * points, because with slow edges the latch can decide before p1 is
+  * half way down. An output that never left its band adds nothing, and
+  * a missed decision counts as the whole window.
+  let bit_dout = expect[k]
+  let bit_doutb = 1 - expect[k]
+  let end_dout = dout_end
+  let end_doutb = doutb_end
+  let settled = 1
+  let resolve = 0
+  let window = (time ge fall) * (time le deadline)
+  let hold = (time gt deadline) * (time lt next_p1)
+  foreach output dout doutb
+    let bit = bit_$output
+    let target = bit * high + (1 - bit) * low
+    if bit * (end_$output lt high) + (1 - bit) * (end_$output gt low)
+      let settled = 0
+    end
+    let outside = bit * (v($output) lt high) + (1 - bit) * (v($output) gt low)
+    if vecmax(outside * hold) gt 0
+      let settled = 0
+    end
+    let last = vecmax(outside * window * index)
+    if last gt 0
+      let next = last + 1
+      let t0 = time[$&last]
+      let t1 = time[$&next]
+      let v0 = v($output)[$&last]
+      let v1 = v($output)[$&next]
+      let entry = t0 + (target - v0) * (t1 - t0) / (v1 - v0) - fall
+      if entry gt resolve
+        let resolve = entry
+      end
+    end
+  end
+  if settled eq 0
+    let resolved = 0
+    let resolve = deadline - fall
+  end
+  if resolve gt resolve_worst
+    let resolve_worst = resolve
+  end
+  let k = k + 1
+end
+
+
+* PREAMP GAIN AND HYSTERESIS
+* The preamp output is taken where p1 begins to fall. In each block,
+* decisions 3 and 4 are +vsmall and 2 and 5 are -vsmall after small
+* decisions of both signs, so the gain leaves the memory of the prior
+* decision out. Decisions 9 and 7 are +vsmall, 1 and 11 -vsmall,
+* after +1.6 FS and -1.6 FS.
+compose gain_plus values 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0
+compose gain_minus values 0 0 1 0 0 1 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 0
+compose after_plus values 0 1 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 0 0
+compose after_minus values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 0 0 0 1
+let preamp_gain = 24 * mean((gain_plus - gain_minus) * preamp_at) / 4 / (2 * vsmall)
+if preamp_gain le 0
+  echo \\"error: the preamp output does not rise with INP - INN, so its gain and the hysteresis cannot be taken\\"
+  quit 1
+end
+let hysteresis_mv = 1e3 * 24 * mean((after_plus - after_minus) * preamp_at) / 4 / preamp_gain
+
+* PREAMP SETTLING
+* Decision 3, +vsmall after -vsmall: the change of the preamp output
+* from the rise of p1 to half and three quarters of p1, against its
+* change up to where p1 begins to fall.
+let rise = 3 * tclk + tclk / 2 + tgap + tedge / 2
+let strobe = 4 * tclk - tgap - tedge / 2
+let half = rise + 0.5 * (strobe - rise)
+let three_quarters = rise + 0.75 * (strobe - rise)
+meas tran op_rise find v(xdut.op) at=$&rise
+meas tran on_rise find v(xdut.on) at=$&rise
+let preamp_rise = op_rise - on_rise
+meas tran op_half find v(xdut.op) at=$&half
+meas tran on_half find v(xdut.on) at=$&half
+let preamp_half = op_half - on_half
+meas tran op_three_quarters find v(xdut.op) at=$&three_quarters
+meas tran on_three_quarters find v(xdut.on) at=$&three_quarters
+let preamp_three_quarters = op_three_quarters - on_three_quarters
+let change = preamp_at[3] - preamp_rise
+if abs(change) lt 1u
+  echo \\"error: the preamp output moves less than 1 uV in p1 of decision 3, so its settling cannot be taken\\"
+  quit 1
+end
+let settle50_pct = 100 * (preamp_half - preamp_rise) / change
+let settle75_pct = 100 * (preamp_three_quarters - preamp_rise) / change
+let resolve_ns = 1e9 * resolve_worst
+
+* FIGURES
+echo \\"resolved = $&resolved\\"
+echo \\"resolve_ns = $&resolve_ns\\"
+echo \\"preamp_gain = $&preamp_gain\\"
+echo \\"hysteresis_mv = $&hysteresis_mv\\"
+echo \\"settle50_pct = $&settle50_pct\\"
+echo \\"settle75_pct = $&settle75_pct\\"
 .endc"}
