@@ -592,8 +592,12 @@ LB, X1 and X2 and where they cross the other side's tracks. In trial
 builds that are not kept, swapping the rows of LN1 and LN2 or listing X1
 and X2 before LA and LB among the risers moved the X1 and X2 figures by
 0.2 fF at most, and pairing the buffers and the precharge devices across
-the two sides took LA and LB further apart (2.74 fF). The latch needs
-risers drawn mirrored about its middle, which is open.
+the two sides took LA and LB further apart (2.74 fF). Rows drawn as
+mirror images, LN1 and LN2 in one row and the precharge devices in one
+row, each with a dummy between the two sides, still left X2 2.86 fF
+heavier than X1. The rows are therefore not the cause; the tracks and
+risers that join the latch's nets are, and they need drawing mirrored
+about the latch's middle, which is open.
 
 The figures of the first sign-off of this layout, on the bench of
 commit bbf1fcc (40 ns gap, 2 ns edges, trapezoidal integration), were 40
