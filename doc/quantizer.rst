@@ -595,9 +595,14 @@ and X2 before LA and LB among the risers moved the X1 and X2 figures by
 the two sides took LA and LB further apart (2.74 fF). Rows drawn as
 mirror images, LN1 and LN2 in one row and the precharge devices in one
 row, each with a dummy between the two sides, still left X2 2.86 fF
-heavier than X1. The rows are therefore not the cause; the tracks and
-risers that join the latch's nets are, and they need drawing mirrored
-about the latch's middle, which is open.
+heavier than X1. The rows are therefore not the cause. In each block
+the library stacks the second-metal tracks of a row's nets one above the
+other, in the order in which the nets first appear from the left, and
+draws every track across the whole band (``ara::route_band``). The net
+on the right of a mirrored pair, X2 or LB, therefore always gets the
+track further from the devices, with other neighbours than its partner's
+track has. A track order that is the same for both nets of
+a pair is a change to the library, and it is open.
 
 The figures of the first sign-off of this layout, on the bench of
 commit bbf1fcc (40 ns gap, 2 ns edges, trapezoidal integration), were 40
