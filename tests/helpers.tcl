@@ -82,6 +82,44 @@ proc deck_body {lines {cell ota}} {
     return $body
 }
 
+# A copy of a built bench deck in a fresh folder under build/test, with
+# parameters and includes after the title line, where signoff puts its
+# own, the deck's copy of the cell left out and the string map edits
+# applied. Returns the folder.
+proc standin_deck {bench folder name params includes {cell ota} {edits {}}} {
+    set dir [file join $::project_dir build test $folder $name]
+    file delete -force $dir
+    file mkdir $dir
+    set lines [split [read_file [file join $::project_dir build sky130 benches $bench]] \n]
+    set out [open [file join $dir run.sp] w]
+    puts $out [lindex $lines 0]
+    dict for {key value} $params {
+        puts $out ".param $key=$value"
+    }
+    foreach file $includes {
+        puts $out ".include $file"
+    }
+    puts $out [string map $edits [join [deck_body $lines $cell] \n]]
+    close $out
+    return $dir
+}
+
+# ngspice on run.sp of a folder. Returns the exit status, the figures
+# printed as "name = value" whose names are in wanted, and the whole output.
+proc run_deck {dir wanted} {
+    set here [pwd]
+    cd $dir
+    lassign [run_program ngspice -b run.sp] status log
+    cd $here
+    set figures {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key in $wanted} {
+            dict set figures $key $value
+        }
+    }
+    list $status $figures $log
+}
+
 # A run folder as signoff leaves it: the built ota deck with the level-1
 # stand-ins of tests/cases/ota_bench for the kit devices, and the OTA's
 # schematic netlist as cells.spice. gmin is 1e-18 S, because ngspice's

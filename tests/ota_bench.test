@@ -15,21 +15,8 @@ set ota_nominal {
 # patched into this copy if one is named. Returns the exit status, the
 # figures printed and the whole output.
 proc ota_run {name files {params {}} {bug ""}} {
-    set deck [file join $::project_dir build sky130 benches ota_tb.spice]
-    set dir [file join $::project_dir build test ota_bench $name]
-    file delete -force $dir
-    file mkdir $dir
-    set lines [split [read_file $deck] \n]
-    set out [open [file join $dir run.sp] w]
-    puts $out [lindex $lines 0]
-    dict for {key value} [dict merge $::ota_nominal $params] {
-        puts $out ".param $key=$value"
-    }
-    foreach file [concat devices.spice $files] {
-        puts $out ".include [case_file [file join ota_bench $file]]"
-    }
-    puts $out [join [deck_body $lines] \n]
-    close $out
+    set dir [standin_deck ota_tb.spice ota_bench $name [dict merge $::ota_nominal $params] \
+        [lmap file [concat devices.spice $files] {case_file [file join ota_bench $file]}]]
     if {$bug ne ""} {
         lassign [run_program patch -s [file join $dir run.sp] [case_file [file join ota_bench $bug]]] \
             code output
@@ -37,18 +24,7 @@ proc ota_run {name files {params {}} {bug ""}} {
             error "$bug does not apply to the ota deck: $output"
         }
     }
-
-    set here [pwd]
-    cd $dir
-    lassign [run_program ngspice -b run.sp] status log
-    cd $here
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key in $::ota_figures} {
-            dict set figures $key $value
-        }
-    }
-    list $status $figures $log
+    run_deck $dir $::ota_figures
 }
 
 # Status and the figures rounded to the digits that the stand-in fixes.

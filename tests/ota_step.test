@@ -11,33 +11,9 @@ set step_nominal {
 # line, where signoff puts its own. Returns the exit status, the figures
 # printed and the whole output.
 proc step_run {name files {params {}}} {
-    set deck [file join $::project_dir build sky130 benches ota_step_tb.spice]
-    set dir [file join $::project_dir build test ota_step $name]
-    file delete -force $dir
-    file mkdir $dir
-    set lines [split [read_file $deck] \n]
-    set out [open [file join $dir run.sp] w]
-    puts $out [lindex $lines 0]
-    dict for {key value} [dict merge $::step_nominal $params] {
-        puts $out ".param $key=$value"
-    }
-    foreach file [concat devices.spice $files] {
-        puts $out ".include [case_file [file join ota_step $file]]"
-    }
-    puts $out [join [deck_body $lines] \n]
-    close $out
-
-    set here [pwd]
-    cd $dir
-    lassign [run_program ngspice -b run.sp] status log
-    cd $here
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key in $::step_figures} {
-            dict set figures $key $value
-        }
-    }
-    list $status $figures $log
+    run_deck [standin_deck ota_step_tb.spice ota_step $name [dict merge $::step_nominal $params] \
+        [lmap file [concat devices.spice $files] {case_file [file join ota_step $file]}]] \
+        $::step_figures
 }
 
 # Status and each figure's distance from its hand value, as ok or the

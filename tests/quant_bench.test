@@ -16,34 +16,10 @@ set quant_nominal {
 # copy of the deck. Returns the exit status, the figures printed and the
 # whole output.
 proc quant_run {name files {params {}} {edits {}}} {
-    set deck [file join $::project_dir build sky130 benches quant_tb.spice]
-    set dir [file join $::project_dir build test quant_bench $name]
-    file delete -force $dir
-    file mkdir $dir
-    set lines [split [read_file $deck] \n]
-    set out [open [file join $dir run.sp] w]
-    puts $out [lindex $lines 0]
-    dict for {key value} [dict merge $::quant_nominal $params] {
-        puts $out ".param $key=$value"
-    }
-    puts $out ".include [case_file ota_bench/devices.spice]"
-    foreach file $files {
-        puts $out ".include [case_file [file join quant_bench $file]]"
-    }
-    puts $out [string map $edits [join [deck_body $lines quantizer] \n]]
-    close $out
-
-    set here [pwd]
-    cd $dir
-    lassign [run_program ngspice -b run.sp] status log
-    cd $here
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key in $::quant_figures} {
-            dict set figures $key $value
-        }
-    }
-    list $status $figures $log
+    run_deck [standin_deck quant_tb.spice quant_bench $name [dict merge $::quant_nominal $params] \
+        [concat [list [case_file ota_bench/devices.spice]] \
+            [lmap file $files {case_file [file join quant_bench $file]}]] quantizer $edits] \
+        $::quant_figures
 }
 
 # Status and the figures named, rounded as given.

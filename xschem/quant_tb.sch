@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The quantizer decides 24 times: +-3 mV after small decisions of both signs and after 1.6 FS of either sign, then the same at +-1 mV. p2 comes first in each period.} -900 -560 0 0 0.4 0.4 {}
+T {The quantizer decides 24 times: +-3 mV after small decisions of both signs and after 1.6 FS of either sign, at the small level vsmall. p2 comes first in each period.} -900 -560 0 0 0.4 0.4 {}
 T {Supplies, VCM and the stand-in bias of the preamp tail} -900 -480 0 0 0.3 0.3 {}
 C {vsource.sym} -880 -400 0 0 {name=VAVDD value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -880 -430 0 0 {name=l1 lab=AVDD}
@@ -184,7 +184,6 @@ while k lt 24
   end
   let k = k + 1
 end
-
 
 * PREAMP GAIN AND HYSTERESIS
 * The preamp output is taken where p1 begins to fall. In each block,
