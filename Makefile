@@ -72,7 +72,7 @@ XSCHEM_CELL := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xsc
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 schematics: $(BUILD)/spice/ota.spice $(BUILD)/spice/quantizer.spice $(BUILD)/spice/quantizer_split.spice \
-	$(BUILD)/spice/split/quantizer.spice
+	$(BUILD)/spice/split/quantizer.spice $(BUILD)/spice/clockgen.spice
 
 $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/tables.tcl \
 		lib/kit.tcl lib/params.tcl $(wildcard kits/$(KIT)/*.tcl)

@@ -269,6 +269,16 @@ test schematic-quantizer-split-missing-role {a role missing from the quantizer_s
     quantizer_error split_no_reset {ARA_SIZES sizes/no_reset_n.tcl} quantizer_split
 } -result {1 {error: quantizer_split.sch: device RN: the quantizer_split sizing table has no role reset_n} 0}
 
+# THE CLOCK GENERATOR
+test schematic-clockgen {the clock generator netlist that make writes equals the hand-written one} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice clockgen.spice]]
+} -result [spice_lines [read_file [case_file clockgen.spice]]]
+
+test schematic-clockgen-missing-role {a role missing from the clockgen dictionary is named} -body {
+    schematic_error clockgen_no_delay_p {ARA_SIZES sizes/no_clockgen_delay_p.tcl} \
+        [file join $::project_dir xschem clockgen.sch]
+} -result {1 {error: clockgen.sch: device DL1AP: the clockgen sizing table has no role delay_p} 0}
+
 # MIM UNITS
 test schematic-mim-kit-names {the MIM model and the prefix come from the kit table} -body {
     lassign [schematic_run quantizer_relabel {ARA_TABLES kits/relabel ARA_KIT nokit} \

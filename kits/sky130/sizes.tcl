@@ -112,3 +112,25 @@ set quantizer_split {
     dummies    1
     ipre       0.5e-6
 }
+
+# CLOCK GENERATOR
+# Cross-coupled NOR pair on DVDD with four delay inverters a side. The
+# delay stages are slow only on their rising edge, through a long PMOS
+# loaded by the next stage's gate, because a wide long PMOS spreads less
+# over the corners than a narrow one or an NMOS. The shaper after a slow
+# node has a weak PMOS, which holds down the crowbar current of its slow
+# rising input.
+set clockgen {
+    clock_n  {type n w 0.42 l 0.15 fingers 1}
+    clock_p  {type p w 0.42 l 0.15 fingers 1}
+    nor_n    {type n w 0.42 l 0.15 fingers 1}
+    nor_p    {type p w 1 l 3.5 fingers 1}
+    delay_n  {type n w 1 l 0.15 fingers 1}
+    delay_p  {type p w 1 l 5.5 fingers 1}
+    shaper_n {type n w 0.42 l 0.15 fingers 1}
+    shaper_p {type p w 0.42 l 1 fingers 1}
+    buffer_n {type n w 0.42 l 0.15 fingers 1}
+    buffer_p {type p w 0.42 l 0.15 fingers 1}
+    drive_n  {type n w 0.42 l 0.15 fingers 1}
+    drive_p  {type p w 0.84 l 0.15 fingers 1}
+}
