@@ -119,14 +119,15 @@ set quantizer_split {
 # loaded by the next stage's gate, because a wide long PMOS spreads less
 # over the corners than a narrow one or an NMOS. The shaper after a slow
 # node has a weak PMOS, which holds down the crowbar current of its slow
-# rising input.
+# rising input. The lengths are set on the extracted cell, whose wiring
+# makes every gap about 1.7 times that of the schematic.
 set clockgen {
     clock_n  {type n w 0.42 l 0.15 fingers 1}
     clock_p  {type p w 0.42 l 0.15 fingers 1}
     nor_n    {type n w 0.42 l 0.15 fingers 1}
-    nor_p    {type p w 1 l 3.5 fingers 1}
+    nor_p    {type p w 1 l 2.8 fingers 1}
     delay_n  {type n w 1 l 0.15 fingers 1}
-    delay_p  {type p w 1 l 5.5 fingers 1}
+    delay_p  {type p w 1 l 4 fingers 1}
     shaper_n {type n w 0.42 l 0.15 fingers 1}
     shaper_p {type p w 0.42 l 1 fingers 1}
     buffer_n {type n w 0.42 l 0.15 fingers 1}

@@ -6,31 +6,31 @@ XCKP CLKB CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 * NOR of P1: CLKB and the feedback F2
 XR1NA N1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XR1NB N1 F2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-XR1PA M1 CLKB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=3.5 nf=1
-XR1PB N1 F2 M1 DVDD sky130_fd_pr__pfet_01v8 w=1 l=3.5 nf=1
+XR1PA M1 CLKB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=2.8 nf=1
+XR1PB N1 F2 M1 DVDD sky130_fd_pr__pfet_01v8 w=1 l=2.8 nf=1
 * NOR of P2: CLK and the feedback F1
 XR2NA N2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XR2NB N2 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-XR2PA M2 CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=3.5 nf=1
-XR2PB N2 F1 M2 DVDD sky130_fd_pr__pfet_01v8 w=1 l=3.5 nf=1
+XR2PA M2 CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=2.8 nf=1
+XR2PB N2 F1 M2 DVDD sky130_fd_pr__pfet_01v8 w=1 l=2.8 nf=1
 * delay line of P1
 XDL1AN DL1A N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL1AP DL1A N1 DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL1AP DL1A N1 DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XDL1BN DL1B DL1A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL1BP DL1B DL1A DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL1BP DL1B DL1A DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XDL1CN DL1C DL1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL1CP DL1C DL1B DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL1CP DL1C DL1B DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XDL1DN DL1D DL1C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL1DP DL1D DL1C DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL1DP DL1D DL1C DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 * delay line of P2
 XDL2AN DL2A N2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL2AP DL2A N2 DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL2AP DL2A N2 DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XDL2BN DL2B DL2A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL2BP DL2B DL2A DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL2BP DL2B DL2A DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XDL2CN DL2C DL2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL2CP DL2C DL2B DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL2CP DL2C DL2B DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XDL2DN DL2D DL2C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XDL2DP DL2D DL2C DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 nf=1
+XDL2DP DL2D DL2C DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 * P1 and P1B from DL1B
 XSH1N X1 DL1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XSH1P X1 DL1B DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
