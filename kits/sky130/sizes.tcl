@@ -120,7 +120,7 @@ set quantizer_split {
 # over the corners than a narrow one or an NMOS. The shaper after a slow
 # node has a weak PMOS, which holds down the crowbar current of its slow
 # rising input. The lengths are set on the extracted cell, whose wiring
-# makes every gap about 1.7 times that of the schematic.
+# makes every gap about 1.8 times that of the schematic.
 set clockgen {
     clock_n  {type n w 0.42 l 0.15 fingers 1}
     clock_p  {type p w 0.42 l 0.15 fingers 1}
