@@ -1,10 +1,6 @@
-# Clock generator: for each phase a block pair (NMOS and PMOS) for the NOR
-# and its delay line and a pair for the output buffers, stacked so that each
-# NMOS block sits next to its PMOS block, and joined by third-metal risers.
-
 # Devices of phase k, whose NOR takes input and feedback, as name -> role
 # and device. The clock inverter goes with phase 1, whose NOR takes CLKB.
-proc clockgen_devices {sizes k input feedback} {
+proc clockgen_devices {k input feedback} {
     set devices {}
     foreach {type rail} {n VSS p DVDD} {
         set suffix [string toupper $type]
@@ -56,7 +52,8 @@ proc clockgen_block {sizes who type devices rows span} {
             if {$w eq ""} {
                 set w [dict get $params w]
             } elseif {[dict get $params w] != $w} {
-                error "clockgen: $who row {$row} has one w, but role $role has w [dict get $params w]"
+                error "clockgen: $who row {$row} shares one w, but role $role has\
+                       [dict get $params w] against $w"
             }
             dict set mine $name [dict merge $device [dict create l [dict get $params l]]]
             foreach terminal {d g s} {
@@ -79,7 +76,7 @@ proc clockgen_block {sizes who type devices rows span} {
 
 # Blocks of phase k: the NOR and delay line (line), and the buffers (out).
 proc clockgen_blocks {sizes k input feedback span} {
-    set devices [clockgen_devices $sizes $k $input $feedback]
+    set devices [clockgen_devices $k $input $feedback]
     set nor [list R${k}NA R${k}NB]
     set clock {}
     if {$k == 1} {
@@ -113,9 +110,10 @@ proc build_clockgen {dir} {
     }
 
     # STACK
-    # Phase 1 below phase 2, the two lines in the middle, where CLK and the
-    # feedback nets run between them. The gap keeps two n-wells their
-    # spacing.
+    # Buffers of P1, line of P1, line of P2 and buffers of P2 from the
+    # bottom, each NMOS block beside its PMOS block, so that most risers
+    # span one pair and CLK runs only between the lines. The gap keeps two
+    # n-wells their spacing.
     set gap [ara::grid 1.5]
     set top [ara::frag]
     set order {out1_clockgen_n out1_clockgen_p line1_clockgen_p line1_clockgen_n
@@ -123,8 +121,8 @@ proc build_clockgen {dir} {
     set placed [ara::stack top $blocks $order $gap]
 
     # RISERS
-    # One for every net with a track in more than one block, and for each
-    # port; VSS and DVDD join the rings of the end blocks.
+    # One for every net with a track in more than one block and for each
+    # port. VSS and DVDD join the ring of every block of their type.
     set nets {}
     foreach cell $order {
         foreach track [dict get $placed $cell tracks] {

@@ -247,3 +247,18 @@ test quantizer-loads-agree {diode and cross-coupled loads share a row, so their 
     namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
     message_of {quantizer_blocks [dict set ::sizes::quantizer cross w 0.6]}
 } -result {quantizer: diode and cross-coupled loads share a row, with the same w and an even finger count}
+
+# CLOCK GENERATOR SIZING
+test clockgen-one-finger {a clock generator role of two fingers is refused} -setup sky130 -body {
+    source [file join $::project_dir cells clockgen.tcl]
+    namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
+    message_of {clockgen_blocks [dict replace $::sizes::clockgen delay_p {type p w 1 l 4 fingers 2}] \
+        1 CLKB F2 10}
+} -result {clockgen: role delay_p is drawn as one finger}
+
+test clockgen-row-width {the devices of a row must share their w} -setup sky130 -body {
+    source [file join $::project_dir cells clockgen.tcl]
+    namespace eval ::sizes [list source [file join $::project_dir kits sky130 sizes.tcl]]
+    message_of {clockgen_blocks [dict replace $::sizes::clockgen buffer_n {type n w 0.84 l 0.15 fingers 1}] \
+        1 CLKB F2 10}
+} -result {clockgen: buffers 1 NMOS row {SH1N BF1N} shares one w, but role buffer_n has 0.84 against 0.42}
