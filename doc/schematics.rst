@@ -85,6 +85,18 @@ and load this way::
 The netlist stops, with a message that names the testbench, when the
 dictionary or the entry is missing or the entry is not a number.
 
+A device with a ``count`` attribute stands for that many equal devices in
+parallel. The attribute names a dictionary and one of its entries, and the
+device line ends in ``m=`` with the entry's value. The clock bench places
+its loads this way, so that an issue which changes the switches only edits
+the ``clock_load`` dictionary::
+
+    name=MP1N role=switch_n table=integrator1 count="clock_load p1_switch_n"
+
+gives ``XMP1N VCM P1 VCM GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=14``.
+The netlist stops when the attribute is not two words, when the entry is
+missing and when it is not a whole number of at least 1.
+
 Netlisting
 ----------
 
@@ -244,7 +256,10 @@ it, and ``make`` itself on a missing role and on a netlist with a ``?``
 from a stand-in for xschem. A device with ``table=ota`` in another
 schematic is sized from ``ota`` and an ``ara::sizevalue`` attribute gives
 the table's number. A ``table`` that names no dictionary, a missing entry
-and an entry that is not a number each stop the netlist.
+and an entry that is not a number each stop the netlist. A ``count`` gives
+``m=14`` and ``m=4`` from the ``clock_load`` entries it names, and a count
+of one word, a missing ``clock_load`` dictionary, a count of 2.5 and one of
+0 each stop the netlist.
 
 The netlists of ``quantizer`` and ``quantizer_split`` must equal
 ``tests/cases/quantizer.spice`` and ``tests/cases/quantizer_split.spice``,

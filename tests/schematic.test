@@ -221,6 +221,28 @@ test schematic-value-garbled {a table value that is not a number is refused} -bo
     schematic_error value_garbled {ARA_SIZES sizes/itail_garbled.tcl} [case_file schematic/tabled.sch]
 } -result {1 {error: tabled.sch: ota itail = 0.9uA is not a number} 0}
 
+# COUNTED DEVICES
+test schematic-count {a count attribute places that many devices in parallel} -body {
+    lassign [schematic_run counted {} [case_file schematic/counted.sch]] code errors netlist
+    list $code $errors [device_line $netlist XM1] [device_line $netlist XM2]
+} -result {0 {} {XM1 D G S B sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=14} {XM2 D G S B sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=4}}
+
+test schematic-count-one-word {a count that names no entry is refused} -body {
+    schematic_error count_one_word {} [case_file schematic/count_one_word.sch]
+} -result {1 {error: count_one_word.sch: device M1: count 'clock_load' is not a dictionary and an entry} 0}
+
+test schematic-count-missing {a count whose entry the dictionary lacks is refused} -body {
+    schematic_error count_missing {ARA_SIZES sizes/no_clock_load.tcl} [case_file schematic/counted.sch]
+} -result {1 {error: counted.sch: the sizing table has no clock_load dictionary} 0}
+
+test schematic-count-fraction {a count that is not whole is refused} -body {
+    schematic_error count_fraction {ARA_SIZES sizes/count_fraction.tcl} [case_file schematic/counted.sch]
+} -result {1 {error: counted.sch: device M1: clock_load p1_switch_n = 2.5 must be a whole number of at least 1} 0}
+
+test schematic-count-zero {a count of zero is refused} -body {
+    schematic_error count_zero {ARA_SIZES sizes/count_zero.tcl} [case_file schematic/counted.sch]
+} -result {1 {error: counted.sch: device M1: clock_load p1_switch_n = 0 must be a whole number of at least 1} 0}
+
 # MAKE
 # The rule is run on a build folder of the test's own, so the built netlist
 # stays as it is.

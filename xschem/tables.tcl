@@ -138,6 +138,10 @@ proc ara::Mim {name} {
 # schematic, so a device in ota.sch takes its size from the ota dictionary.
 # A testbench has no dictionary of its own, so its devices name one in
 # their table attribute.
+#
+# A count attribute of two words, a dictionary and one of its entries,
+# places that many devices in parallel (m=), so that a testbench load
+# follows a count kept in the sizing table.
 proc ara::fet {type name} {
     set schematic [file rootname [file tail [xschem get current_name]]]
     set table [xschem getprop instance $name table]
@@ -149,10 +153,28 @@ proc ara::fet {type name} {
     if {$dummy eq ""} {
         set dummy false
     }
-    if {[catch {ara::FetSize $type $table $name $dummy $role} line]} {
-        error "$schematic.sch: $line"
+    set count [xschem getprop instance $name count]
+    if {[catch {
+        set line [ara::FetSize $type $table $name $dummy $role]
+        if {$count ne ""} {
+            append line " m=[ara::Count $name $count]"
+        }
+    } message]} {
+        error "$schematic.sch: $message"
     }
     return $line
+}
+
+proc ara::Count {name count} {
+    if {[catch {llength $count} words] || $words != 2} {
+        error "device $name: count '$count' is not a dictionary and an entry"
+    }
+    lassign $count table key
+    set value [ara::SizeValue $table $key]
+    if {![string is integer -strict $value] || $value < 1} {
+        error "device $name: $table $key = $value must be a whole number of at least 1"
+    }
+    return $value
 }
 
 # TABLE VALUES IN TESTBENCHES

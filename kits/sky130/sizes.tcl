@@ -65,6 +65,31 @@ set integrator1 {
     switch_p {type p w 0.84 l 0.15 fingers 1}
 }
 
+# CLOCK LOAD
+# Gates that each output of the clock generator drives, for the clock
+# testbench. The switches are integrator1's switch_n and switch_p, and the
+# entries named after an output count the devices on it. wire is the
+# wiring capacitance of each output to VSS in F.
+set clock_load {
+    latch_tail     {type n w 1 l 0.15 fingers 1}
+    precharge      {type p w 0.42 l 0.15 fingers 1}
+    feedback       {type n w 0.42 l 0.15 fingers 1}
+    logic_n        {type n w 0.42 l 0.15 fingers 1}
+    logic_p        {type p w 0.42 l 0.15 fingers 1}
+    p1_switch_n    14
+    p1b_switch_p   14
+    p1b_latch_tail 1
+    p1b_precharge  4
+    p2_switch_n    14
+    p2_feedback    2
+    p2b_switch_p   14
+    p1d_switch_n   4
+    p1db_switch_p  4
+    p2d_logic      4
+    p2db_logic     4
+    wire           40e-15
+}
+
 # QUANTIZER
 # Preamp with positive feedback and its offset stored on the input
 # capacitors in p2, a dynamic latch that decides when p1 falls, buffers,
