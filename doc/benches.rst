@@ -1089,3 +1089,208 @@ At fast_cold the latches repeated the prior decision on +-3 mV, so the
 ``quantizer`` row was missed there. The Quantizer design note, Offset
 study, gives the Monte Carlo and the cause, and its section Approach B
 after the study gives the changes that mended it.
+
+Clock bench
+-----------
+
+The ``clock`` bench (``xschem/clock_tb.sch``) drives ``clockgen`` from a
+256 kHz CLK and loads each of its eight outputs with the gates that it
+drives in the modulator. CLK is a pulse from 0 to vdd with 2 ns edges and
+50 % duty, first rising at T/2 (T = 3.90625 us). DVDD comes from ``{vdd}``
+through VDVDD, a source that feeds nothing else, so its current is the
+clock generator's own.
+
+Loads
+~~~~~
+
+Each load device is drawn with ``nfet.sym`` or ``pfet.sym`` and counted
+from the ``clock_load`` dictionary of the sizing table (see Schematics,
+Testbench devices and table values). The switches are the ``switch_n`` and
+``switch_p`` roles of ``integrator1`` (0.84/0.15 um), and the other gates
+are roles of ``clock_load`` itself. Sources and drains sit at VCM = vdd/2
+from a source of their own, NMOS bodies at VSS and PMOS bodies at AVDD,
+another source at ``{vdd}``. The logic inputs on P2D and P2DB are drawn the
+same way, as gates with their channel at VCM, and not as inverters. Each
+output also carries ``wire`` (40 fF) to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Gates (count entry)
+   * - P1
+     - 14 ``switch_n`` (``p1_switch_n``)
+   * - P1B
+     - 14 ``switch_p`` (``p1b_switch_p``), 1 ``latch_tail`` n 1/0.15
+       (``p1b_latch_tail``), 4 ``precharge`` p 0.42/0.15 (``p1b_precharge``)
+   * - P2
+     - 14 ``switch_n`` (``p2_switch_n``), 2 ``feedback`` n 0.42/0.15
+       (``p2_feedback``)
+   * - P2B
+     - 14 ``switch_p`` (``p2b_switch_p``)
+   * - P1D
+     - 4 ``switch_n`` (``p1d_switch_n``)
+   * - P1DB
+     - 4 ``switch_p`` (``p1db_switch_p``)
+   * - P2D
+     - 4 ``logic_n`` and 4 ``logic_p``, n and p 0.42/0.15 (``p2d_logic``)
+   * - P2DB
+     - 4 ``logic_n`` and 4 ``logic_p`` (``p2db_logic``)
+
+Timing
+~~~~~~
+
+The transient runs 4.75 periods (18.555 us). CLK rises at 0.5 T, 1.5 T,
+2.5 T and 3.5 T. The first period settles from the operating point, the
+current is averaged over the three periods from 1.5 T to 4.5 T, and the
+timing is taken in the last period, from the middle of its p1 (3.75 T)
+through the middle of its p2 (4.25 T) to the middle of the next p1
+(4.75 T). ngspice runs with ``trtol=1`` and steps of at most 1 ns.
+
+A true phase is off below 10 % of DVDD and a complement is off above 90 %.
+An output switches at its own threshold, 10 % for P1, P1D, P2 and P2D and
+90 % for P1B, P1DB, P2B and P2DB. A phase and its complement together turn
+off at the later of their two switching times and turn on at the earlier
+one. From these:
+
+- the gap from A to B runs from A and AB turning off to B and BB turning on
+- the lag of P1D is the time from P1 and P1B turning off to P1D and P1DB
+  turning off, and the lag of P2D likewise
+- an edge runs from 10 % to 90 % of DVDD, rising or falling, and every
+  output has one of each in the period
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured
+   * - ``gap_p1p2_ns``, ``gap_p2p1_ns``
+     - ns
+     - the non-overlap gaps, p1 to p2 around the fall of CLK and p2 to p1
+       around its rise
+   * - ``gap_min_ns``, ``gap_max_ns``
+     - ns
+     - the shorter and the longer of the two
+   * - ``delayed_min_ns``
+     - ns
+     - the shorter of the gaps from P1D to p2 and from P2D to p1
+   * - ``lag_min_ns``
+     - ns
+     - the shorter of the two lags
+   * - ``edge_max_ns``
+     - ns
+     - the longest of the 16 edges
+   * - ``supply_ua``
+     - uA
+     - mean current out of VDVDD over the three whole periods
+
+The run stops with exit status 1 before it prints any figure when:
+
+- the transient does not reach its end or an output or the DVDD current
+  is missing
+- an output is on the same side of half of DVDD in the middles of two
+  neighbouring half periods, so it does not toggle with CLK
+- a true phase is not within 10 % of its rails in the middles of p1, p2
+  and the next p1, high in its own half period
+- a complement is not at the other rail from its phase at those three
+  points, which is the case of a complement that follows its phase
+- an output does not cross 10 % or 90 % of DVDD in the half period around
+  an edge of CLK, or crosses either level more than once there
+- P1D turns off before P1, or P2D before P2
+
+A negative gap is printed, and the rows fail on it. The crossings are
+found between time points, so a glitch shorter than one time step is not
+seen. The middles of the half periods are the only points where the level
+of an output is judged. An output delayed by more than T/4 therefore
+reads as one at the wrong level.
+
+We tried the deck on a trial clock generator of about 50 transistors,
+written in SPICE for this purpose and not kept. At tt the default ``trtol``
+of 7 read edges of about 0.5 ns as 0.95 ns and the gaps 0.11 ns to 0.15 ns
+short, against a run with forced time points every 0.05 ns for 300 ns
+after each edge of CLK in the last period. With ``trtol=1`` every figure
+came within 0.02 ns of that run, and a corner took 12 s to 13 s of one
+core through ``signoff sim --schematic``.
+
+While designing, one corner is run with::
+
+    signoff sim signoff/sdm_sky130.toml clock --corner tt
+
+Rows
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``clock_gap``
+     - ``clock.gap_min_ns``
+     - at least 20 ns
+   * - ``clock_gap_max``
+     - ``clock.gap_max_ns``
+     - at most 60 ns
+   * - ``clock_delayed``
+     - ``clock.delayed_min_ns``
+     - at least 10 ns
+
+Each row names the cell ``clockgen``. The rows and the ``clock`` bench are
+not in ``signoff/sdm_sky130.toml`` yet. signoff refuses a bench that
+instantiates none of the library's cells, and the locked pending list
+takes no new rows, so the bench and its rows go in with the drawn clock
+generator. The edge row (``edge_max_ns`` at most 5 ns) and the current row
+(``supply_ua`` at most the clock generator's share of 0.8 uA) follow once
+the drawn cell meets them at every corner.
+
+Tests
+~~~~~
+
+The unit tests (``make unit``, ``tests/clock_bench.test``) run the built
+deck on a behavioural ``clockgen`` from ``tests/cases/clock_bench``, with
+level-1 stand-ins for the load devices. Each output of the stand-in is a
+pulse whose 10 % crossings (90 % for a complement) fall at set times with
+set 10-90 % edges, so every figure is known by hand. In p1 a switch
+charges 1 pF from DVDD and in p2 another empties it, so DVDD gives
+C vdd each period. The nominal stand-in has gaps of 35 ns (p1 to p2) and
+45 ns, P1D 12 ns and P2D 16 ns behind their phases and 1 ns edges. Times
+are compared with the hand values to 0.05 ns and the current to 2 %.
+The runs give:
+
+- the nominal stand-in prints 35, 45, 35, 45, 23, 12 and 1 ns and
+  0.460832 uA, against 0.4608 uA by hand
+- a gap of 20 ns prints 20 and one of 19 ns prints 19, and a gap of 60 ns
+  prints 60 and one of 61 ns prints 61
+- P2D off 10 ns before p1 rises prints 10, and 9 ns before prints 9
+- an edge of 5 ns prints 5, and one of 6 ns prints 6
+- gaps of 45 ns and 35 ns, the other way round from the nominal, print
+  35 and 45, and the smaller delayed gap (19 ns, from P2D) is taken
+- lags of 20 ns and 8 ns print a lag of 8 ns and a delayed gap of 15 ns
+- a 3 ns rise of P1 with a 2 ns fall of P2DB, and the other way round,
+  both print 3 ns
+- P1B or P1 turning off 3 ns late both shorten the p1 to p2 gap to 32 ns
+  and the lag to 9 ns, and P2B or P2 turning on 2 ns early both shorten it
+  to 33 ns, with the p2 to p1 gap still 45 ns
+- at vdd = 1.62 V the current is 0.414749 uA (0.41472 uA by hand) and with
+  2 pF 0.921663 uA (0.9216 uA)
+- outputs that never toggle, P2DB held high, P1DB a copy of P1D, P1D or P2D
+  3 ns ahead of its phase and a 3 ns dip of P1 100 ns into p1 each stop
+  the run with their message and no figure
+- a transient cut short at 10 us (a deliberate bug in a copy of the
+  deck), a stand-in without the P2D port, one that leaves P2D undriven, a
+  missing ``clockgen``, a missing file and a garbled value each stop the
+  run
+- ``make`` fails and leaves no deck when the sizing table has no
+  ``clock_load`` dictionary
+
+Where ngspice merges two close breakpoints of the stand-in's sources, an
+edge or a lag reads 0.01 ns long (1.01 ns for 1 ns), which the 0.05 ns
+tolerance holds. A gap taken from the wrong threshold or the wrong one of
+a phase and its complement would be 1 ns or more out, and an edge taken
+on the wrong level or a current over the wrong span far outside.
+
+Results on SKY130
+~~~~~~~~~~~~~~~~~
+
+The bench has not run on the clock generator, which is not drawn yet.
