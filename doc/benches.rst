@@ -1205,13 +1205,14 @@ seen. The middles of the half periods are the only points where the level
 of an output is judged. An output delayed by more than T/4 therefore
 reads as one at the wrong level.
 
-We tried the deck on a trial clock generator of about 50 transistors,
-written in SPICE for this purpose and not kept. At tt the default ``trtol``
-of 7 read edges of about 0.5 ns as 0.95 ns and the gaps 0.11 ns to 0.15 ns
-short, against a run with forced time points every 0.05 ns for 300 ns
-after each edge of CLK in the last period. With ``trtol=1`` every figure
-came within 0.02 ns of that run, and a corner took 12 s to 13 s of one
-core through ``signoff sim --schematic``.
+The step control matters here. On the extracted clock generator at
+fast_cold, the default ``trtol`` of 7 read the longest edge as 1.83 ns and
+the shorter gap as 23.47 ns, against 1.30 ns and 24.32 ns from a run with
+forced time points every 0.05 ns for 300 ns after each edge of CLK in the
+last period. With ``trtol=1`` the deck gives 1.31 ns and 24.27 ns, and
+every other figure within 0.05 ns of that run. These were edited copies of
+the fast_cold deck that ``signoff sim`` wrote for the bench of commit
+deb27f3, and they are not kept.
 
 While designing, one corner is run with::
 
@@ -1235,14 +1236,14 @@ Rows
    * - ``clock_delayed``
      - ``clock.delayed_min_ns``
      - at least 10 ns
+   * - ``clock_edge``
+     - ``clock.edge_max_ns``
+     - at most 5 ns
 
-Each row names the cell ``clockgen``. The rows and the ``clock`` bench are
-not in ``signoff/sdm_sky130.toml`` yet. signoff refuses a bench that
-instantiates none of the library's cells, and the locked pending list
-takes no new rows, so the bench and its rows go in with the drawn clock
-generator. The edge row (``edge_max_ns`` at most 5 ns) and the current row
-(``supply_ua`` at most the clock generator's share of 0.8 uA) follow once
-the drawn cell meets them at every corner.
+Each row names the cell ``clockgen``. The current row (``supply_ua`` at
+most the clock generator's share of the 0.8 uA line, the line less the
+quantizer latches' mean DVDD current) is not written yet, because that
+share has not been given.
 
 Tests
 ~~~~~

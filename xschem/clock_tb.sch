@@ -129,8 +129,9 @@ C {code_shown.sym} -900 180 0 0 {name=TIMING only_toplevel=false value="* The fi
 .csparam ncycles=\{ncycles\}
 .csparam tmax=\{tmax\}
 
-* At the default trtol of 7 ngspice steps across fast edges and read
-* them up to 0.4 ns long.
+* At the default trtol of 7 ngspice steps across the edges. On the
+* extracted clock generator at fast_cold it read them 0.5 ns long and
+* the gaps up to 0.85 ns short.
 .option trtol=1"}
 C {code_shown.sym} 900 -560 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
