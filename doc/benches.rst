@@ -1285,13 +1285,58 @@ The runs give:
 - ``make`` fails and leaves no deck when the sizing table has no
   ``clock_load`` dictionary
 
-Where ngspice merges two close breakpoints of the stand-in's sources, an
-edge or a lag reads 0.01 ns long (1.01 ns for 1 ns), which the 0.05 ns
-tolerance holds. A gap taken from the wrong threshold or the wrong one of
-a phase and its complement would be 1 ns or more out, and an edge taken
-on the wrong level or a current over the wrong span far outside.
+In two cases an edge or a lag reads 0.01 ns long (1.01 ns for a 1 ns edge
+with a 19 ns gap, and 8.01 ns for an 8 ns lag), which the 0.05 ns
+tolerance holds. We have not traced where ngspice loses that time point.
+A gap taken at the wrong threshold would be 0.8 ns out with these 1 ns
+edges, and one taken from the wrong one of a phase and its complement 2 ns
+or 3 ns out in the skewed cases. An edge taken on the wrong level or a
+current over the wrong span would be far outside.
 
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-The bench has not run on the clock generator, which is not drawn yet.
+``signoff sim signoff/sdm_sky130.toml clock -j 1`` on commit 8f51ba0 gave
+these figures on the extracted ``clockgen``
+(``build/signoff/sdm_sky130.sim.clock/spec/clock/<corner>/run.log``). The
+four rows are met at every corner. By the times at which the logs were
+written, a corner took 11 s to 15 s of one core after the extraction, so
+the bench adds under a core-minute to a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``gap_p1p2_ns``
+     - 36.42
+     - 53.79
+     - 24.27
+   * - ``gap_p2p1_ns``
+     - 37.03
+     - 54.69
+     - 24.69
+   * - ``delayed_min_ns``
+     - 25.73
+     - 38.35
+     - 17.02
+   * - ``lag_min_ns``
+     - 9.60
+     - 13.70
+     - 6.60
+   * - ``edge_max_ns``
+     - 1.73
+     - 2.72
+     - 1.31
+   * - ``supply_ua``
+     - 0.576
+     - 0.515
+     - 0.641
+
+The gaps span 24.27 ns to 54.69 ns, inside the 20 ns to 60 ns window with
+4.3 ns and 5.3 ns to spare. The schematic, which has no wiring
+capacitance, gives gaps of 20.34 ns and 20.36 ns at tt (``signoff sim
+signoff/sdm_sky130.toml clock --schematic --corner tt`` on the bench of
+commit deb27f3).
