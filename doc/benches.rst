@@ -1239,11 +1239,14 @@ Rows
    * - ``clock_edge``
      - ``clock.edge_max_ns``
      - at most 5 ns
+   * - ``clock_current``
+     - ``clock.supply_ua``
+     - at most 0.78 uA
 
-Each row names the cell ``clockgen``. The current row (``supply_ua`` at
-most the clock generator's share of the 0.8 uA line, the line less the
-quantizer latches' mean DVDD current) is not written yet, because that
-share has not been given.
+Each row names the cell ``clockgen``. The current limit is the clock
+generator's share of the 0.8 uA budget line for the clock generator and
+latches: the quantizer's latches draw 13.2 nA of it (Clock generator,
+Current budget), which leaves 0.787 uA, rounded down.
 
 Tests
 ~~~~~
