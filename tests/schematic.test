@@ -269,6 +269,16 @@ test schematic-quantizer-split-missing-role {a role missing from the quantizer_s
     quantizer_error split_no_reset {ARA_SIZES sizes/no_reset_n.tcl} quantizer_split
 } -result {1 {error: quantizer_split.sch: device RN: the quantizer_split sizing table has no role reset_n} 0}
 
+# THE BIAS CELL
+test schematic-bias {the bias netlist that make writes equals the hand-written one} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice bias.spice]]
+} -result [spice_lines [read_file [case_file bias.spice]]]
+
+test schematic-bias-missing-role {a role missing from the bias dictionary is named} -body {
+    schematic_error bias_no_vcp_unit {ARA_SIZES sizes/no_bias_vcp_unit.tcl} \
+        [file join $::project_dir xschem bias.sch]
+} -result {1 {error: bias.sch: device MDC4: the bias sizing table has no role vcp_unit} 0}
+
 # MIM UNITS
 test schematic-mim-kit-names {the MIM model and the prefix come from the kit table} -body {
     lassign [schematic_run quantizer_relabel {ARA_TABLES kits/relabel ARA_KIT nokit} \

@@ -112,3 +112,27 @@ set quantizer_split {
     dummies    1
     ipre       0.5e-6
 }
+
+# BIAS
+# IBIAS flows through the pass device into the diode ref, which sets VBN.
+# Every other branch is a series stack of one role's devices, so that a
+# stack of n carries 1/n of one finger's current at the same gate voltage:
+# stacks gives the devices in each stack. ref, nsource and vbp_diode are
+# fingers of the OTA's tail and source, cmref_diode of its sink and
+# vbnq_diode of the quantizer's preamp tail. vcn_diode and vcp_unit are
+# dense diodes whose gate voltage leaves about vmargin_n and vmargin_p
+# across the OTA's sinks and sources; vcp_unit also feeds the NMOS diodes.
+set bias {
+    pass        {type n w 2 l 2 fingers 1}
+    ref         {type n w 2 l 2 fingers 5}
+    nsource     {type n w 2 l 2 fingers 1}
+    vcn_diode   {type n w 0.42 l 8 fingers 1}
+    cmref_diode {type n w 4 l 12 fingers 1}
+    vbnq_diode  {type n w 2 l 4 fingers 1}
+    vbp_diode   {type p w 8 l 8 fingers 1}
+    vcp_unit    {type p w 0.42 l 4.5 fingers 1}
+    stacks      {ref 4 vbp_sink 4 vcp_sink 8 vcn_diode 5 cmref_diode 4 vbnq_diode 5
+                 vbp_diode 5 vcp_diode 4 vbnq_feed 2 cmref_feed 3 vcn_feed 4}
+    dummies     1
+    ibias       0.5e-6
+}
