@@ -15,9 +15,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims ota quantizer benches schematics test unit check-layout signoff clean study-gain-fault
+.PHONY: all prims ota quantizer bias benches schematics test unit check-layout signoff clean study-gain-fault
 
-all: prims ota quantizer benches schematics
+all: prims ota quantizer bias benches schematics
 
 # LAYOUTS AND NETLISTS
 prims: $(BUILD)/prims.done
@@ -31,9 +31,10 @@ $(BUILD)/prims.done: $(SOURCES)
 
 ota: $(BUILD)/ota.done
 quantizer: $(BUILD)/quantizer.done
+bias: $(BUILD)/bias.done
 
 # Each block from primitives is built by cells/NAME.tcl in a Magic run of its own.
-$(BUILD)/ota.done $(BUILD)/quantizer.done: $(BUILD)/%.done: $(SOURCES)
+$(BUILD)/ota.done $(BUILD)/quantizer.done $(BUILD)/bias.done: $(BUILD)/%.done: $(SOURCES)
 	@mkdir -p $(BUILD)
 	@ARA_KIT=$(KIT) ARA_BUILD=$(BUILD) ARA_CELLS=$* $(MAGIC) cells/build.tcl > $(BUILD)/$*.log 2>&1 \
 		|| { grep -E '^(error|built)' $(BUILD)/$*.log; exit 1; }
@@ -72,7 +73,7 @@ XSCHEM_CELL := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xsc
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 schematics: $(BUILD)/spice/ota.spice $(BUILD)/spice/quantizer.spice $(BUILD)/spice/quantizer_split.spice \
-	$(BUILD)/spice/split/quantizer.spice
+	$(BUILD)/spice/split/quantizer.spice $(BUILD)/spice/bias.spice
 
 $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/tables.tcl \
 		lib/kit.tcl lib/params.tcl $(wildcard kits/$(KIT)/*.tcl)
@@ -109,7 +110,7 @@ verdict = last=$$(tail -n 1 $(1)); \
 	[ $$status -eq 0 ] || { echo "error: $(2), but Magic exited with status $$status"; exit 1; }
 
 # The layouts are listed by the shell, after prims has made them.
-check-layout: prims ota quantizer
+check-layout: prims ota quantizer bias
 	@mkdir -p $(BUILD)/check
 	@ARA_KIT=$(KIT) ARA_RUN=$(BUILD)/check ARA_LAYOUTS="$$(echo $(BUILD)/gds/*.gds)" \
 		$(MAGIC) verify/check_layout.tcl < /dev/null > $(BUILD)/check.log 2>&1; status=$$?; \
