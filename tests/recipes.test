@@ -86,7 +86,7 @@ proc recipe_run {name target files} {
         file mkdir [file dirname [file join $dir $path]]
         file copy $source [file join $dir $path]
     }
-    set old [dict get {unit {prims benches schematics} check-layout {prims ota quantizer}} $target]
+    set old [dict get {unit {prims benches schematics} check-layout {prims ota quantizer bias}} $target]
     lassign [run_program env -u MAKEFLAGS -u MAKELEVEL -u ARA_TESTS -u ARA_MISSES \
         make -C $dir {*}[concat {*}[lmap prerequisite $old {list -o $prerequisite}]] $target] \
         status output
