@@ -80,8 +80,8 @@ reason. Blank lines and lines starting with ``#`` are skipped. The variable
 Running it
 ----------
 
-``make check-layout`` builds the primitives, the OTA and the quantizer and
-checks every file in ``build/<kit>/gds/``. The check can also be run by hand
+``make check-layout`` builds the primitives, the OTA, the quantizer and the
+bias cell and checks every file in ``build/<kit>/gds/``. The check can also be run by hand
 in Magic started with the kit's ``magicrc``:
 
 .. code-block:: sh

@@ -306,9 +306,9 @@ Cells from primitives
 ---------------------
 
 A larger cell places each primitive as an instance (``ara::place``), so
-that its cell name stays visible to the layout check. The OTA and the
-quantizer stack their blocks one above the other, each centred on the
-cell's middle (``ara::stack``), and join them with
+that its cell name stays visible to the layout check. The OTA, the
+quantizer and the bias cell stack their blocks one above the other, each
+centred on the cell's middle (``ara::stack``), and join them with
 third-metal risers (``ara::riser``). A riser drops onto a second-metal
 track by a via, or onto a guard ring's first metal by a via stack.
 ``ara::risers`` draws the risers of a whole cell in the columns that

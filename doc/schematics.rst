@@ -89,7 +89,7 @@ Netlisting
 ----------
 
 ``make`` netlists the cell schematics that its ``schematics`` target lists,
-now ``ota``, ``quantizer`` and ``quantizer_split``, into
+now ``ota``, ``quantizer``, ``quantizer_split`` and ``bias``, into
 ``build/<kit>/spice/<cell>.spice``. It also copies ``quantizer_split`` into
 ``build/<kit>/spice/split/quantizer.spice`` under the name ``quantizer``,
 for the offset study (Quantizer, Offset study). The netlist is a ``.subckt`` with the
@@ -255,3 +255,8 @@ The MIM model and prefix come from the kit table (the ``relabel`` table
 gives ``MC1 G1 A1 test_mim w=8 l=8``), a side of 1 um is taken, and a side
 of 0.995 um, 8.002 um or ``8u`` and a missing ``cap_unit`` each stop the
 netlist, ``make`` included.
+
+The netlist of ``bias`` must equal ``tests/cases/bias.spice``, written from
+the branches of the Bias cell design note and the sizing table, dummies
+included, and a role missing from the ``bias`` dictionary is named in the
+message.

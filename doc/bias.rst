@@ -1,0 +1,371 @@
+Bias cell
+=========
+
+The bias cell ``bias`` turns the off-chip reference current IBIAS
+(0.5 uA, flowing into the pin) into the gate voltages of both OTAs, the
+quantizer's preamp tail and the reference of the switched-capacitor
+common-mode network. IBIAS flows through the pass device MPASS into the
+NMOS diode MREF, whose gate is VBN. Every other branch is a mirror of VBN
+or of VCP, and every mirror ratio is a ratio of finger counts of one unit
+device with the w and l of the device it biases. A diode that must run at
+a lower current density than its unit is drawn as a series stack of n
+fingers with the gates tied, which carries 1/n of one finger's current at
+the same gate voltage.
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - IBIAS
+     - in
+     - reference current into the block, 0.5 uA
+   * - VBN
+     - out
+     - gate of both OTA tails (``ota`` role ``tail``)
+   * - VBP
+     - out
+     - gate of the OTAs' folding sources (``ota`` role ``psource``)
+   * - VCN
+     - out
+     - gate of the OTAs' NMOS cascodes (``ota`` role ``ncasc``)
+   * - VCP
+     - out
+     - gate of the OTAs' PMOS cascodes (``ota`` role ``pcasc``)
+   * - VBNQ
+     - out
+     - gate of the preamp tail (``quantizer`` role ``tail``)
+   * - CMREF
+     - out
+     - reference of the common-mode network, the CMC voltage at which the
+       OTA outputs sit at VCM
+   * - AVDD, VSS
+     - inout
+     - supply and ground. VSS is the only net that taps the substrate
+
+Circuit
+-------
+
+Every size is in the ``bias`` dictionary of ``kits/<kit>/sizes.tcl``,
+which the schematic and the layout both read. A role gives one device's
+unit, and ``stacks`` gives the number of devices in each series stack.
+
+.. list-table:: SKY130 units (one finger's w and l)
+   :header-rows: 1
+
+   * - Role
+     - Type
+     - w (um)
+     - l (um)
+     - Unit of
+   * - ``pass``, ``ref``, ``nsource``
+     - n
+     - 2
+     - 2
+     - a finger of the OTA tail
+   * - ``vbp_diode``
+     - p
+     - 8
+     - 8
+     - a finger of an OTA folding source
+   * - ``cmref_diode``
+     - n
+     - 4
+     - 12
+     - a finger of an OTA sink
+   * - ``vbnq_diode``
+     - n
+     - 2
+     - 4
+     - the preamp tail
+   * - ``vcn_diode``
+     - n
+     - 0.42
+     - 8
+     - the VCN diode
+   * - ``vcp_unit``
+     - p
+     - 0.42
+     - 4.5
+     - the VCP diode and the currents it mirrors
+
+The branches are these:
+
+- MREF is four devices in series, each of five fingers in parallel. The
+  five fingers share 0.5 uA, and the four levels in series bring each
+  finger to the density of a tail finger at 0.4 uA, so VBN sets 0.8 uA in
+  each OTA tail.
+- MPASS has its gate on AVDD and joins IBIAS to VBN without a drop worth
+  noting (4 mV at tt). It is there because IBIAS and VBN must be nets of
+  their own.
+- MSP, a stack of four tail fingers, sinks 0.1 uA from the VBP diode MDP,
+  a stack of five source fingers. Each source finger then carries 0.5 uA,
+  so each folding source carries 1.0 uA (``isource``).
+- MSC, a stack of eight tail fingers, sinks 0.05 uA from the VCP diode
+  MDC, a stack of four ``vcp_unit`` devices. Stacks of the same unit with
+  their gates on VCP feed the NMOS diodes: MFQ (two, 0.1 uA) feeds the
+  VBNQ diode MDQ (five preamp tail fingers, so that the preamp tail is set
+  to 0.5 uA), MFM (three, 0.067 uA) feeds the CMREF diode MDM (four sink
+  fingers) and MFN (four, 0.05 uA) feeds the VCN diode MDN (five
+  ``vcn_diode`` devices).
+
+The OTA's cascodes run in weak inversion, so the voltage across a sink or
+source is the difference between the cascode bias and the cascode's own
+gate-source voltage. VCN and VCP come from diodes at a much higher current
+density than the cascodes, and the stack counts set that difference to
+about ``vmargin_n`` and ``vmargin_p`` at tt. In a trial against the
+cascodes of the ``ota`` bench's stand-in, with stacks of 0.5 um by 2 um
+devices, a replica of the cascode on top of a triode device (the usual
+wide-swing arrangement) gave the same margins as a single diode within
+2 mV at all three corners, so the single diode was kept.
+
+The margins grow with temperature, because the weak-inversion cascode
+loses more gate voltage than the dense diode. The length of ``vcp_unit``
+therefore trades the source's margin at fast_cold against the OTA's swing
+at slow_hot, which the PMOS side limits. In trials with a
+hand-written netlist of this circuit, 5 um took the swing at slow_hot to
++-0.885 V, and 4 um left the source 0.148 V at fast_cold against a
+saturation voltage of about 0.10 V. We took 4.5 um.
+
+CMREF is the CMC voltage at which each sink carries its source's current
+less half the tail. As drawn the sinks carry 0.568 uA at tt, less than the
+table's ``isource - itail/2`` (0.6 uA), because the source loses 4 % to its
+low drain voltage and the tail 2 %. The CMREF diode also sits at 0.6 V
+where the sinks sit at 0.2 V. Three feeding devices and four sink fingers
+(0.267 uA a finger) leave CMC within 6.1 mV of CMREF at every corner. In
+the same trials two and three (0.3 uA a finger) left it up to 8.8 mV
+away.
+
+.. list-table:: Branches at tt (schematic operating point)
+   :header-rows: 1
+
+   * - Branch
+     - Devices
+     - Ratio by finger count
+     - Current (uA)
+   * - IBIAS diode
+     - MPASS, MREF (4 levels of 5)
+     - 5/4 of a tail finger
+     - 0.500
+   * - VBP
+     - MSP (4), MDP (5)
+     - 1/4 of a tail finger, 5 source fingers
+     - 0.100
+   * - VCP
+     - MSC (8), MDC (4)
+     - 1/8 of a tail finger
+     - 0.050
+   * - VBNQ
+     - MFQ (2), MDQ (5)
+     - 4/2 of the VCP branch, 5 preamp tail fingers
+     - 0.103
+   * - CMREF
+     - MFM (3), MDM (4)
+     - 4/3 of the VCP branch, 4 sink fingers
+     - 0.068
+   * - VCN
+     - MFN (4), MDN (5)
+     - 4/4 of the VCP branch
+     - 0.050
+
+Current budget
+--------------
+
+By hand, the branches take 0.1 + 0.05 + 0.1 + 0.067 + 0.05 = 0.367 uA from
+AVDD, and with IBIAS the cell takes 0.867 uA against the budget line "bias
+branches with IBIAS" of 1.0 uA. Every branch is a ratio of IBIAS, so the
+total hardly moves with the corner. The operating point gives 0.872 uA at
+tt, 0.871 uA at slow_hot and 0.873 uA at fast_cold on the extracted cell
+(0.861 uA and 0.887 uA at slow_hot and fast_cold on the schematic).
+
+Margins and currents with two OTAs
+----------------------------------
+
+The figures below come from the operating point of a scratch deck, which
+is not kept. It holds the bias cell, with IBIAS from a 0.5 uA source,
+driving two OTAs whose inputs sit at VCM and whose output common mode is
+held at VCM by the ``ota`` bench's controlled source on CMC. The netlists
+are those that ``make`` and ``signoff extract signoff/sdm_sky130.toml``
+wrote on commit ce9918c. The saturation voltage is the model's vdsat of
+one finger. The source/tail ratio must stay at least 1.2 (aralayout
+architecture, OTA).
+
+.. list-table:: Extracted bias cell and OTA
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - tail (uA)
+     - 0.783
+     - 0.775
+     - 0.785
+   * - each source (uA)
+     - 0.960
+     - 0.938
+     - 0.990
+   * - each sink (uA)
+     - 0.568
+     - 0.550
+     - 0.598
+   * - source / tail
+     - 1.226
+     - 1.210
+     - 1.262
+   * - across each sink, vdsat (V)
+     - 0.197, 0.090
+     - 0.245, 0.105
+     - 0.147, 0.071
+   * - across each source, vdsat (V)
+     - 0.229, 0.115
+     - 0.285, 0.127
+     - 0.161, 0.100
+   * - CMC needed less CMREF (mV)
+     - +2.7
+     - +0.2
+     - +6.1
+   * - preamp tail at 0.4 V (uA)
+     - 0.549
+     - 0.552
+     - 0.540
+   * - VBN, IBIAS pin (V)
+     - 0.592, 0.596
+     - 0.569, 0.576
+     - 0.623, 0.626
+
+Against the sizing table's ``vmargin_n`` (0.2 V) and ``vmargin_p``
+(0.25 V), the sinks keep 0.197 V at tt and the sources 0.229 V. At
+slow_hot the two margins are 0.045 V and 0.035 V larger, and at
+fast_cold 0.053 V and 0.089 V smaller, where the source still keeps 61 mV
+above its saturation voltage.
+
+The CMC row is the offset that the common-mode network will see. With the
+network's capacitors holding CMREF less VCM, CMC settles at CMREF plus the
+output common-mode error, so that error equals the figure above. With CMC
+tied straight to CMREF and no loop, the outputs run to 1.65 V at tt,
+because the sinks' gate sets their common mode with a gain of several
+thousand. That reading says nothing about CMREF.
+
+The preamp tail carries 10 % more than ``ipre``, because a stack of five
+fingers at 0.1 uA is not quite one finger at 0.5 uA in the kit's model.
+The schematic gives the same figures at tt. At slow_hot it gives 0.766 uA
+in the tail, 0.911 uA in each source and a ratio of 1.189, because the
+kit's corner shift of the threshold is computed from an instance's total
+width, and the schematic draws the OTA's tail and sources as one instance
+of several fingers each, where the layout has single fingers. The layout
+is what signoff simulates.
+
+The OTA with the bias cell
+--------------------------
+
+We also ran copies of the ``ota`` and ``ota_step`` bench decks that
+``signoff sim signoff/sdm_sky130.toml ota`` and ``ota_step`` wrote on
+commit ce9918c, with the stand-in bias replaced by the extracted bias cell.
+The benches' own figures, with their stand-in bias, are those of the
+Integrator OTA document, and ``signoff sim`` gave them again on this
+commit, unchanged, at all three corners.
+
+.. list-table:: Extracted OTA biased by the extracted bias cell
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - DC gain (dB)
+     - 75.58
+     - 76.53
+     - 71.11
+   * - swing, each edge (V)
+     - +-1.201
+     - +-0.907
+     - +-1.482
+   * - unity-gain frequency (MHz)
+     - 2.39
+     - 2.00
+     - 2.93
+   * - phase margin (degrees)
+     - 77.8
+     - 79.1
+     - 75.2
+   * - slew rate as integrator 1 (V/us)
+     - 1.174
+     - 1.151
+     - 1.176
+   * - settling to 0.1 % as integrator 1 (us)
+     - 1.308
+     - 1.503
+     - 1.156
+
+The gain stays above 60 dB and the swing above the +-0.88 V that 1.6 FS
+plus 10 % needs. At slow_hot the swing is 0.047 V narrower than with the
+bench's stand-in, because the source keeps 0.285 V instead of 0.25 V.
+
+We kept the OTA's tail as it is. Drawn as eight fingers of 0.5 um by
+2 um, it would have let IBIAS set VBN with five such fingers. In a trial
+on commit 9424b5b the extracted OTA then gave 0.986 V/us of slew at
+slow_hot in the ``ota_step`` bench, against the slew row's 1 V/us. The
+bench's stand-in diode is one instance of eight fingers, 4 um wide in
+total, and the kit's corner shift of the threshold for a 4 um instance is
+about 7 mV smaller at slow_hot than for the layout's 0.5 um fingers, so
+the tail ran low (the ``ota`` bench's unity-gain frequency at slow_hot
+fell from 1.96 MHz to 1.71 MHz). With eight single-finger diodes in the
+stand-in the same deck gave 1.120 V/us.
+
+Layout
+------
+
+``cells/bias.tcl`` stacks five blocks, each in its own guard ring, and
+joins them with third-metal risers. Every row ends in a dummy finger, and
+the schematic holds those dummies, so that LVS compares them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Rows
+   * - ``mirror_bias_cmref``
+     - MDM, p-tap ring
+     - MDM1 MDM2, then MDM3 MDM4
+   * - ``mirror_bias_vcn``
+     - MDN, p-tap ring
+     - MDN1 to MDN3, then MDN4 MDN5
+   * - ``mirror_bias_n``
+     - MPASS, MREF, MSP, MSC, MDQ, p-tap ring
+     - MPASS and MREF1 and MREF2, then MREF3 and MREF4 and MSP, then MSC
+       and MDQ
+   * - ``mirror_bias_vbp``
+     - MDP, n-well ring on AVDD
+     - MDP1 to MDP3, then MDP4 MDP5
+   * - ``mirror_bias_p``
+     - MDC, MFN, MFQ, MFM, n-well ring on AVDD
+     - MDC and MFN, then MFQ and MFM
+
+A block is at most about 30 um tall, so that no diffusion lies more than
+15 um from its ring (LU.2 and LU.3). A first layout with all NMOS in one
+block and all PMOS in another failed both rules. The cell measures 51.7 um by 115.3 um, 5,959 um2
+(``bias.area_um2`` of ``signoff run signoff/sdm_sky130.toml --only
+drc,lvs,pex -j 2`` on commit ce9918c), against the plan's 1,500 um2 for
+the bias. Most of the area is second-metal tracks, because the library
+gives every node of a stack a track across its whole row, and the 8 um and
+12 um fingers bring dummies just as long. Leaving the inner nodes of a
+stack without tracks, which the library cannot do yet, is the obvious way
+to shrink it, and that is open.
+
+Sign-off
+--------
+
+On commit ce9918c, ``signoff run signoff/sdm_sky130.toml --only
+drc,lvs,pex -j 2`` passed DRC, LVS against the xschem netlist and
+extraction for the bias cell (the ``sdm`` items are open), and
+``make check-layout`` judged the ring and the end dummies of each of its
+five blocks. ``tests/bias.test`` checks that each mirror unit has the w
+and l of the device it biases and that the finger counts and stacks give
+0.8 uA in the tail, 1.0 uA in each source and 0.5 uA in the preamp tail,
+and it refuses a missing, zero or fractional stack count and a row of two
+widths. ``tests/schematic.test`` compares the netlist that ``make``
+writes with ``tests/cases/bias.spice``, written from the branches above,
+and names a missing role.

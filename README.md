@@ -11,8 +11,8 @@ the kit, and each writes its own SPICE subcircuit beside its layout.
 
 The design is described in `doc/`. At present the five primitives are drawn
 for SKY130, three parameter sets each and a pair inside a collector ring,
-and so are the integrator OTA and the quantizer; the blocks still to come
-are listed in `signoff/pending`.
+and so are the integrator OTA, the quantizer and the bias cell; the blocks
+still to come are listed in `signoff/pending`.
 
 ## Commands
 
