@@ -1,11 +1,9 @@
-# Bias cell: the NMOS block with the IBIAS diode, the sinks and the
-# diodes of VCN, CMREF and VBNQ below the PMOS block with the VBP and VCP
-# diodes and the currents that feed the NMOS diodes, each in its own guard
-# ring, joined by third-metal risers.
+# Bias cell: three NMOS blocks below two PMOS blocks, each in its own
+# guard ring, joined by third-metal risers.
 
 # A series stack of count devices of one role, from the output net down to
 # the rail, with the gates tied. Device k is prefix k, and the node below it
-# is the output's name with k appended.
+# is inner k.
 proc bias_chain {sizes role prefix count output gate rail inner} {
     set devices {}
     set top $output
