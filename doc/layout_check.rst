@@ -81,7 +81,7 @@ Running it
 ----------
 
 ``make check-layout`` builds the primitives, the OTA, the quantizer and the
-clock generator and checks every file in ``build/<kit>/gds/``. The check
+clock generator and the bias cell, and checks every file in ``build/<kit>/gds/``. The check
 can also be run by hand in Magic started with the kit's ``magicrc``:
 
 .. code-block:: sh

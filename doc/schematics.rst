@@ -101,7 +101,7 @@ Netlisting
 ----------
 
 ``make`` netlists the cell schematics that its ``schematics`` target lists,
-now ``ota``, ``quantizer``, ``quantizer_split`` and ``clockgen``, into
+now ``ota``, ``quantizer``, ``quantizer_split``, ``clockgen`` and ``bias``, into
 ``build/<kit>/spice/<cell>.spice``. It also copies ``quantizer_split`` into
 ``build/<kit>/spice/split/quantizer.spice`` under the name ``quantizer``,
 for the offset study (Quantizer, Offset study). The netlist is a ``.subckt`` with the
@@ -274,3 +274,8 @@ netlist, ``make`` included.
 The netlist of ``clockgen`` must equal ``tests/cases/clockgen.spice``,
 written by hand from the sizing table, and a missing role of its
 dictionary (``delay_p``) is named in the message.
+
+The netlist of ``bias`` must equal ``tests/cases/bias.spice``, written from
+the branches of the Bias cell design note and the sizing table, dummies
+included, and a role missing from the ``bias`` dictionary is named in the
+message.

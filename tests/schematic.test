@@ -301,6 +301,16 @@ test schematic-clockgen-missing-role {a role missing from the clockgen dictionar
         [file join $::project_dir xschem clockgen.sch]
 } -result {1 {error: clockgen.sch: device DL1AP: the clockgen sizing table has no role delay_p} 0}
 
+# THE BIAS CELL
+test schematic-bias {the bias netlist that make writes equals the hand-written one} -body {
+    spice_lines [read_file [file join $::project_dir build sky130 spice bias.spice]]
+} -result [spice_lines [read_file [case_file bias.spice]]]
+
+test schematic-bias-missing-role {a role missing from the bias dictionary is named} -body {
+    schematic_error bias_no_vcp_unit {ARA_SIZES sizes/no_bias_vcp_unit.tcl} \
+        [file join $::project_dir xschem bias.sch]
+} -result {1 {error: bias.sch: device MDC4: the bias sizing table has no role vcp_unit} 0}
+
 # MIM UNITS
 test schematic-mim-kit-names {the MIM model and the prefix come from the kit table} -body {
     lassign [schematic_run quantizer_relabel {ARA_TABLES kits/relabel ARA_KIT nokit} \
