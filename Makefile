@@ -50,7 +50,7 @@ XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x -r --rcfile xschem/x
 	--tcl 'set undo_type memory'
 
 benches: $(BUILD)/benches/capratio.spice $(BUILD)/benches/ota_tb.spice $(BUILD)/benches/ota_step_tb.spice \
-	$(BUILD)/benches/quant_tb.spice $(BUILD)/benches/clock_tb.spice
+	$(BUILD)/benches/quant_tb.spice $(BUILD)/benches/clock_tb.spice $(BUILD)/benches/bias_tb.spice
 
 # A testbench with kit devices or sizing-table values is sized as the cell
 # schematics are, so it takes the same kit and fails on a "?" line too.
