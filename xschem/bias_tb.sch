@@ -22,15 +22,15 @@ C {bsource.sym} -400 -460 0 0 {name=BCM VAR=V FUNC="0.5*v(vdd)" m=1}
 C {lab_pin.sym} -400 -490 0 0 {name=l9 lab=VCM}
 C {lab_pin.sym} -400 -430 0 0 {name=l10 lab=GND}
 C {bias.sym} -100 -440 0 0 {name=xdut}
-C {lab_pin.sym} -200 -530 0 0 {name=l11 lab=IBIAS}
-C {lab_pin.sym} 0 -530 0 1 {name=l12 lab=VBN}
-C {lab_pin.sym} 0 -500 0 1 {name=l13 lab=VBP}
-C {lab_pin.sym} 0 -470 0 1 {name=l14 lab=VCN}
-C {lab_pin.sym} 0 -440 0 1 {name=l15 lab=VCP}
-C {lab_pin.sym} 0 -410 0 1 {name=l16 lab=VBNQ}
-C {lab_pin.sym} 0 -380 0 1 {name=l17 lab=CMREF}
-C {lab_pin.sym} -100 -580 0 0 {name=l18 lab=AVDD}
-C {lab_pin.sym} -100 -300 0 0 {name=l19 lab=GND}
+C {lab_pin.sym} -200 -440 0 0 {name=l11 lab=IBIAS}
+C {lab_pin.sym} 0 -515 0 1 {name=l12 lab=VBN}
+C {lab_pin.sym} 0 -485 0 1 {name=l13 lab=VBP}
+C {lab_pin.sym} 0 -455 0 1 {name=l14 lab=VCN}
+C {lab_pin.sym} 0 -425 0 1 {name=l15 lab=VCP}
+C {lab_pin.sym} 0 -395 0 1 {name=l16 lab=VBNQ}
+C {lab_pin.sym} 0 -365 0 1 {name=l17 lab=CMREF}
+C {lab_pin.sym} -100 -565 0 0 {name=l18 lab=AVDD}
+C {lab_pin.sym} -100 -315 0 0 {name=l19 lab=GND}
 T {OTA 1: tail and input pair at VCM, one folding source and cascode, one sink and cascode, output held at VCM} -900 -220 0 0 0.3 0.3 {}
 C {nfet.sym} -880 -60 0 0 {name=MT1 role=tail table=ota}
 C {lab_pin.sym} -860 -90 0 1 {name=l20 lab=TAIL1}
