@@ -1343,3 +1343,167 @@ The gaps span 24.27 ns to 54.69 ns, inside the 20 ns to 60 ns window with
 capacitance, gives gaps of 20.34 ns and 20.36 ns at tt (``signoff sim
 signoff/sdm_sky130.toml clock --schematic --corner tt`` on the bench of
 commit deb27f3).
+
+Bias bench
+----------
+
+The ``bias`` bench (``xschem/bias_tb.sch``) measures the bias cell against
+the devices that its outputs drive. The extracted ``bias`` cell (``xdut``)
+takes IBIAS from an ideal 0.5 uA source and AVDD from ``{vdd}``. Each output
+drives replicas of the devices it biases in the modulator, drawn with
+``nfet.sym`` and ``pfet.sym`` and sized from the ``ota`` and ``quantizer``
+dictionaries, at the drain voltages they see there. The replicas are
+testbench devices, so their names and operating points are the same on the
+schematic and on the extracted cell.
+
+.. list-table:: Replicas
+   :header-rows: 1
+
+   * - Output
+     - Devices (role)
+     - Where they sit
+   * - VBN
+     - MT1, MT2 (``ota`` ``tail``)
+     - each below an input pair (MI1 to MI4, ``input``) with its gates at
+       VCM = vdd/2, so its drain is at the OTA's tail voltage
+   * - VBP
+     - MS1 (``psource``)
+     - from VDD into F1, which feeds the input device MI1 and the cascode
+       MC1
+   * - VCP
+     - MC1 (``pcasc``)
+     - from F1 to OUT1, which VOUT1 holds at VCM
+   * - VCN
+     - MN1 (``ncasc``)
+     - from OUT1 to N1
+   * - CMREF
+     - MK1 (``nsink``)
+     - from N1 to VSS
+   * - VBNQ
+     - MQT (``quantizer`` ``tail``)
+     - below the preamp pair MQI1, MQI2, each closed gate to drain as in
+       p2 and loaded by its diode and cross-coupled devices (MQD1, MQD2,
+       MQC1, MQC2)
+
+MI1 takes half of the tail from F1, so MC1 carries isource - itail/2 as in
+the OTA. The other input devices drain into F2, which BF2 holds at V(F1),
+so that every input device sees the same drain voltage. Three more devices
+of each of ``psource``, ``pcasc`` and ``ncasc``, with drain and source on
+their rail, give VBP, VCP and VCN the gate load of four sources and four
+cascodes in the start-up transient. CMREF drives the sink replica alone,
+because the switched-capacitor network that it feeds in the modulator is
+not drawn yet.
+
+Zero-volt sources measure the currents: VAVDD the cell's AVDD current, VIB
+the IBIAS current, VMT1, VMS1, VMK1 and VMQ the tail, source, sink and
+preamp tail, and VOUT1 what is left over at the output node.
+
+Figures
+~~~~~~~
+
+The deck prints, each as ``name = number``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Measured
+   * - ``supply_ua``
+     - uA
+     - AVDD current of the cell plus the IBIAS current
+   * - ``itail_ua``, ``isource_ua``, ``isink_ua``, ``ipre_ua``
+     - uA
+     - currents of MT1, MS1, MK1 and MQT
+   * - ``folding_ratio``
+     - ratio
+     - ``isource_ua`` over ``itail_ua``
+   * - ``vbn_v``, ``vbp_v``, ``vcn_v``, ``vcp_v``, ``vbnq_v``, ``cmref_v``
+     - V
+     - each output, from VSS
+   * - ``margin_tail_mv``, ``margin_source_mv``, ``margin_pcasc_mv``,
+       ``margin_ncasc_mv``, ``margin_sink_mv``, ``margin_pretail_mv``
+     - mV
+     - saturation margin of MT1, MS1, MC1, MN1, MK1 and MQT, \|vds\| - \|vdsat\|
+       from the device's operating point
+   * - ``sat_margin_mv``
+     - mV
+     - the least of the six margins
+   * - ``cm_error_mv``
+     - mV
+     - the output common-mode shift that CMREF gives, positive when the
+       outputs sit above VCM
+   * - ``mirror_error_pct``
+     - %
+     - the worst of the four currents against its expected ratio to the
+       IBIAS current, as ``100 * abs(measured / expected - 1)``
+   * - ``startup_us``
+     - us
+     - time from the start of the supply ramp until every output stays
+       within 2 mV of its operating point
+
+The common-mode error is taken at the output node. VOUT1 carries what the
+cascode MC1 brings less what the sink takes. The common-mode loop moves CMC
+by that current over the sink's gm to balance it, and with a gain of one
+from the output common mode to CMC, as in the ``ota_step`` bench, the
+outputs move as far. The figure is therefore the current in VOUT1 over the
+gm of MK1.
+
+The expected mirror ratios are, for now, the currents of the sizing table
+over 0.5 uA: 1.6 for the tail, 2.0 for the source, 1.2 for the sink
+(isource - itail/2) and 1.0 for the preamp tail.
+
+The start-up runs a transient of 200 us with steps of at most 100 ns from
+every node at zero (``uic``). AVDD and IBIAS rise together from zero over
+1 us, and the replicas' supply rises with AVDD. For each output the deck
+finds the last time point outside 2 mV of its operating point and
+interpolates to the band between it and the next point. The start-up
+figure is the latest of the six.
+
+The run stops with exit status 1 before it prints any figure when:
+
+- the operating point or a probe of a replica fails
+- the operating point is not at the full supply, which is what ngspice
+  returns when Newton's method, gmin stepping and source stepping all fail
+  and it falls back on a transient of the supply ramp
+- the IBIAS current or a replica's current is not positive, or the sink
+  replica has no gm
+- the transient fails or stops before its end
+- an output is still outside its band at the end of the transient, so the
+  bias never starts
+
+While designing, one corner is run with::
+
+    signoff sim signoff/sdm_sky130.toml bias --corner tt
+
+Tests
+~~~~~
+
+The unit tests (``make unit``, ``tests/bias_bench.test``) run the built deck
+on stand-in bias cells from ``tests/cases/bias_bench``, with level-1
+replicas that have no lambda, body effect or capacitance. Each output of
+the stand-in settles as an RC toward its own value, which follows AVDD
+while the supply rises, and AVDD draws a set current. Every current and
+margin then follows from the square law, and the start-up time from the RC
+and the ramp. The test comments work each case out by hand. The runs give:
+
+- the nominal stand-in prints every figure within 0.01 % (currents,
+  voltages and ratio), 0.01 mV (margins), 0.001 mV (common-mode error),
+  0.001 % (mirror error) and 0.5 % (start-up, 6.8886 us by hand) of its
+  hand value
+- supply currents of 0.99 uA and 1.01 uA, sink margins of 51 mV and
+  49 mV, folding ratios of 1.21 and 1.19, and start-up times of 99 us and
+  101 us each print their own value
+- a sink at 60 mV with the source at 80 mV, and the other way round, both
+  print 60 mV for the least margin
+- VCN = 0.6 V puts the sink in triode, and its margin prints -58.782 mV
+- CMREF 1 mV high and 1 mV low print -0.996 mV and +1.004 mV
+- a tail 3 % high with a source 1 % low, and a tail 1 % high with a
+  source 3 % low, both print 3 %
+- VBN or CMREF on the longest time constant, in either order, sets the
+  start-up time
+- a stand-in whose bistable enable starts it in the operating point but
+  leaves it off when it rises from zero stops the run as never starting
+- a stand-in that leaves VCN undriven stops the run at the supply check,
+  and one without the VCP port, one with a garbled value, a missing bias
+  cell and a missing file each stop the run
