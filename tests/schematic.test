@@ -221,6 +221,19 @@ test schematic-value-garbled {a table value that is not a number is refused} -bo
     schematic_error value_garbled {ARA_SIZES sizes/itail_garbled.tcl} [case_file schematic/tabled.sch]
 } -result {1 {error: tabled.sch: ota itail = 0.9uA is not a number} 0}
 
+test schematic-value-path {more keys reach a number inside an entry} -body {
+    lassign [schematic_run value_path {} [case_file schematic/tabled_path.sch]] code errors netlist
+    list $code $errors [lsearch -inline [split $netlist \n] .param*]
+} -result {0 {} {.param fingers=2 stack=4}}
+
+test schematic-value-path-missing {a path that the dictionary lacks is refused} -body {
+    schematic_error value_path_missing {} [case_file schematic/tabled_path_missing.sch]
+} -result {1 {error: tabled_path_missing.sch: the bias sizing table has no stacks nosuch} 0}
+
+test schematic-value-path-type {a path that ends on a word is refused} -body {
+    schematic_error value_path_type {} [case_file schematic/tabled_path_type.sch]
+} -result {1 {error: tabled_path_type.sch: ota tail type = n is not a number} 0}
+
 # COUNTED DEVICES
 test schematic-count {a count attribute places that many devices in parallel} -body {
     lassign [schematic_run counted {} [case_file schematic/counted.sch]] code errors netlist

@@ -179,10 +179,11 @@ proc ara::Count {name count} {
 
 # TABLE VALUES IN TESTBENCHES
 # A number from a sizing dictionary, such as a bias current, written into
-# a testbench by a tcleval() attribute.
-proc ara::sizevalue {table key} {
+# a testbench by a tcleval() attribute. More keys reach into an entry, as
+# in "ota tail fingers".
+proc ara::sizevalue {table args} {
     set schematic [file rootname [file tail [xschem get current_name]]]
-    if {[catch {ara::SizeValue $table $key} value]} {
+    if {[catch {ara::SizeValue $table {*}$args} value]} {
         return [ara::Stop "$schematic.sch: $value"]
     }
     return $value
@@ -198,16 +199,17 @@ proc ara::time_grid {step count} {
     return [join $points " "]
 }
 
-proc ara::SizeValue {table key} {
+proc ara::SizeValue {table args} {
     variable tables_error
     if {$tables_error ne ""} {
         error $tables_error
     }
     set entries [ara::Table $table]
-    if {![dict exists $entries $key]} {
+    set key [join $args]
+    if {[llength $args] == 0 || [catch {dict exists $entries {*}$args} found] || !$found} {
         error "the $table sizing table has no $key"
     }
-    set value [dict get $entries $key]
+    set value [dict get $entries {*}$args]
     if {![string is double -strict $value]} {
         error "$table $key = $value is not a number"
     }
