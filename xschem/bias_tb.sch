@@ -183,8 +183,17 @@ C {lab_pin.sym} 380 330 0 1 {name=l132 lab=GND}
 C {lab_pin.sym} 340 360 0 0 {name=l133 lab=VCN}
 C {lab_pin.sym} 380 390 0 1 {name=l134 lab=GND}
 C {lab_pin.sym} 380 360 0 1 {name=l135 lab=GND}
-C {code_shown.sym} -900 500 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ibias=0.5e-6 itail=[ara::sizevalue ota itail] isource=[ara::sizevalue ota isource] ipre=[ara::sizevalue quantizer ipre]
-.param ratio_tail=\{itail/ibias\} ratio_source=\{isource/ibias\} ratio_sink=\{(isource-itail/2)/ibias\} ratio_pre=\{ipre/ibias\}
+C {code_shown.sym} -900 500 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ibias=[ara::sizevalue bias ibias]
+.param ref_fingers=[ara::sizevalue bias ref fingers] ref_stack=[ara::sizevalue bias stacks ref]
+.param vbp_sink=[ara::sizevalue bias stacks vbp_sink] vbp_diode=[ara::sizevalue bias stacks vbp_diode]
+.param vcp_sink=[ara::sizevalue bias stacks vcp_sink] vcp_diode=[ara::sizevalue bias stacks vcp_diode]
+.param cmref_feed=[ara::sizevalue bias stacks cmref_feed] cmref_diode=[ara::sizevalue bias stacks cmref_diode]
+.param vbnq_feed=[ara::sizevalue bias stacks vbnq_feed] vbnq_diode=[ara::sizevalue bias stacks vbnq_diode]
+.param tail_fingers=[ara::sizevalue ota tail fingers] source_fingers=[ara::sizevalue ota psource fingers]
+.param sink_fingers=[ara::sizevalue ota nsink fingers] pretail_fingers=[ara::sizevalue quantizer tail fingers]
+.param finger=\{ref_stack/ref_fingers\} vcp_branch=\{finger/vcp_sink*vcp_diode\}
+.param ratio_tail=\{finger*tail_fingers\} ratio_source=\{finger/vbp_sink*vbp_diode*source_fingers\}
+.param ratio_sink=\{vcp_branch/cmref_feed*cmref_diode*sink_fingers\} ratio_pre=\{vcp_branch/vbnq_feed*vbnq_diode*pretail_fingers\}
 .param trise=1u tstop=200u tmax=100n vband=2m
 .csparam vdd=\{vdd\}
 .csparam ratio_tail=\{ratio_tail\}
