@@ -31,6 +31,11 @@ set bias_figures {
 # loads, whose kp w/l add to 18.50095 uA/V^2, so G = 1.8 - 0.5 - 0.164396
 # = 1.135604, TAILQ = G - 0.55 = 0.585604, and the preamp tail has 0.585604
 # - 0.141421 = 444.183 mV.
+#
+# The deck expects the currents that the bias dictionary's finger counts
+# and stacks give for 0.5 uA of IBIAS: 0.8 uA in the tail, 1.0 uA in the
+# source, 0.5 uA in the preamp tail and 0.533 uA in the sink. The sink's
+# 0.6 uA is 12.5 % above that, so the worst mirror error is 12.5 %.
 set bias_nominal {
     vdd 1.8 isup 0.4e-6 rout 1meg
     vbn 0.589442719 vbp 1.141886117 vcn 0.727386128 vcp 1.019381378 vbnq 0.641421356 cmref 0.634164079
@@ -92,7 +97,7 @@ test bias-bench-standin {the stand-in prints its hand currents, voltages, margin
         vbn_v 0.589443 vbp_v 1.141886 vcn_v 0.727386 vcp_v 1.019381 vbnq_v 0.641421 cmref_v 0.634164
         margin_tail_mv 282.273 margin_source_mv 91.886 margin_pcasc_mv 619.381
         margin_ncasc_mv 672.614 margin_sink_mv 65.836 margin_pretail_mv 444.183
-        sat_margin_mv 65.836 cm_error_mv 0 mirror_error_pct 0 startup_us 6.8886
+        sat_margin_mv 65.836 cm_error_mv 0 mirror_error_pct 12.5 startup_us 6.8886
     }
 } -result {0 {supply_ua ok} {itail_ua ok} {isource_ua ok} {isink_ua ok} {ipre_ua ok} {folding_ratio ok} {vbn_v ok} {vbp_v ok} {vcn_v ok} {vcp_v ok} {vbnq_v ok} {cmref_v ok} {margin_tail_mv ok} {margin_source_mv ok} {margin_pcasc_mv ok} {margin_ncasc_mv ok} {margin_sink_mv ok} {margin_pretail_mv ok} {sat_margin_mv ok} {cm_error_mv ok} {mirror_error_pct ok} {startup_us ok}}
 
@@ -163,17 +168,17 @@ test bias-bench-cm-low {CMREF 1 mV low puts the outputs 1.004 mV high} -body {
 } -result {0 {isink_ua ok} {cm_error_mv ok}}
 
 # THE WORST MIRROR
-# A tail 3 % high (VBN = 0.5 + sqrt(0.824u / 100u)) with a source 1 % low
-# (VBP = 1.3 - sqrt(0.99u / 40u)), and a tail 1 % high with a source 3 %
-# low, each print 3 %.
-test bias-bench-mirror-tail {a tail 3 % high is worse than a source 1 % low} -body {
-    bias_check mirror_tail bias_rc.spice {vbn 0.590774446 vbp 1.142678673} \
-        {itail_ua 0.824 isource_ua 0.99 mirror_error_pct 3}
+# A tail 20 % high (VBN = 0.5 + sqrt(0.96u / 100u)) with a source 15 % low
+# (VBP = 1.3 - sqrt(0.85u / 40u)), and a tail 15 % high with a source 20 %
+# low, each print 20 %, above the sink's 12.5 %.
+test bias-bench-mirror-tail {a tail 20 % high is worse than a source 15 % low} -body {
+    bias_check mirror_tail bias_rc.spice {vbn 0.597979590 vbp 1.154226203} \
+        {itail_ua 0.96 isource_ua 0.85 mirror_error_pct 20}
 } -result {0 {itail_ua ok} {isource_ua ok} {mirror_error_pct ok}}
 
-test bias-bench-mirror-source {a source 3 % low is worse than a tail 1 % high} -body {
-    bias_check mirror_source bias_rc.spice {vbn 0.589888820 vbp 1.144275885} \
-        {itail_ua 0.808 isource_ua 0.97 mirror_error_pct 3}
+test bias-bench-mirror-source {a source 20 % low is worse than a tail 15 % high} -body {
+    bias_check mirror_source bias_rc.spice {vbn 0.595916630 vbp 1.158578644} \
+        {itail_ua 0.92 isource_ua 0.8 mirror_error_pct 20}
 } -result {0 {itail_ua ok} {isource_ua ok} {mirror_error_pct ok}}
 
 # THE START-UP LIMIT
@@ -233,3 +238,14 @@ test bias-bench-no-bias {a missing bias cell stops the run} -body {
 test bias-bench-no-file {a missing file stops the run} -body {
     lrange [bias_run no_file nothing.spice] 0 1
 } -result {1 {}}
+
+# MAKE
+test bias-bench-make-fails {make fails and leaves no deck without the CMREF feed's stack} -body {
+    set build [file join build test bias_bench make]
+    file delete -force [file join $::project_dir $build]
+    lassign [run_program env -u MAKEFLAGS -u MAKELEVEL \
+        ARA_SIZES=[case_file sizes/no_bias_cmref_feed.tcl] \
+        make -C $::project_dir BUILD=$build $build/benches/bias_tb.spice] code output
+    list [expr {$code != 0}] [lsearch -all -inline [split $output \n] error:*] \
+        [file exists [file join $::project_dir $build benches bias_tb.spice]]
+} -result {1 {{error: bias_tb.sch: the bias sizing table has no stacks cmref_feed}} 0}
