@@ -82,8 +82,11 @@ and load this way::
 
     tcleval(.param itail=[ara::sizevalue ota itail] ... cload=[ara::sizevalue ota cload])
 
-The netlist stops, with a message that names the testbench, when the
-dictionary or the entry is missing or the entry is not a number.
+Further words reach a number inside an entry, so that
+``[ara::sizevalue ota tail fingers]`` gives 2 and
+``[ara::sizevalue bias stacks ref]`` gives 4. The netlist stops, with a
+message that names the testbench, when the dictionary or the entry is
+missing or the entry is not a number.
 
 A device with a ``count`` attribute stands for that many equal devices in
 parallel. The attribute names a dictionary and one of its entries, and the
@@ -96,6 +99,19 @@ the ``clock_load`` dictionary::
 gives ``XMP1N VCM P1 VCM GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=14``.
 The netlist stops when the attribute is not two words, when the entry is
 missing and when it is not a whole number of at least 1.
+
+A device with ``apart=true`` is drawn as its role's fingers, each a device
+of one finger, in parallel, which is how extraction finds them. The
+``ota`` tail gives ``w=2 l=2 nf=1 m=2`` in place of ``w=4 l=2 nf=2``. The
+kit shifts the threshold at its corners by an amount that follows an
+instance's total width. At slow_hot a replica of the OTA's tail drawn as
+one instance of two fingers carried 0.790 uA, and drawn apart 0.775 uA,
+which is what the bias cell's document gives for the extracted OTA (the
+``bias`` bench of commit d4b744b on the extracted bias cell, and a copy of
+its slow_hot deck with the replicas apart). The bias bench draws its
+replicas apart for this reason.
+``apart`` must be true or false, and it cannot go with ``dummy`` or
+``count``.
 
 Netlisting
 ----------
@@ -259,7 +275,11 @@ the table's number. A ``table`` that names no dictionary, a missing entry
 and an entry that is not a number each stop the netlist. A ``count`` gives
 ``m=14`` and ``m=4`` from the ``clock_load`` entries it names, and a count
 of one word, a missing ``clock_load`` dictionary, a count of 2.5 and one of
-0 each stop the netlist.
+0 each stop the netlist. A path of keys gives the finger count of the
+``ota`` tail and the ``ref`` stack of ``bias``, and a path that the table
+lacks or that ends on a word stops the netlist. ``apart`` gives
+``w=2 l=2 nf=1 m=2`` for the OTA's tail and ``w=8 l=8 nf=1 m=2`` for its
+source, and an ``apart`` of ``yes`` or one on a dummy stops the netlist.
 
 The netlists of ``quantizer`` and ``quantizer_split`` must equal
 ``tests/cases/quantizer.spice`` and ``tests/cases/quantizer_split.spice``,

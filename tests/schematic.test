@@ -234,6 +234,20 @@ test schematic-value-path-type {a path that ends on a word is refused} -body {
     schematic_error value_path_type {} [case_file schematic/tabled_path_type.sch]
 } -result {1 {error: tabled_path_type.sch: ota tail type = n is not a number} 0}
 
+# FINGERS APART
+test schematic-apart {apart gives each finger a device of its own in parallel} -body {
+    lassign [schematic_run apart {} [case_file schematic/apart.sch]] code errors netlist
+    list $code $errors [device_line $netlist XM1] [device_line $netlist XM2]
+} -result {0 {} {XM1 D G S B sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2} {XM2 D G S B sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 m=2}}
+
+test schematic-apart-garbled {an apart that is neither true nor false is refused} -body {
+    schematic_error apart_garbled {} [case_file schematic/apart_garbled.sch]
+} -result {1 {error: apart_garbled.sch: device M1: apart = 'yes' must be true or false} 0}
+
+test schematic-apart-dummy {apart on a dummy is refused} -body {
+    schematic_error apart_dummy {} [case_file schematic/apart_dummy.sch]
+} -result {1 {error: apart_dummy.sch: device M1: apart cannot go with dummy or count} 0}
+
 # COUNTED DEVICES
 test schematic-count {a count attribute places that many devices in parallel} -body {
     lassign [schematic_run counted {} [case_file schematic/counted.sch]] code errors netlist

@@ -154,8 +154,18 @@ proc ara::fet {type name} {
         set dummy false
     }
     set count [xschem getprop instance $name count]
+    set apart [xschem getprop instance $name apart]
+    if {$apart eq ""} {
+        set apart false
+    }
     if {[catch {
-        set line [ara::FetSize $type $table $name $dummy $role]
+        if {$apart ni {true false}} {
+            error "device $name: apart = '$apart' must be true or false"
+        }
+        if {$apart && ($dummy || $count ne "")} {
+            error "device $name: apart cannot go with dummy or count"
+        }
+        set line [ara::FetSize $type $table $name $dummy $role $apart]
         if {$count ne ""} {
             append line " m=[ara::Count $name $count]"
         }
@@ -243,7 +253,7 @@ proc ara::Table {table} {
     return $entries
 }
 
-proc ara::FetSize {type cell name dummy role} {
+proc ara::FetSize {type cell name dummy role {apart false}} {
     ara::CheckRole $name $role
     if {$dummy ni {true false}} {
         error "device $name: dummy = '$dummy' must be true or false"
@@ -273,7 +283,20 @@ proc ara::FetSize {type cell name dummy role} {
         }
         set fingers 1
     }
+
+    # Apart, the fingers are devices of one finger each in parallel, as
+    # extraction finds them. The kit's corner shift of the threshold
+    # follows an instance's total width, so one instance of several
+    # fingers carries a different current at the extreme corners.
+    set copies $fingers
+    if {$apart} {
+        set fingers 1
+    }
     set w [ara::number [expr {[dict get $params w] * $fingers}]]
-    format "%s w=%s l=%s %s=%d" [ara::kitvalue device $type,model] $w \
-        [ara::number [dict get $params l]] [ara::kitvalue device fingers] $fingers
+    set line [format "%s w=%s l=%s %s=%d" [ara::kitvalue device $type,model] $w \
+        [ara::number [dict get $params l]] [ara::kitvalue device fingers] $fingers]
+    if {$apart} {
+        append line " m=$copies"
+    }
+    return $line
 }
