@@ -32,7 +32,7 @@ C {lab_pin.sym} 0 -365 0 1 {name=l17 lab=CMREF}
 C {lab_pin.sym} -100 -565 0 0 {name=l18 lab=AVDD}
 C {lab_pin.sym} -100 -315 0 0 {name=l19 lab=GND}
 T {OTA 1: tail and input pair at VCM, one folding source and cascode, one sink and cascode, output held at VCM} -900 -220 0 0 0.3 0.3 {}
-C {nfet.sym} -880 -60 0 0 {name=MT1 role=tail table=ota}
+C {nfet.sym} -880 -60 0 0 {name=MT1 role=tail table=ota apart=true}
 C {lab_pin.sym} -860 -90 0 1 {name=l20 lab=TAIL1}
 C {lab_pin.sym} -900 -60 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} -860 -30 0 1 {name=l22 lab=ST1}
@@ -40,12 +40,12 @@ C {lab_pin.sym} -860 -60 0 1 {name=l23 lab=GND}
 C {vsource.sym} -860 40 0 0 {name=VMT1 value=0 savecurrent=false}
 C {lab_pin.sym} -860 10 0 0 {name=l24 lab=ST1}
 C {lab_pin.sym} -860 70 0 0 {name=l25 lab=GND}
-C {nfet.sym} -740 -160 0 0 {name=MI1 role=input table=ota}
+C {nfet.sym} -740 -160 0 0 {name=MI1 role=input table=ota apart=true}
 C {lab_pin.sym} -720 -190 0 1 {name=l26 lab=F1}
 C {lab_pin.sym} -760 -160 0 0 {name=l27 lab=VCM}
 C {lab_pin.sym} -720 -130 0 1 {name=l28 lab=TAIL1}
 C {lab_pin.sym} -720 -160 0 1 {name=l29 lab=GND}
-C {nfet.sym} -620 -160 0 0 {name=MI2 role=input table=ota}
+C {nfet.sym} -620 -160 0 0 {name=MI2 role=input table=ota apart=true}
 C {lab_pin.sym} -600 -190 0 1 {name=l30 lab=F2}
 C {lab_pin.sym} -640 -160 0 0 {name=l31 lab=VCM}
 C {lab_pin.sym} -600 -130 0 1 {name=l32 lab=TAIL1}
@@ -56,12 +56,12 @@ C {lab_pin.sym} -500 -110 0 0 {name=l35 lab=GND}
 C {vsource.sym} -380 -140 0 0 {name=VMS1 value=0 savecurrent=false}
 C {lab_pin.sym} -380 -170 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} -380 -110 0 0 {name=l37 lab=SS1}
-C {pfet.sym} -280 -160 0 0 {name=MS1 role=psource table=ota}
+C {pfet.sym} -280 -160 0 0 {name=MS1 role=psource table=ota apart=true}
 C {lab_pin.sym} -260 -190 0 1 {name=l38 lab=SS1}
 C {lab_pin.sym} -300 -160 0 0 {name=l39 lab=VBP}
 C {lab_pin.sym} -260 -130 0 1 {name=l40 lab=F1}
 C {lab_pin.sym} -260 -160 0 1 {name=l41 lab=VDD}
-C {pfet.sym} -160 -160 0 0 {name=MC1 role=pcasc table=ota}
+C {pfet.sym} -160 -160 0 0 {name=MC1 role=pcasc table=ota apart=true}
 C {lab_pin.sym} -140 -190 0 1 {name=l42 lab=F1}
 C {lab_pin.sym} -180 -160 0 0 {name=l43 lab=VCP}
 C {lab_pin.sym} -140 -130 0 1 {name=l44 lab=OUT1}
@@ -69,12 +69,12 @@ C {lab_pin.sym} -140 -160 0 1 {name=l45 lab=VDD}
 C {vsource.sym} -40 -140 0 0 {name=VOUT1 value=0 savecurrent=false}
 C {lab_pin.sym} -40 -170 0 0 {name=l46 lab=OUT1}
 C {lab_pin.sym} -40 -110 0 0 {name=l47 lab=VCM}
-C {nfet.sym} -280 -20 0 0 {name=MN1 role=ncasc table=ota}
+C {nfet.sym} -280 -20 0 0 {name=MN1 role=ncasc table=ota apart=true}
 C {lab_pin.sym} -260 -50 0 1 {name=l48 lab=OUT1}
 C {lab_pin.sym} -300 -20 0 0 {name=l49 lab=VCN}
 C {lab_pin.sym} -260 10 0 1 {name=l50 lab=N1}
 C {lab_pin.sym} -260 -20 0 1 {name=l51 lab=GND}
-C {nfet.sym} -160 -20 0 0 {name=MK1 role=nsink table=ota}
+C {nfet.sym} -160 -20 0 0 {name=MK1 role=nsink table=ota apart=true}
 C {lab_pin.sym} -140 -50 0 1 {name=l52 lab=N1}
 C {lab_pin.sym} -180 -20 0 0 {name=l53 lab=CMREF}
 C {lab_pin.sym} -140 10 0 1 {name=l54 lab=SK1}
@@ -83,23 +83,23 @@ C {vsource.sym} -40 0 0 0 {name=VMK1 value=0 savecurrent=false}
 C {lab_pin.sym} -40 -30 0 0 {name=l56 lab=SK1}
 C {lab_pin.sym} -40 30 0 0 {name=l57 lab=GND}
 T {OTA 2: tail and input pair, drains at the folding node of OTA 1} 100 -220 0 0 0.3 0.3 {}
-C {nfet.sym} 120 -60 0 0 {name=MT2 role=tail table=ota}
+C {nfet.sym} 120 -60 0 0 {name=MT2 role=tail table=ota apart=true}
 C {lab_pin.sym} 140 -90 0 1 {name=l58 lab=TAIL2}
 C {lab_pin.sym} 100 -60 0 0 {name=l59 lab=VBN}
 C {lab_pin.sym} 140 -30 0 1 {name=l60 lab=GND}
 C {lab_pin.sym} 140 -60 0 1 {name=l61 lab=GND}
-C {nfet.sym} 240 -160 0 0 {name=MI3 role=input table=ota}
+C {nfet.sym} 240 -160 0 0 {name=MI3 role=input table=ota apart=true}
 C {lab_pin.sym} 260 -190 0 1 {name=l62 lab=F2}
 C {lab_pin.sym} 220 -160 0 0 {name=l63 lab=VCM}
 C {lab_pin.sym} 260 -130 0 1 {name=l64 lab=TAIL2}
 C {lab_pin.sym} 260 -160 0 1 {name=l65 lab=GND}
-C {nfet.sym} 360 -160 0 0 {name=MI4 role=input table=ota}
+C {nfet.sym} 360 -160 0 0 {name=MI4 role=input table=ota apart=true}
 C {lab_pin.sym} 380 -190 0 1 {name=l66 lab=F2}
 C {lab_pin.sym} 340 -160 0 0 {name=l67 lab=VCM}
 C {lab_pin.sym} 380 -130 0 1 {name=l68 lab=TAIL2}
 C {lab_pin.sym} 380 -160 0 1 {name=l69 lab=GND}
 T {Preamp in p2: each input device closed gate to drain, diode and cross-coupled loads} -900 120 0 0 0.3 0.3 {}
-C {nfet.sym} -880 300 0 0 {name=MQT role=tail table=quantizer}
+C {nfet.sym} -880 300 0 0 {name=MQT role=tail table=quantizer apart=true}
 C {lab_pin.sym} -860 270 0 1 {name=l70 lab=TAILQ}
 C {lab_pin.sym} -900 300 0 0 {name=l71 lab=VBNQ}
 C {lab_pin.sym} -860 330 0 1 {name=l72 lab=SQ}
@@ -107,78 +107,78 @@ C {lab_pin.sym} -860 300 0 1 {name=l73 lab=GND}
 C {vsource.sym} -860 400 0 0 {name=VMQ value=0 savecurrent=false}
 C {lab_pin.sym} -860 370 0 0 {name=l74 lab=SQ}
 C {lab_pin.sym} -860 430 0 0 {name=l75 lab=GND}
-C {nfet.sym} -740 220 0 0 {name=MQI1 role=input table=quantizer}
+C {nfet.sym} -740 220 0 0 {name=MQI1 role=input table=quantizer apart=true}
 C {lab_pin.sym} -720 190 0 1 {name=l76 lab=G1}
 C {lab_pin.sym} -760 220 0 0 {name=l77 lab=G1}
 C {lab_pin.sym} -720 250 0 1 {name=l78 lab=TAILQ}
 C {lab_pin.sym} -720 220 0 1 {name=l79 lab=GND}
-C {nfet.sym} -620 220 0 0 {name=MQI2 role=input table=quantizer}
+C {nfet.sym} -620 220 0 0 {name=MQI2 role=input table=quantizer apart=true}
 C {lab_pin.sym} -600 190 0 1 {name=l80 lab=G2}
 C {lab_pin.sym} -640 220 0 0 {name=l81 lab=G2}
 C {lab_pin.sym} -600 250 0 1 {name=l82 lab=TAILQ}
 C {lab_pin.sym} -600 220 0 1 {name=l83 lab=GND}
-C {pfet.sym} -500 220 0 0 {name=MQD1 role=diode table=quantizer}
+C {pfet.sym} -500 220 0 0 {name=MQD1 role=diode table=quantizer apart=true}
 C {lab_pin.sym} -480 190 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} -520 220 0 0 {name=l85 lab=G1}
 C {lab_pin.sym} -480 250 0 1 {name=l86 lab=G1}
 C {lab_pin.sym} -480 220 0 1 {name=l87 lab=VDD}
-C {pfet.sym} -380 220 0 0 {name=MQD2 role=diode table=quantizer}
+C {pfet.sym} -380 220 0 0 {name=MQD2 role=diode table=quantizer apart=true}
 C {lab_pin.sym} -360 190 0 1 {name=l88 lab=VDD}
 C {lab_pin.sym} -400 220 0 0 {name=l89 lab=G2}
 C {lab_pin.sym} -360 250 0 1 {name=l90 lab=G2}
 C {lab_pin.sym} -360 220 0 1 {name=l91 lab=VDD}
-C {pfet.sym} -260 220 0 0 {name=MQC1 role=cross table=quantizer}
+C {pfet.sym} -260 220 0 0 {name=MQC1 role=cross table=quantizer apart=true}
 C {lab_pin.sym} -240 190 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} -280 220 0 0 {name=l93 lab=G2}
 C {lab_pin.sym} -240 250 0 1 {name=l94 lab=G1}
 C {lab_pin.sym} -240 220 0 1 {name=l95 lab=VDD}
-C {pfet.sym} -140 220 0 0 {name=MQC2 role=cross table=quantizer}
+C {pfet.sym} -140 220 0 0 {name=MQC2 role=cross table=quantizer apart=true}
 C {lab_pin.sym} -120 190 0 1 {name=l96 lab=VDD}
 C {lab_pin.sym} -160 220 0 0 {name=l97 lab=G1}
 C {lab_pin.sym} -120 250 0 1 {name=l98 lab=G2}
 C {lab_pin.sym} -120 220 0 1 {name=l99 lab=VDD}
 T {Gates of the other three sources and cascodes of each kind in the two OTAs} 100 120 0 0 0.3 0.3 {}
-C {pfet.sym} 120 220 0 0 {name=MLS1 role=psource table=ota}
+C {pfet.sym} 120 220 0 0 {name=MLS1 role=psource table=ota apart=true}
 C {lab_pin.sym} 140 190 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 100 220 0 0 {name=l101 lab=VBP}
 C {lab_pin.sym} 140 250 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 140 220 0 1 {name=l103 lab=VDD}
-C {pfet.sym} 240 220 0 0 {name=MLS2 role=psource table=ota}
+C {pfet.sym} 240 220 0 0 {name=MLS2 role=psource table=ota apart=true}
 C {lab_pin.sym} 260 190 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} 220 220 0 0 {name=l105 lab=VBP}
 C {lab_pin.sym} 260 250 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 260 220 0 1 {name=l107 lab=VDD}
-C {pfet.sym} 360 220 0 0 {name=MLS3 role=psource table=ota}
+C {pfet.sym} 360 220 0 0 {name=MLS3 role=psource table=ota apart=true}
 C {lab_pin.sym} 380 190 0 1 {name=l108 lab=VDD}
 C {lab_pin.sym} 340 220 0 0 {name=l109 lab=VBP}
 C {lab_pin.sym} 380 250 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 380 220 0 1 {name=l111 lab=VDD}
-C {pfet.sym} 480 220 0 0 {name=MLC1 role=pcasc table=ota}
+C {pfet.sym} 480 220 0 0 {name=MLC1 role=pcasc table=ota apart=true}
 C {lab_pin.sym} 500 190 0 1 {name=l112 lab=VDD}
 C {lab_pin.sym} 460 220 0 0 {name=l113 lab=VCP}
 C {lab_pin.sym} 500 250 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 500 220 0 1 {name=l115 lab=VDD}
-C {pfet.sym} 600 220 0 0 {name=MLC2 role=pcasc table=ota}
+C {pfet.sym} 600 220 0 0 {name=MLC2 role=pcasc table=ota apart=true}
 C {lab_pin.sym} 620 190 0 1 {name=l116 lab=VDD}
 C {lab_pin.sym} 580 220 0 0 {name=l117 lab=VCP}
 C {lab_pin.sym} 620 250 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 620 220 0 1 {name=l119 lab=VDD}
-C {pfet.sym} 720 220 0 0 {name=MLC3 role=pcasc table=ota}
+C {pfet.sym} 720 220 0 0 {name=MLC3 role=pcasc table=ota apart=true}
 C {lab_pin.sym} 740 190 0 1 {name=l120 lab=VDD}
 C {lab_pin.sym} 700 220 0 0 {name=l121 lab=VCP}
 C {lab_pin.sym} 740 250 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 740 220 0 1 {name=l123 lab=VDD}
-C {nfet.sym} 120 360 0 0 {name=MLN1 role=ncasc table=ota}
+C {nfet.sym} 120 360 0 0 {name=MLN1 role=ncasc table=ota apart=true}
 C {lab_pin.sym} 140 330 0 1 {name=l124 lab=GND}
 C {lab_pin.sym} 100 360 0 0 {name=l125 lab=VCN}
 C {lab_pin.sym} 140 390 0 1 {name=l126 lab=GND}
 C {lab_pin.sym} 140 360 0 1 {name=l127 lab=GND}
-C {nfet.sym} 240 360 0 0 {name=MLN2 role=ncasc table=ota}
+C {nfet.sym} 240 360 0 0 {name=MLN2 role=ncasc table=ota apart=true}
 C {lab_pin.sym} 260 330 0 1 {name=l128 lab=GND}
 C {lab_pin.sym} 220 360 0 0 {name=l129 lab=VCN}
 C {lab_pin.sym} 260 390 0 1 {name=l130 lab=GND}
 C {lab_pin.sym} 260 360 0 1 {name=l131 lab=GND}
-C {nfet.sym} 360 360 0 0 {name=MLN3 role=ncasc table=ota}
+C {nfet.sym} 360 360 0 0 {name=MLN3 role=ncasc table=ota apart=true}
 C {lab_pin.sym} 380 330 0 1 {name=l132 lab=GND}
 C {lab_pin.sym} 340 360 0 0 {name=l133 lab=VCN}
 C {lab_pin.sym} 380 390 0 1 {name=l134 lab=GND}
