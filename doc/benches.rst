@@ -1350,11 +1350,13 @@ Bias bench
 The ``bias`` bench (``xschem/bias_tb.sch``) measures the bias cell against
 the devices that its outputs drive. The extracted ``bias`` cell (``xdut``)
 takes IBIAS from an ideal 0.5 uA source and AVDD from ``{vdd}``. Each output
-drives replicas of the devices it biases in the modulator, drawn with
-``nfet.sym`` and ``pfet.sym`` and sized from the ``ota`` and ``quantizer``
-dictionaries, at the drain voltages they see there. The replicas are
-testbench devices, so their names and operating points are the same on the
-schematic and on the extracted cell.
+drives replicas of the devices it biases in the modulator, sized from the
+``ota`` and ``quantizer`` dictionaries and placed at the drain voltages
+they see there. The replicas are testbench devices, so their names and
+operating points are the same on the schematic and on the extracted cell.
+They are drawn with ``apart=true``, one device a finger, because that is
+how the extracted OTA and quantizer hold them (see Schematics, Testbench
+devices and table values).
 
 .. list-table:: Replicas
    :header-rows: 1
@@ -1435,8 +1437,8 @@ The deck prints, each as ``name = number``:
        outputs sit above VCM
    * - ``mirror_error_pct``
      - %
-     - the worst of the four currents against its expected ratio to the
-       IBIAS current, as ``100 * abs(measured / expected - 1)``
+     - the worst of the four currents against the current that the finger
+       counts give, as ``100 * abs(measured / expected - 1)``
    * - ``startup_us``
      - us
      - time from the start of the supply ramp until every output stays
@@ -1449,16 +1451,22 @@ from the output common mode to CMC, as in the ``ota_step`` bench, the
 outputs move as far. The figure is therefore the current in VOUT1 over the
 gm of MK1.
 
-The expected mirror ratios are, for now, the currents of the sizing table
-over 0.5 uA: 1.6 for the tail, 2.0 for the source, 1.2 for the sink
-(isource - itail/2) and 1.0 for the preamp tail.
+The expected currents come from the ``bias`` dictionary, as the bias cell
+document's Circuit section derives them. One tail finger at VBN carries
+``ibias`` times the ``ref`` stack over the ``ref`` fingers, a stack of n at
+VBN or VCP carries 1/n of its unit, and each replica has the finger count
+of its role. For 0.5 uA of IBIAS this gives 0.8 uA in the tail, 1.0 uA in
+the source, 0.533 uA in the sink and 0.5 uA in the preamp tail. The
+measured ratio is taken against the IBIAS current in VIB.
 
 The start-up runs a transient of 200 us with steps of at most 100 ns from
 every node at zero (``uic``). AVDD and IBIAS rise together from zero over
 1 us, and the replicas' supply rises with AVDD. For each output the deck
 finds the last time point outside 2 mV of its operating point and
 interpolates to the band between it and the next point. The start-up
-figure is the latest of the six.
+figure is the latest of the six. The transient runs to twice the row's
+limit, so that a slow start prints a figure that fails the row, and only
+a bias that is still off at 200 us stops the run.
 
 The run stops with exit status 1 before it prints any figure when:
 
@@ -1472,9 +1480,43 @@ The run stops with exit status 1 before it prints any figure when:
 - an output is still outside its band at the end of the transient, so the
   bias never starts
 
-While designing, one corner is run with::
+One run takes 2.5 s to 3.5 s of one core per corner on the extracted cell,
+model loading included (ngspice on signoff's decks of commit 68fd8dd). While
+designing, one corner is run with::
 
     signoff sim signoff/sdm_sky130.toml bias --corner tt
+
+Rows
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where the limit comes from
+   * - ``bias_current``
+     - ``supply_ua``
+     - at most 1.0 uA
+     - the budget line for the bias branches with IBIAS (aralayout
+       architecture, Budgets)
+   * - ``bias_startup``
+     - ``startup_us``
+     - at most 100 us
+     - see below
+   * - ``folding_ratio``
+     - ``folding_ratio``
+     - at least 1.2
+     - the folding sources against the tail (aralayout architecture, OTA)
+
+The modulator benches let the loop settle for 64 clock periods (250 us)
+before they take data (aralayout architecture, Budgets). We ask the bias to
+be up within 100 us of the supply, so that most of that settling already
+runs on the final bias.
+
+``sat_margin_mv`` has no row, because the preamp tail misses 50 mV at
+slow_hot (see the results below).
 
 Tests
 ~~~~~
@@ -1490,7 +1532,8 @@ and the ramp. The test comments work each case out by hand. The runs give:
 - the nominal stand-in prints every figure within 0.01 % (currents,
   voltages and ratio), 0.01 mV (margins), 0.001 mV (common-mode error),
   0.001 % (mirror error) and 0.5 % (start-up, 6.8886 us by hand) of its
-  hand value
+  hand value. Its sink carries 0.6 uA, 12.5 % above the 0.533 uA that the
+  finger counts give, and that is its mirror error
 - supply currents of 0.99 uA and 1.01 uA, sink margins of 51 mV and
   49 mV, folding ratios of 1.21 and 1.19, and start-up times of 99 us and
   101 us each print their own value
@@ -1498,8 +1541,8 @@ and the ramp. The test comments work each case out by hand. The runs give:
   print 60 mV for the least margin
 - VCN = 0.6 V puts the sink in triode, and its margin prints -58.782 mV
 - CMREF 1 mV high and 1 mV low print -0.996 mV and +1.004 mV
-- a tail 3 % high with a source 1 % low, and a tail 1 % high with a
-  source 3 % low, both print 3 %
+- a tail 20 % high with a source 15 % low, and a tail 15 % high with a
+  source 20 % low, both print 20 %
 - VBN or CMREF on the longest time constant, in either order, sets the
   start-up time
 - a stand-in whose bistable enable starts it in the operating point but
@@ -1507,3 +1550,137 @@ and the ramp. The test comments work each case out by hand. The runs give:
 - a stand-in that leaves VCN undriven stops the run at the supply check,
   and one without the VCP port, one with a garbled value, a missing bias
   cell and a missing file each stop the run
+- ``make`` fails and leaves no deck when the ``bias`` dictionary has no
+  ``cmref_feed`` stack
+
+Results on SKY130
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/sdm_sky130.toml bias`` on commit 4f98699 gave these
+figures on the extracted bias cell
+(``build/signoff/sdm_sky130.sim.bias/spec/bias/<corner>/run.log``). The
+three rows are met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``supply_ua``
+     - 0.87167
+     - 0.87098
+     - 0.87287
+   * - ``itail_ua``
+     - 0.78328
+     - 0.77489
+     - 0.78455
+   * - ``isource_ua``
+     - 0.96014
+     - 0.93784
+     - 0.99041
+   * - ``isink_ua``
+     - 0.54191
+     - 0.54888
+     - 0.52642
+   * - ``ipre_ua``
+     - 0.53025
+     - 0.49222
+     - 0.52752
+   * - ``folding_ratio``
+     - 1.2258
+     - 1.2103
+     - 1.2624
+   * - ``vbn_v``
+     - 0.59162
+     - 0.56915
+     - 0.62336
+   * - ``vbp_v``
+     - 0.65891
+     - 0.5557
+     - 0.75079
+   * - ``vcn_v``
+     - 0.76772
+     - 0.79311
+     - 0.75223
+   * - ``vcp_v``
+     - 0.64663
+     - 0.50196
+     - 0.77838
+   * - ``vbnq_v``
+     - 0.6341
+     - 0.62181
+     - 0.65486
+   * - ``cmref_v``
+     - 0.59921
+     - 0.5821
+     - 0.62511
+   * - ``margin_tail_mv``
+     - 273.56
+     - 219.94
+     - 322.04
+   * - ``margin_source_mv``
+     - 113.64
+     - 157.86
+     - 60.132
+   * - ``margin_pcasc_mv``
+     - 619.42
+     - 464.62
+     - 787.57
+   * - ``margin_ncasc_mv``
+     - 656.38
+     - 510.3
+     - 804.46
+   * - ``margin_sink_mv``
+     - 110.55
+     - 140.32
+     - 82.751
+   * - ``margin_pretail_mv``
+     - 56.504
+     - -11.144
+     - 116.77
+   * - ``sat_margin_mv``
+     - 56.504
+     - -11.144
+     - 60.132
+   * - ``cm_error_mv``
+     - 2.7331
+     - 0.17542
+     - 6.3919
+   * - ``mirror_error_pct``
+     - 6.0494
+     - 6.2161
+     - 5.5043
+   * - ``startup_us``
+     - 35.721
+     - 35.72
+     - 35.974
+
+The five OTA replicas keep at least 60.1 mV (the source at fast_cold). The
+preamp tail does not. In p2 the preamp's loads put its gates, and with
+them the tail's drain, so low at slow_hot that the tail sits 11 mV inside
+triode. Its drain voltage is set by the quantizer's own devices, not by the
+bias, so a saturation row of 50 mV cannot be met by the bias cell alone.
+Which way to go is open.
+
+The preamp replica was checked once against the quantizer itself. A
+scratch deck, not kept, held the quantizer and the bias cell as
+``signoff extract`` wrote them on commit 68fd8dd, the quantizer in p2 with
+its inputs at VCM and VBNQ from the bias cell. Its tail
+sat at 0.157 V, 0.108 V and 0.196 V with saturation voltages of 0.101 V,
+0.119 V and 0.079 V, margins of 56.5 mV, -11.1 mV and 116.8 mV, and carried
+0.530 uA, 0.492 uA and 0.528 uA at tt, slow_hot and fast_cold. These are
+the bench's figures to 0.04 mV and 0.001 uA. The OTA replicas agree in the
+same way with the bias cell document's deck of two extracted OTAs on
+commit ce9918c (Margins and currents with two OTAs): tail and source
+currents to 0.001 uA, and the source margins to 1 mV. Its CMC offset of +2.7 mV, +0.2 mV and +6.1 mV
+compares with the bench's common-mode error of 2.73 mV, 0.18 mV and
+6.39 mV, which takes the sink's gm at CMREF rather than closing the loop.
+
+VBP is the last output at every corner. It follows AVDD up during the ramp,
+and the 0.1 uA of the VBP branch then pulls it down through the gates of
+four sources, so the start-up hardly depends on the corner. The worst
+mirror is the preamp tail at tt and fast_cold (6.0 % and 5.5 % high) and
+the source at slow_hot (6.2 % low), where its drain sits lower than its
+diode's.
