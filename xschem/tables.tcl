@@ -154,8 +154,18 @@ proc ara::fet {type name} {
         set dummy false
     }
     set count [xschem getprop instance $name count]
+    set apart [xschem getprop instance $name apart]
+    if {$apart eq ""} {
+        set apart false
+    }
     if {[catch {
-        set line [ara::FetSize $type $table $name $dummy $role]
+        if {$apart ni {true false}} {
+            error "device $name: apart = '$apart' must be true or false"
+        }
+        if {$apart && ($dummy || $count ne "")} {
+            error "device $name: apart cannot go with dummy or count"
+        }
+        set line [ara::FetSize $type $table $name $dummy $role $apart]
         if {$count ne ""} {
             append line " m=[ara::Count $name $count]"
         }
@@ -179,10 +189,11 @@ proc ara::Count {name count} {
 
 # TABLE VALUES IN TESTBENCHES
 # A number from a sizing dictionary, such as a bias current, written into
-# a testbench by a tcleval() attribute.
-proc ara::sizevalue {table key} {
+# a testbench by a tcleval() attribute. More keys reach into an entry, as
+# in "ota tail fingers".
+proc ara::sizevalue {table args} {
     set schematic [file rootname [file tail [xschem get current_name]]]
-    if {[catch {ara::SizeValue $table $key} value]} {
+    if {[catch {ara::SizeValue $table {*}$args} value]} {
         return [ara::Stop "$schematic.sch: $value"]
     }
     return $value
@@ -198,16 +209,17 @@ proc ara::time_grid {step count} {
     return [join $points " "]
 }
 
-proc ara::SizeValue {table key} {
+proc ara::SizeValue {table args} {
     variable tables_error
     if {$tables_error ne ""} {
         error $tables_error
     }
     set entries [ara::Table $table]
-    if {![dict exists $entries $key]} {
+    set key [join $args]
+    if {[llength $args] == 0 || [catch {dict exists $entries {*}$args} found] || !$found} {
         error "the $table sizing table has no $key"
     }
-    set value [dict get $entries $key]
+    set value [dict get $entries {*}$args]
     if {![string is double -strict $value]} {
         error "$table $key = $value is not a number"
     }
@@ -241,7 +253,7 @@ proc ara::Table {table} {
     return $entries
 }
 
-proc ara::FetSize {type cell name dummy role} {
+proc ara::FetSize {type cell name dummy role {apart false}} {
     ara::CheckRole $name $role
     if {$dummy ni {true false}} {
         error "device $name: dummy = '$dummy' must be true or false"
@@ -271,7 +283,20 @@ proc ara::FetSize {type cell name dummy role} {
         }
         set fingers 1
     }
+
+    # Apart, the fingers are devices of one finger each in parallel, as
+    # extraction finds them. The kit's corner shift of the threshold
+    # follows an instance's total width, so one instance of several
+    # fingers carries a different current at the extreme corners.
+    set copies $fingers
+    if {$apart} {
+        set fingers 1
+    }
     set w [ara::number [expr {[dict get $params w] * $fingers}]]
-    format "%s w=%s l=%s %s=%d" [ara::kitvalue device $type,model] $w \
-        [ara::number [dict get $params l]] [ara::kitvalue device fingers] $fingers
+    set line [format "%s w=%s l=%s %s=%d" [ara::kitvalue device $type,model] $w \
+        [ara::number [dict get $params l]] [ara::kitvalue device fingers] $fingers]
+    if {$apart} {
+        append line " m=$copies"
+    }
+    return $line
 }
