@@ -15,7 +15,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT_MAGICRC)
 
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl kits/$(KIT)/*.tcl)
 
-.PHONY: all prims ota quantizer clockgen bias benches schematics test unit check-layout signoff clean study-gain-fault
+.PHONY: all prims ota quantizer clockgen bias benches schematics test unit check-layout signoff clean study-gain-fault \
+	study-bias
 
 all: prims ota quantizer clockgen bias benches schematics
 
@@ -156,6 +157,23 @@ study-gain-fault:
 			done; \
 			echo "== $$attempt, fault $$fault"; grep -E '^(ota |gain = |error)' $$copy.log; \
 		done; \
+	done; exit $$status
+
+# The benches on the bias cell: copies of the built decks with the bias cell
+# in place of their stand-in bias, simulated by signoff on the extracted
+# cells at every corner, quant without its Monte Carlo. Not part of CI.
+#   make study-bias BIAS_BENCHES="ota ota_step"
+BIAS_STUDY := build/study/bias
+BIAS_BENCHES ?= ota ota_step quant
+study-bias: all
+	@rm -rf $(BIAS_STUDY) && mkdir -p $(BIAS_STUDY)
+	@status=0; for bench in $(BIAS_BENCHES); do \
+		tclsh studies/bias/decks.tcl $${bench}_tb $(BUILD)/benches/$${bench}_tb.spice \
+			$(BIAS_STUDY)/$${bench}_tb.spice || exit 1; \
+		signoff sim signoff/sdm_$(KIT).toml $$bench -j 2 --samples 0 \
+			-D $${bench}_deck=$(BIAS_STUDY)/$${bench}_tb.spice --out $(BIAS_STUDY)/$$bench \
+			> $(BIAS_STUDY)/$$bench.log 2>&1 || status=1; \
+		grep -E "^($$bench |row |Not a sign-off|error)" $(BIAS_STUDY)/$$bench.log; \
 	done; exit $$status
 
 clean:
