@@ -265,7 +265,9 @@ We also ran copies of the ``ota`` and ``ota_step`` bench decks that
 commit ce9918c, with the stand-in bias replaced by the extracted bias cell.
 The benches' own figures, with their stand-in bias, are those of the
 Integrator OTA document, and ``signoff sim`` gave them again on this
-commit, unchanged, at all three corners.
+commit, unchanged, at all three corners. ``make study-bias`` now writes
+such copies from the built decks and runs them, and its figures are in
+the Integrator OTA document (Run on the bias cell).
 
 .. list-table:: Extracted OTA biased by the extracted bias cell
    :header-rows: 1

@@ -179,6 +179,104 @@ fails there. Its slope falls as the folding node collapses, and measured
 from the value before the step instead of the turning point it reads
 0.50 V/us.
 
+Run on the bias cell
+--------------------
+
+Both benches bias the OTA from a stand-in network of diodes, ideal
+current sources and margin sources (Benches, OTA bench). To run the OTA
+on the bias cell instead, ``make study-bias`` has
+``studies/bias/decks.tcl`` write copies of the built ``ota`` and
+``ota_step`` decks to ``build/study/bias``, with the stand-in network
+replaced by an instance of ``bias`` and 0.5 uA into IBIAS. It then
+simulates the copies with ``signoff sim`` on the extracted OTA and bias
+cell at the three corners, through the ``ota_deck`` and ``ota_step_deck``
+entries of the configuration's ``[vars]``. The stand-in network's own
+supply VBIAS feeds the cell, and ``supply_ua`` is still the OTA's current
+alone. In the ``ota_step`` copy CMREF comes from the cell and not from the
+stand-in's diode, and the linear common-mode source works around the
+cell's CMREF.
+
+The script names each stand-in by its element and nodes. It stops with a
+message when a stand-in is missing or there twice, when the deck has no
+single instance of the OTA or no VBIAS, and when any other element is
+still on a net of the cell or of the stand-ins. A change to a bench
+therefore cannot leave part of the stand-in in the copy.
+``tests/bias_study.test`` checks each refusal on hand-written decks, and
+checks that each built deck's copy holds exactly one ``bias`` instance,
+no stand-in and its DUT line unchanged.
+
+The figures below are from ``make study-bias BIAS_BENCHES="ota ota_step"``
+on commit 5b65bd1 (``build/study/bias/<bench>.log`` and each run's
+``run.log`` under ``build/study/bias/<bench>/spec``). The stand-in figures
+are from ``signoff sim signoff/sdm_sky130.toml ota ota_step`` on the same
+commit and equal those of the table above. The two benches took 171 s on
+two cores, 4.2 core-minutes.
+
+.. list-table:: Extracted OTA on the extracted bias cell (stand-in in brackets)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - DC gain (dB)
+     - 75.58 (76.51)
+     - 76.53 (73.31)
+     - 71.11 (79.59)
+   * - swing, each edge (V)
+     - +-1.201 (+-1.169)
+     - +-0.907 (+-0.954)
+     - +-1.482 (+-1.382)
+   * - unity-gain frequency (MHz)
+     - 2.39 (2.37)
+     - 2.00 (1.96)
+     - 2.93 (3.02)
+   * - phase margin (degrees)
+     - 77.8 (78.3)
+     - 79.1 (79.2)
+     - 75.2 (77.5)
+   * - supply current (uA)
+     - 1.920 (1.925)
+     - 1.876 (1.932)
+     - 1.981 (1.912)
+   * - slew rate as integrator 1 (V/us)
+     - 1.174 (1.163)
+     - 1.151 (1.125)
+     - 1.176 (1.204)
+   * - settling to 0.1 % as integrator 1 (us)
+     - 1.308 (1.323)
+     - 1.503 (1.534)
+     - 1.155 (1.143)
+
+The gain, slew and settling rows are met at every corner on the bias
+cell. The swing at slow_hot stays above the
++-0.88 V that the first integrator needs, and the unity-gain frequency
+there now reaches the plan's 2 MHz. These are the figures of the scratch
+decks in the Bias cell document (The OTA with the bias cell) to the digits
+given there, except the settling at fast_cold, which those decks put at
+1.156 us. We did not trace that 0.4 ns.
+
+The gain and the swing move because the cell's cascode gates do not leave
+exactly ``vmargin_n`` and ``vmargin_p`` across the sinks and sources. With
+the cell the sinks keep 0.245 V and the sources 0.285 V at slow_hot, and
+0.147 V and 0.161 V at fast_cold (Bias cell, Margins and currents with two
+OTAs). The stand-in decks run at those margins, with
+``signoff sim signoff/sdm_sky130.toml ota --corner slow_hot --at
+vmargin_p=0.285 --at vmargin_n=0.245`` and the same at fast_cold with
+0.161 V and 0.147 V on the same commit, give:
+
+- at slow_hot 76.04 dB and +-0.905 V, which is 2.7 dB of the 3.2 dB
+  gained and a swing within 2 mV of the cell's
+- at fast_cold 72.56 dB and +-1.492 V, which is 7.0 dB of the 8.5 dB lost
+  and a swing within 10 mV of the cell's
+
+The rest of the gain follows the current in each source, which sets the
+output resistance of the PMOS branch. At the same margins the cell's
+sources carry 3 % less than the stand-in's at slow_hot (0.938 uA against
+0.969 uA, half of ``supply_ua``) and 4 % more at fast_cold (0.990 uA
+against 0.943 uA), and the gain is 0.5 dB higher and 1.5 dB lower. The
+slew rate and the settling move by at most 2.3 %.
+
 The gain fault
 --------------
 
