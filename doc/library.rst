@@ -252,6 +252,25 @@ the nets to label as ports. Rows alternate in orientation as in the pair,
 with dummies at the ends and a guard ring of the type's kind. The mirror
 is a case of it, and the OTA builds its blocks from it.
 
+The inner nodes of a series stack need no track when the fingers on both
+sides share their diffusion. The parameter ``local`` lists such nets. A
+local net's column keeps its contact strip and li, but has no first metal,
+no stub and no track, so the diffusion is its only connection. The
+procedure refuses, with a message that names the net, a local net that is
+not exactly one column of one row with a finger on each side (an end
+dummy or a ``-`` dummy does not count), that is a gate, a port or the
+bulk, or that the devices of another row use. A stack of three fingers
+from OUT to VSS is written::
+
+    matched {type n w 1 l 1 rows {{A B C}} ports {OUT G} local {X1 X2}
+             devices {A {d OUT g G s X1} B {d X1 g G s X2} C {d X2 g G s VSS}}}
+
+``tests/primitives.test`` compares its netlist with
+``tests/cases/stack_local.spice`` and checks each refusal,
+``tests/rings.test`` requires a 0.42 um wide version to be clean in
+``drc(full)`` inside either ring, and ``tests/drawn.test`` requires Magic
+to extract it as three transistors in series.
+
 Current mirror
 --------------
 

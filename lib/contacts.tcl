@@ -1,10 +1,11 @@
 namespace eval ara {}
 
 # Diffusion contact over one source/drain column, capped with li, mcon and
-# first metal. Returns the first-metal rectangle. Magic draws a contact as
-# the region its cuts fill and makes the cut array itself, so the procedures
-# here paint that region with the enclosures the kit table asks for.
-proc ara::diff_contact {fragVar type x1 x2 y1 y2} {
+# first metal, or with li alone when metal is 0. Returns the first-metal
+# rectangle. Magic draws a contact as the region its cuts fill and makes
+# the cut array itself, so the procedures here paint that region with the
+# enclosures the kit table asks for.
+proc ara::diff_contact {fragVar type x1 x2 y1 y2 {metal 1}} {
     upvar 1 $fragVar frag
     set size [ara::r cont,size]
     set end [ara::r cont,diff_enc_dir]
@@ -24,11 +25,14 @@ proc ara::diff_contact {fragVar type x1 x2 y1 y2} {
     set m1dir [ara::r m1,mcon_enc_dir]
     ara::add frag li $cx1 [expr {$cy1 - $li}] $cx2 [expr {$cy2 + $li}]
     ara::add frag $type,diffcont $cx1 $cy1 $cx2 $cy2
+    if {!$metal} {
+        return {}
+    }
     ara::add frag mcon $cx1 $cy1 $cx2 $cy2
-    set metal [list [expr {$cx1 - $m1}] [expr {$cy1 - $m1dir}] \
-                   [expr {$cx2 + $m1}] [expr {$cy2 + $m1dir}]]
-    ara::add frag m1 {*}$metal
-    return $metal
+    set box [list [expr {$cx1 - $m1}] [expr {$cy1 - $m1dir}] \
+                  [expr {$cx2 + $m1}] [expr {$cy2 + $m1dir}]]
+    ara::add frag m1 {*}$box
+    return $box
 }
 
 # Width of the poly contact for a gate of length l, with the parity of l so

@@ -62,16 +62,20 @@ proc ara::sd_width {l} {
 #   devices (name -> d, g and s nets, and l where a device has a length of
 #   its own), dummies per end (default 1, each as long as its neighbour),
 #   bulk net, rail net for the dummies' gates and outer diffusion
-#   (default bulk), tag added to dummy names.
+#   (default bulk), tag added to dummy names, local nets (see below), who
+#   names the row in messages.
 # A - in the pattern is a dummy between two fingers, as long as the finger
 # on its left, with its gate on the rail. It keeps the drains of unlike
 # nets apart in one diffusion, and one device DI<tag> stands for the
 # dummies between each pair of nets.
+# A local net is joined by the diffusion alone. It must be exactly one
+# column of the row with a finger on each side and no gate, and that column
+# keeps its contact and li but gets no first metal and no stub.
 # The diffusion runs from y 0 to w with its first column at x 0. Each column
 # leaves a first-metal stub downwards and each gate one upwards.
 proc ara::finger_row {params} {
-    set who "finger row"
-    ara::check_known $who $params {type w l pattern devices dummies bulk rail tag}
+    set who [ara::optional $params who "finger row"]
+    ara::check_known $who $params {who type w l pattern devices dummies bulk rail tag local}
     set type [ara::need_type $who $params]
     set w [ara::need_length $who $params w [ara::kitvalue device $type,wmin]]
     set l [ara::need_length $who $params l [ara::kitvalue device $type,lmin]]
@@ -81,6 +85,7 @@ proc ara::finger_row {params} {
     set bulk [ara::need_net $who $params bulk]
     set rail [ara::need_net $who $params rail $bulk]
     set tag [ara::optional $params tag ""]
+    set local [ara::optional $params local {}]
     if {[llength $pattern] == 0} {
         error "$who: parameter pattern is empty, a row needs at least one finger"
     }
@@ -121,6 +126,7 @@ proc ara::finger_row {params} {
                       [lrepeat [dict get $ends R] $rail]]
     set lengths [concat [lrepeat [dict get $ends L] [lindex $lengths 0]] $lengths \
                         [lrepeat [dict get $ends R] [lindex $lengths end]]]
+    ara::check_local $who $pattern $devices $columns $gates [dict get $ends L] $local
     set model [ara::kitvalue device $type,model]
     set wum [ara::um $w]
     set frag [ara::frag]
@@ -191,8 +197,32 @@ proc ara::finger_row {params} {
     # source and drain contacts
     for {set i 0} {$i <= $count} {incr i} {
         set x1 [lindex $starts $i]
-        set metal [ara::diff_contact frag $type $x1 [expr {$x1 + [lindex $widths $i]}] 0 $w]
-        ara::add_stub frag [lindex $columns $i] m1 {*}$metal down
+        set net [lindex $columns $i]
+        set joined [expr {$net ni $local}]
+        set metal [ara::diff_contact frag $type $x1 [expr {$x1 + [lindex $widths $i]}] 0 $w $joined]
+        if {$joined} {
+            ara::add_stub frag $net m1 {*}$metal down
+        }
     }
     return $frag
+}
+
+# Each local net must be one column of the row, between two fingers that
+# are not dummies, and no gate.
+proc ara::check_local {who pattern devices columns gates ends local} {
+    foreach net $local {
+        set found [lsearch -all -exact $columns $net]
+        set shared 0
+        if {[llength $found] == 1} {
+            set i [lindex $found 0]
+            set left [expr {$i - 1 - $ends}]
+            set right [expr {$i - $ends}]
+            set shared [expr {$left >= 0 && $right < [llength $pattern]
+                              && [lindex $pattern $left] ne "-" && [lindex $pattern $right] ne "-"}]
+        }
+        if {!$shared || $net in $gates} {
+            error "$who: local net $net is not the shared diffusion of exactly two\
+                   neighbouring fingers in one row"
+        }
+    }
 }

@@ -150,10 +150,11 @@ proc ara::ringed {params} {
 # caller's. widths gives a row a finger width other than w, dummies the
 # dummy count at each end, for all rows or as a list with one per row, span
 # the least length of its tracks. ports lists the nets labelled, in netlist
-# order, before the bulk.
+# order, before the bulk. local lists nets that the shared diffusion of two
+# neighbouring fingers joins, with no track.
 proc ara::matched {params} {
     set who [ara::optional $params who "matched devices"]
-    ara::check_known $who $params {who type w l devices rows widths span dummies bulk ports}
+    ara::check_known $who $params {who type w l devices rows widths span dummies bulk ports local}
     set type [ara::need_type $who $params]
     ara::need_length $who $params w [ara::kitvalue device $type,wmin]
     ara::need_length $who $params l [ara::kitvalue device $type,lmin]
@@ -174,6 +175,9 @@ proc ara::matched {params} {
     if {[llength $widths] && [llength $widths] != [llength $rows]} {
         error "$who: parameter widths gives [llength $widths] widths for [llength $rows] rows"
     }
+    set local [ara::optional $params local {}]
+    set within [ara::local_rows $who $devices $rows $local [concat $ports [list $bulk]]]
+
     set groups {}
     set index 0
     foreach pattern $rows {
@@ -184,7 +188,8 @@ proc ara::matched {params} {
         lappend groups [ara::routed_row [dict create type $type w $w \
             l [dict get $params l] pattern $pattern devices $devices \
             dummies [lindex $dummies $index] bulk $bulk tag [incr index] \
-            span [ara::optional $params span 0]]]
+            span [ara::optional $params span 0] local [lindex $within $index-1] \
+            who "$who, row $index"]]
     }
     # every net in more than one row is joined, port or not
     set nets {}
@@ -200,6 +205,43 @@ proc ara::matched {params} {
     set frag [ara::join_columns $frag $nets]
     set frag [ara::label_tracks $frag $ports]
     ara::guard_ring $frag [list [ara::ring_kind $type]] [list $bulk]
+}
+
+# The local nets of each row. A local net must be in the devices of exactly
+# one row, and neither a port nor the bulk, which need a track.
+proc ara::local_rows {who devices rows local ports} {
+    set within [lrepeat [llength $rows] {}]
+    foreach net $local {
+        if {$net in $ports} {
+            error "$who: local net $net is a port or the bulk, which needs a track"
+        }
+        set found {}
+        set index 0
+        foreach pattern $rows {
+            incr index
+            foreach name $pattern {
+                if {![dict exists $devices $name]} {
+                    continue
+                }
+                set spec [dict get $devices $name]
+                if {$net in [list [dict get $spec d] [dict get $spec g] [dict get $spec s]]} {
+                    lappend found $index
+                    break
+                }
+            }
+        }
+        if {[llength $found] > 1} {
+            error "$who: local net $net appears in rows [join [lrange $found 0 end-1] {, }]\
+                   and [lindex $found end], but the diffusion joins it within one row only"
+        }
+        if {![llength $found]} {
+            error "$who: local net $net is not the shared diffusion of exactly two\
+                   neighbouring fingers in one row"
+        }
+        set k [expr {[lindex $found 0] - 1}]
+        lset within $k [concat [lindex $within $k] [list $net]]
+    }
+    return $within
 }
 
 # Ratioed current mirror. The reference R is diode connected; each output

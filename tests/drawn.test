@@ -92,6 +92,20 @@ test drawn-internal-net {a net that is no port but spans two rows is one node} -
     llength [lsort -unique $shared]
 } -result 3
 
+# Each local node is shared by exactly two transistors, and the dummies
+# join OUT and VSS.
+test drawn-local-stack {a stack with two local nets extracts as three transistors in series} -setup sky130 -body {
+    set frag [ara::matched {type n w 0.42 l 1 rows {{A B C}} ports {OUT G} local {X1 X2}
+        devices {A {d OUT g G s X1} B {d X1 g G s X2} C {d X2 g G s VSS}}}]
+    set uses {}
+    foreach channel [drawn_channels stack_test $frag] {
+        foreach node $channel {
+            dict incr uses $node
+        }
+    }
+    lsort [dict values $uses]
+} -result {2 2 2 4}
+
 # Junction area in um2 on each node, summed over the ad and as of every
 # transistor of a netlist from Magic's ext2spice.
 proc junction_areas {text} {

@@ -92,6 +92,51 @@ test row-dummies-in-a-row {two dummies side by side share a rail column} -setup 
     ara::share_diffusion row {M1 - - M2} [dict replace $halves - {d VSS g VSS s VSS}]
 } -result {TAIL DP VSS DN TAIL}
 
+# LOCAL NETS
+set stack {type n w 1 l 1 rows {{A B C}} ports {OUT G} local {X1 X2}
+    devices {A {d OUT g G s X1} B {d X1 g G s X2} C {d X2 g G s VSS}}}
+
+test local-stack-netlist {a stack of three fingers with two local nets is the series stack} -setup sky130 -body {
+    set frag [ara::matched $stack]
+    expr {[spice_lines [ara::netlist stack_local $frag]] eq [spice_lines [read_file [case_file stack_local.spice]]]}
+} -result 1
+
+proc mcon_count {frag} {
+    llength [lsearch -all -index 0 [dict get $frag shapes] mcon]
+}
+
+test local-stack-tracks {the two local nets lose their tracks and their contacts to first metal} -setup sky130 -body {
+    set frag [ara::matched $stack]
+    set tracked [ara::matched [dict remove $stack local]]
+    list [lsort -unique [lmap track [dict get $frag tracks] {lindex $track 0}]] \
+        [expr {[mcon_count $tracked] - [mcon_count $frag]}]
+} -result {{G OUT VSS} 2}
+
+test local-at-row-end {a local net beside an end dummy is refused} -setup sky130 -body {
+    message_of {ara::matched [dict replace $stack rows {{A B}} \
+        devices {A {d OUT g G s X1} B {d X1 g G s X2}}]}
+} -result {matched devices, row 1: local net X2 is not the shared diffusion of exactly two neighbouring fingers in one row}
+
+test local-beside-dummy {a local net beside a dummy inside the row is refused} -setup sky130 -body {
+    message_of {ara::matched [dict replace $stack rows {{A - B C}}]}
+} -result {matched devices, row 1: local net X1 is not the shared diffusion of exactly two neighbouring fingers in one row}
+
+test local-on-gate {a local net that is also a gate is refused} -setup sky130 -body {
+    message_of {ara::matched [dict replace $stack devices {A {d OUT g G s X1} B {d X1 g X1 s X2} C {d X2 g G s VSS}}]}
+} -result {matched devices, row 1: local net X1 is not the shared diffusion of exactly two neighbouring fingers in one row}
+
+test local-two-rows {a local net in two rows is refused} -setup sky130 -body {
+    message_of {ara::matched [dict replace $stack rows {{A B} {C}}]}
+} -result {matched devices: local net X2 appears in rows 1 and 2, but the diffusion joins it within one row only}
+
+test local-port {a port cannot be local} -setup sky130 -body {
+    message_of {ara::matched [dict replace $stack local {X1 OUT}]}
+} -result {matched devices: local net OUT is a port or the bulk, which needs a track}
+
+test local-unknown {a local net that no device uses is refused} -setup sky130 -body {
+    message_of {ara::matched [dict replace $stack local {X1 X2 X3}]}
+} -result {matched devices: local net X3 is not the shared diffusion of exactly two neighbouring fingers in one row}
+
 # DIFFERENTIAL PAIR
 test pair-row-ends {every row of a pair ends on TAIL, with the end dummies on TAIL and the rail} -setup sky130 -body {
     set frag [ara::diffpair {type n w 1 l 0.5 fingers 4 rows 2}]

@@ -56,6 +56,8 @@ set ring_prims {
     caparray {caparray {unit 2 map {AB}}}
     matched  {matched {type p w 1 l 1 rows {{A B} {B A}} ports {X Y}
                        devices {A {d X g G1 s T} B {d Y g G2 s T}}}}
+    stack    {matched {type n w 0.42 l 1 rows {{A B C}} ports {OUT G} local {X1 X2}
+                       devices {A {d OUT g G s X1} B {d X1 g G s X2} C {d X2 g G s VSS}}}}
 }
 set pmos_row {type p w 1 l 0.5 pattern {M1} dummies 0 bulk VDD devices {M1 {d D g G s S}}}
 
@@ -90,6 +92,7 @@ set nwell_refusals {
     gdouble  {n-diffusion, p-tap or an n-well}
     caparray {p-tap}
     matched  {an n-well}
+    stack    {n-diffusion or p-tap}
 }
 foreach {name spec} $ring_prims {
     test ring-nwell-$name "an nwell ring around $name is refused" -setup sky130 -body {
