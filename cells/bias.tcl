@@ -1,6 +1,3 @@
-# Bias cell: three NMOS blocks below two PMOS blocks, each in its own
-# guard ring, joined by third-metal risers.
-
 # A series stack of count devices of one role, from the output net down to
 # the rail, with the gates tied. Device k is prefix k, and the node below it
 # is inner k.
@@ -26,12 +23,33 @@ proc bias_fingers {sizes role devices} {
     return $pattern
 }
 
-# A long chain is split over two rows after its middle device.
-proc bias_halves {sizes role devices} {
+# A chain split over two rows after its first count devices.
+proc bias_split {sizes role devices count} {
     set names [dict keys $devices]
-    set half [expr {([llength $names] + 1) / 2}]
-    list [bias_fingers $sizes $role [dict filter $devices key {*}[lrange $names 0 [expr {$half - 1}]]]] \
-         [bias_fingers $sizes $role [dict filter $devices key {*}[lrange $names $half end]]]
+    list [bias_fingers $sizes $role [dict filter $devices key {*}[lrange $names 0 [expr {$count - 1}]]]] \
+         [bias_fingers $sizes $role [dict filter $devices key {*}[lrange $names $count end]]]
+}
+
+# Inner nodes of a chain that the shared diffusion joins: those between
+# two single-finger devices that stand side by side in a row.
+proc bias_local {chain rows} {
+    set fingers [concat {*}$rows]
+    set local {}
+    set names [dict keys $chain]
+    foreach upper [lrange $names 0 end-1] lower [lrange $names 1 end] {
+        if {[llength [lsearch -all -exact $fingers $upper]] != 1
+                || [llength [lsearch -all -exact $fingers $lower]] != 1} {
+            continue
+        }
+        foreach pattern $rows {
+            set a [lsearch -exact $pattern $upper]
+            set b [lsearch -exact $pattern $lower]
+            if {$a >= 0 && $b >= 0 && abs($a - $b) == 1} {
+                lappend local [dict get $chain $upper s]
+            }
+        }
+    }
+    return $local
 }
 
 proc bias_count {sizes chain} {
@@ -45,11 +63,25 @@ proc bias_count {sizes chain} {
     return $count
 }
 
+# A block of the given chains, with every inner node that the rows allow
+# left local. widths gives each row's w.
+proc bias_block {who type bulk dummies chains rows ports widths} {
+    set devices [dict merge {*}$chains]
+    set local {}
+    foreach chain $chains {
+        lappend local {*}[bias_local $chain $rows]
+    }
+    set first [lindex [dict values $devices] 0]
+    ara::matched [dict create who $who type $type w [lindex $widths 0] l [dict get $first l] \
+        bulk $bulk dummies $dummies devices $devices rows $rows ports $ports widths $widths \
+        local $local]
+}
+
 proc bias_blocks {sizes} {
     dict with sizes {}
-    foreach role {ref nsource vbnq_diode} {
-        if {[dict get $sizes $role w] != [dict get $pass w]} {
-            error "bias: $role shares a row with pass, so its w must agree"
+    foreach {role other} {ref pass vbnq_diode nsource} {
+        if {[dict get $sizes $role w] != [dict get $sizes $other w]} {
+            error "bias: $role shares a row with $other, so its w must agree"
         }
     }
     foreach chain {ref vbp_sink vcp_sink vcn_diode cmref_diode vbnq_diode vbp_diode
@@ -66,24 +98,21 @@ proc bias_blocks {sizes} {
     set cmref_chain [bias_chain $sizes cmref_diode MDM $count(cmref_diode) CMREF CMREF VSS DM]
     set vbnq_chain [bias_chain $sizes vbnq_diode MDQ $count(vbnq_diode) VBNQ VBNQ VSS DQ]
 
-    lassign [bias_halves $sizes ref $ref_chain] ref_upper ref_lower
-    lassign [bias_halves $sizes vcn_diode $vcn_chain] vcn_upper vcn_lower
-    lassign [bias_halves $sizes cmref_diode $cmref_chain] cmref_upper cmref_lower
+    # The dummy (-) between VCP and VBNQ saves a row.
     set blocks {}
-    dict set blocks mirror_bias_n [ara::matched [dict create who "bias NMOS block" \
-        type n w [dict get $pass w] l [dict get $pass l] dummies $dummies \
-        devices [dict merge $pass_device $ref_chain $vbp_sink $vcp_sink $vbnq_chain] \
-        rows [list [concat MPASS $ref_upper] \
-                   [concat $ref_lower [lreverse [bias_fingers $sizes nsource $vbp_sink]]] \
-                   [concat [bias_fingers $sizes nsource $vcp_sink] \
-                           [lreverse [bias_fingers $sizes vbnq_diode $vbnq_chain]]]] \
-        ports {IBIAS VBN VBP VCP VBNQ AVDD}]]
-    dict set blocks mirror_bias_vcn [ara::matched [dict create who "bias VCN diode" \
-        type n w [dict get $vcn_diode w] l [dict get $vcn_diode l] dummies $dummies \
-        devices $vcn_chain rows [list $vcn_upper $vcn_lower] ports {VCN}]]
-    dict set blocks mirror_bias_cmref [ara::matched [dict create who "bias CMREF diode" \
-        type n w [dict get $cmref_diode w] l [dict get $cmref_diode l] dummies $dummies \
-        devices $cmref_chain rows [list $cmref_upper $cmref_lower] ports {CMREF}]]
+    dict set blocks mirror_bias_n [bias_block "bias NMOS block" n VSS $dummies \
+        [list $pass_device $ref_chain $vbp_sink $vcp_sink $vbnq_chain $vcn_chain] \
+        [list [concat MPASS [bias_fingers $sizes ref $ref_chain]] \
+              [concat [bias_fingers $sizes nsource $vbp_sink] \
+                      [lreverse [bias_fingers $sizes nsource $vcp_sink]] - \
+                      [bias_fingers $sizes vbnq_diode $vbnq_chain]] \
+              [bias_fingers $sizes vcn_diode $vcn_chain]] \
+        {IBIAS VBN VBP VCP VBNQ VCN AVDD} \
+        [list [dict get $pass w] [dict get $nsource w] [dict get $vcn_diode w]]]
+    set half [expr {($count(cmref_diode) + 1) / 2}]
+    dict set blocks mirror_bias_cmref [bias_block "bias CMREF diode" n VSS $dummies \
+        [list $cmref_chain] [bias_split $sizes cmref_diode $cmref_chain $half] {CMREF} \
+        [lrepeat 2 [dict get $cmref_diode w]]]
 
     # PMOS CHAINS
     set vbp_chain [bias_chain $sizes vbp_diode MDP $count(vbp_diode) VBP VBP AVDD DP]
@@ -92,18 +121,15 @@ proc bias_blocks {sizes} {
     set cmref_feed [bias_chain $sizes vcp_unit MFM $count(cmref_feed) CMREF VCP AVDD FM]
     set vcn_feed [bias_chain $sizes vcp_unit MFN $count(vcn_feed) VCN VCP AVDD FN]
 
-    lassign [bias_halves $sizes vbp_diode $vbp_chain] vbp_upper vbp_lower
-    dict set blocks mirror_bias_vbp [ara::matched [dict create who "bias VBP diode" \
-        type p w [dict get $vbp_diode w] l [dict get $vbp_diode l] dummies $dummies bulk AVDD \
-        devices $vbp_chain rows [list $vbp_upper $vbp_lower] ports {VBP}]]
-    dict set blocks mirror_bias_p [ara::matched [dict create who "bias PMOS block" \
-        type p w [dict get $vcp_unit w] l [dict get $vcp_unit l] dummies $dummies bulk AVDD \
-        devices [dict merge $vcp_chain $vbnq_feed $cmref_feed $vcn_feed] \
-        rows [list [concat [bias_fingers $sizes vcp_unit $vcp_chain] \
-                           [lreverse [bias_fingers $sizes vcp_unit $vcn_feed]]] \
-                   [concat [bias_fingers $sizes vcp_unit $vbnq_feed] \
-                           [lreverse [bias_fingers $sizes vcp_unit $cmref_feed]]]] \
-        ports {VCP VBNQ CMREF VCN}]]
+    dict set blocks mirror_bias_p [bias_block "bias PMOS block" p AVDD $dummies \
+        [list $vbp_chain $vcp_chain $vbnq_feed $cmref_feed $vcn_feed] \
+        [list [bias_fingers $sizes vbp_diode $vbp_chain] \
+              [concat [bias_fingers $sizes vcp_unit $vcp_chain] \
+                      [lreverse [bias_fingers $sizes vcp_unit $vcn_feed]]] \
+              [concat [bias_fingers $sizes vcp_unit $vbnq_feed] \
+                      [lreverse [bias_fingers $sizes vcp_unit $cmref_feed]]]] \
+        {VBP VCP VBNQ CMREF VCN} \
+        [list [dict get $vbp_diode w] [dict get $vcp_unit w] [dict get $vcp_unit w]]]
     return $blocks
 }
 
@@ -114,29 +140,27 @@ proc build_bias {dir} {
     }
 
     # STACK
-    # The gap keeps two n-wells of the same supply their spacing.
-    set gap [ara::grid 1.5]
+    # The PMOS block is the only one with an n-well, so the gap needs only
+    # the spacings of tap, li and first metal and of p-tap to n-well.
+    set gap [ara::max [ara::r diff,space] [ara::r nwell,ptap_space] [ara::r li,space] \
+                      [ara::r m1,space] [ara::r m2,space]]
     set top [ara::frag]
-    set placed [ara::stack top $blocks {mirror_bias_cmref mirror_bias_vcn mirror_bias_n
-        mirror_bias_vbp mirror_bias_p} $gap]
+    set placed [ara::stack top $blocks {mirror_bias_cmref mirror_bias_n mirror_bias_p} $gap]
     set m [dict get $placed mirror_bias_cmref]
-    set v [dict get $placed mirror_bias_vcn]
     set n [dict get $placed mirror_bias_n]
-    set b [dict get $placed mirror_bias_vbp]
     set p [dict get $placed mirror_bias_p]
 
     # RISERS
     set routes [list \
         [list CMREF [list [ara::track_of $m CMREF] [ara::track_of $p CMREF]]] \
-        [list VCN [list [ara::track_of $v VCN] [ara::track_of $p VCN]]] \
-        [list VBP [list [ara::track_of $n VBP] [ara::track_of $b VBP]]] \
+        [list VCN [list [ara::track_of $n VCN] [ara::track_of $p VCN]]] \
+        [list VBP [list [ara::track_of $n VBP] [ara::track_of $p VBP]]] \
         [list VCP [list [ara::track_of $n VCP] [ara::track_of $p VCP]]] \
         [list VBNQ [list [ara::track_of $n VBNQ] [ara::track_of $p VBNQ]]] \
         [list IBIAS [list [ara::track_of $n IBIAS]]] \
         [list VBN [list [ara::track_of $n VBN]]] \
-        [list AVDD [list [ara::track_of $n AVDD] [ara::ring_bottom [ara::ring_of $b AVDD]] \
-                         [ara::ring_bottom [ara::ring_of $p AVDD]]]] \
-        [list VSS [lmap child [list $m $v $n] {ara::ring_bottom [ara::ring_of $child VSS]}]]]
+        [list AVDD [list [ara::track_of $n AVDD] [ara::ring_bottom [ara::ring_of $p AVDD]]]] \
+        [list VSS [lmap child [list $m $n] {ara::ring_bottom [ara::ring_of $child VSS]}]]]
     set reach [ara::grid 0.5]
     set pins [ara::risers top $routes $reach]
 

@@ -77,9 +77,9 @@ test bias-stack-missing {a stack missing from the table is refused} -setup sky13
     message_of {bias_blocks $bias}
 } -result {bias: the table gives no stack vbnq_feed}
 
-test bias-row-width {a role that shares the pass device's row must have its w} -setup sky130 -body {
+test bias-row-width {a role that shares the sinks' row must have their w} -setup sky130 -body {
     source [file join $::project_dir cells bias.tcl]
     lassign [bias_tables] bias
     dict set bias vbnq_diode w 3
     message_of {bias_blocks $bias}
-} -result {bias: vbnq_diode shares a row with pass, so its w must agree}
+} -result {bias: vbnq_diode shares a row with nsource, so its w must agree}

@@ -262,117 +262,92 @@ C {lab_pin.sym} 1020 -1190 0 1 {name=l193 lab=FN1}
 C {lab_pin.sym} 980 -1160 0 0 {name=l194 lab=VCP}
 C {lab_pin.sym} 1020 -1130 0 1 {name=l195 lab=VCN}
 C {lab_pin.sym} 1020 -1160 0 1 {name=l196 lab=AVDD}
-T {Dummies: one finger each, at both ends of every layout row} 1500 -1540 0 0 0.4 0.4 {}
+T {Dummies: one finger each, at both ends of every layout row, and one between VCP and VBNQ} 1500 -1540 0 0 0.4 0.4 {}
 C {nfet.sym} 1500 -1460 0 0 {name=DL1 role=pass dummy=true}
 C {lab_pin.sym} 1520 -1490 0 1 {name=l197 lab=IBIAS}
 C {lab_pin.sym} 1480 -1460 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1520 -1430 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1520 -1460 0 1 {name=l200 lab=VSS}
 C {nfet.sym} 1500 -1360 0 0 {name=DR1 role=ref dummy=true}
-C {lab_pin.sym} 1520 -1390 0 1 {name=l201 lab=REF2}
+C {lab_pin.sym} 1520 -1390 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 1480 -1360 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 1520 -1330 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1520 -1360 0 1 {name=l204 lab=VSS}
-C {nfet.sym} 1500 -1260 0 0 {name=DL2 role=ref dummy=true}
-C {lab_pin.sym} 1520 -1290 0 1 {name=l205 lab=REF2}
+C {nfet.sym} 1500 -1260 0 0 {name=DL2 role=nsource dummy=true}
+C {lab_pin.sym} 1520 -1290 0 1 {name=l205 lab=VBP}
 C {lab_pin.sym} 1480 -1260 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 1520 -1230 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 1520 -1260 0 1 {name=l208 lab=VSS}
-C {nfet.sym} 1500 -1160 0 0 {name=DR2 role=nsource dummy=true}
-C {lab_pin.sym} 1520 -1190 0 1 {name=l209 lab=VBP}
+C {nfet.sym} 1500 -1160 0 0 {name=DR2 role=vbnq_diode dummy=true}
+C {lab_pin.sym} 1520 -1190 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 1480 -1160 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 1520 -1130 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 1520 -1160 0 1 {name=l212 lab=VSS}
-C {nfet.sym} 1500 -1060 0 0 {name=DL3 role=nsource dummy=true}
-C {lab_pin.sym} 1520 -1090 0 1 {name=l213 lab=VCP}
+C {nfet.sym} 1500 -1060 0 0 {name=DI2 role=nsource dummy=true}
+C {lab_pin.sym} 1520 -1090 0 1 {name=l213 lab=VBNQ}
 C {lab_pin.sym} 1480 -1060 0 0 {name=l214 lab=VSS}
-C {lab_pin.sym} 1520 -1030 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 1520 -1030 0 1 {name=l215 lab=VCP}
 C {lab_pin.sym} 1520 -1060 0 1 {name=l216 lab=VSS}
-C {nfet.sym} 1500 -960 0 0 {name=DR3 role=vbnq_diode dummy=true}
-C {lab_pin.sym} 1520 -990 0 1 {name=l217 lab=VBNQ}
+C {nfet.sym} 1500 -960 0 0 {name=DL3 role=vcn_diode dummy=true}
+C {lab_pin.sym} 1520 -990 0 1 {name=l217 lab=VCN}
 C {lab_pin.sym} 1480 -960 0 0 {name=l218 lab=VSS}
 C {lab_pin.sym} 1520 -930 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 1520 -960 0 1 {name=l220 lab=VSS}
-C {nfet.sym} 1500 -860 0 0 {name=DL4 role=vcn_diode dummy=true}
-C {lab_pin.sym} 1520 -890 0 1 {name=l221 lab=VCN}
+C {nfet.sym} 1500 -860 0 0 {name=DR3 role=vcn_diode dummy=true}
+C {lab_pin.sym} 1520 -890 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 1480 -860 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1520 -830 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1520 -860 0 1 {name=l224 lab=VSS}
-C {nfet.sym} 1500 -760 0 0 {name=DR4 role=vcn_diode dummy=true}
-C {lab_pin.sym} 1520 -790 0 1 {name=l225 lab=DN3}
+C {nfet.sym} 1500 -760 0 0 {name=DL4 role=cmref_diode dummy=true}
+C {lab_pin.sym} 1520 -790 0 1 {name=l225 lab=CMREF}
 C {lab_pin.sym} 1480 -760 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 1520 -730 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 1520 -760 0 1 {name=l228 lab=VSS}
-C {nfet.sym} 1500 -660 0 0 {name=DL5 role=vcn_diode dummy=true}
-C {lab_pin.sym} 1520 -690 0 1 {name=l229 lab=DN3}
+C {nfet.sym} 1500 -660 0 0 {name=DR4 role=cmref_diode dummy=true}
+C {lab_pin.sym} 1520 -690 0 1 {name=l229 lab=DM2}
 C {lab_pin.sym} 1480 -660 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 1520 -630 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1520 -660 0 1 {name=l232 lab=VSS}
-C {nfet.sym} 1500 -560 0 0 {name=DR5 role=vcn_diode dummy=true}
-C {lab_pin.sym} 1520 -590 0 1 {name=l233 lab=VSS}
+C {nfet.sym} 1500 -560 0 0 {name=DL5 role=cmref_diode dummy=true}
+C {lab_pin.sym} 1520 -590 0 1 {name=l233 lab=DM2}
 C {lab_pin.sym} 1480 -560 0 0 {name=l234 lab=VSS}
 C {lab_pin.sym} 1520 -530 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 1520 -560 0 1 {name=l236 lab=VSS}
-C {nfet.sym} 1500 -460 0 0 {name=DL6 role=cmref_diode dummy=true}
-C {lab_pin.sym} 1520 -490 0 1 {name=l237 lab=CMREF}
+C {nfet.sym} 1500 -460 0 0 {name=DR5 role=cmref_diode dummy=true}
+C {lab_pin.sym} 1520 -490 0 1 {name=l237 lab=VSS}
 C {lab_pin.sym} 1480 -460 0 0 {name=l238 lab=VSS}
 C {lab_pin.sym} 1520 -430 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 1520 -460 0 1 {name=l240 lab=VSS}
-C {nfet.sym} 1500 -360 0 0 {name=DR6 role=cmref_diode dummy=true}
-C {lab_pin.sym} 1520 -390 0 1 {name=l241 lab=DM2}
-C {lab_pin.sym} 1480 -360 0 0 {name=l242 lab=VSS}
-C {lab_pin.sym} 1520 -330 0 1 {name=l243 lab=VSS}
-C {lab_pin.sym} 1520 -360 0 1 {name=l244 lab=VSS}
-C {nfet.sym} 1500 -260 0 0 {name=DL7 role=cmref_diode dummy=true}
-C {lab_pin.sym} 1520 -290 0 1 {name=l245 lab=DM2}
-C {lab_pin.sym} 1480 -260 0 0 {name=l246 lab=VSS}
-C {lab_pin.sym} 1520 -230 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 1520 -260 0 1 {name=l248 lab=VSS}
-C {nfet.sym} 1500 -160 0 0 {name=DR7 role=cmref_diode dummy=true}
-C {lab_pin.sym} 1520 -190 0 1 {name=l249 lab=VSS}
-C {lab_pin.sym} 1480 -160 0 0 {name=l250 lab=VSS}
-C {lab_pin.sym} 1520 -130 0 1 {name=l251 lab=VSS}
-C {lab_pin.sym} 1520 -160 0 1 {name=l252 lab=VSS}
 C {pfet.sym} 1800 -1460 0 0 {name=DP1 role=vbp_diode dummy=true}
-C {lab_pin.sym} 1820 -1490 0 1 {name=l253 lab=AVDD}
-C {lab_pin.sym} 1780 -1460 0 0 {name=l254 lab=AVDD}
-C {lab_pin.sym} 1820 -1430 0 1 {name=l255 lab=VBP}
-C {lab_pin.sym} 1820 -1460 0 1 {name=l256 lab=AVDD}
+C {lab_pin.sym} 1820 -1490 0 1 {name=l241 lab=AVDD}
+C {lab_pin.sym} 1780 -1460 0 0 {name=l242 lab=AVDD}
+C {lab_pin.sym} 1820 -1430 0 1 {name=l243 lab=VBP}
+C {lab_pin.sym} 1820 -1460 0 1 {name=l244 lab=AVDD}
 C {pfet.sym} 1800 -1360 0 0 {name=DP2 role=vbp_diode dummy=true}
-C {lab_pin.sym} 1820 -1390 0 1 {name=l257 lab=AVDD}
-C {lab_pin.sym} 1780 -1360 0 0 {name=l258 lab=AVDD}
-C {lab_pin.sym} 1820 -1330 0 1 {name=l259 lab=DP3}
-C {lab_pin.sym} 1820 -1360 0 1 {name=l260 lab=AVDD}
-C {pfet.sym} 1800 -1260 0 0 {name=DP3 role=vbp_diode dummy=true}
-C {lab_pin.sym} 1820 -1290 0 1 {name=l261 lab=AVDD}
-C {lab_pin.sym} 1780 -1260 0 0 {name=l262 lab=AVDD}
-C {lab_pin.sym} 1820 -1230 0 1 {name=l263 lab=DP3}
-C {lab_pin.sym} 1820 -1260 0 1 {name=l264 lab=AVDD}
-C {pfet.sym} 1800 -1160 0 0 {name=DP4 role=vbp_diode dummy=true}
-C {lab_pin.sym} 1820 -1190 0 1 {name=l265 lab=AVDD}
-C {lab_pin.sym} 1780 -1160 0 0 {name=l266 lab=AVDD}
-C {lab_pin.sym} 1820 -1130 0 1 {name=l267 lab=AVDD}
-C {lab_pin.sym} 1820 -1160 0 1 {name=l268 lab=AVDD}
+C {lab_pin.sym} 1820 -1390 0 1 {name=l245 lab=AVDD}
+C {lab_pin.sym} 1780 -1360 0 0 {name=l246 lab=AVDD}
+C {lab_pin.sym} 1820 -1330 0 1 {name=l247 lab=AVDD}
+C {lab_pin.sym} 1820 -1360 0 1 {name=l248 lab=AVDD}
+C {pfet.sym} 1800 -1260 0 0 {name=DP3 role=vcp_unit dummy=true}
+C {lab_pin.sym} 1820 -1290 0 1 {name=l249 lab=AVDD}
+C {lab_pin.sym} 1780 -1260 0 0 {name=l250 lab=AVDD}
+C {lab_pin.sym} 1820 -1230 0 1 {name=l251 lab=VCP}
+C {lab_pin.sym} 1820 -1260 0 1 {name=l252 lab=AVDD}
+C {pfet.sym} 1800 -1160 0 0 {name=DP4 role=vcp_unit dummy=true}
+C {lab_pin.sym} 1820 -1190 0 1 {name=l253 lab=AVDD}
+C {lab_pin.sym} 1780 -1160 0 0 {name=l254 lab=AVDD}
+C {lab_pin.sym} 1820 -1130 0 1 {name=l255 lab=VCN}
+C {lab_pin.sym} 1820 -1160 0 1 {name=l256 lab=AVDD}
 C {pfet.sym} 1800 -1060 0 0 {name=DP5 role=vcp_unit dummy=true}
-C {lab_pin.sym} 1820 -1090 0 1 {name=l269 lab=AVDD}
-C {lab_pin.sym} 1780 -1060 0 0 {name=l270 lab=AVDD}
-C {lab_pin.sym} 1820 -1030 0 1 {name=l271 lab=VCP}
-C {lab_pin.sym} 1820 -1060 0 1 {name=l272 lab=AVDD}
+C {lab_pin.sym} 1820 -1090 0 1 {name=l257 lab=AVDD}
+C {lab_pin.sym} 1780 -1060 0 0 {name=l258 lab=AVDD}
+C {lab_pin.sym} 1820 -1030 0 1 {name=l259 lab=VBNQ}
+C {lab_pin.sym} 1820 -1060 0 1 {name=l260 lab=AVDD}
 C {pfet.sym} 1800 -960 0 0 {name=DP6 role=vcp_unit dummy=true}
-C {lab_pin.sym} 1820 -990 0 1 {name=l273 lab=AVDD}
-C {lab_pin.sym} 1780 -960 0 0 {name=l274 lab=AVDD}
-C {lab_pin.sym} 1820 -930 0 1 {name=l275 lab=VCN}
-C {lab_pin.sym} 1820 -960 0 1 {name=l276 lab=AVDD}
-C {pfet.sym} 1800 -860 0 0 {name=DP7 role=vcp_unit dummy=true}
-C {lab_pin.sym} 1820 -890 0 1 {name=l277 lab=AVDD}
-C {lab_pin.sym} 1780 -860 0 0 {name=l278 lab=AVDD}
-C {lab_pin.sym} 1820 -830 0 1 {name=l279 lab=VBNQ}
-C {lab_pin.sym} 1820 -860 0 1 {name=l280 lab=AVDD}
-C {pfet.sym} 1800 -760 0 0 {name=DP8 role=vcp_unit dummy=true}
-C {lab_pin.sym} 1820 -790 0 1 {name=l281 lab=AVDD}
-C {lab_pin.sym} 1780 -760 0 0 {name=l282 lab=AVDD}
-C {lab_pin.sym} 1820 -730 0 1 {name=l283 lab=CMREF}
-C {lab_pin.sym} 1820 -760 0 1 {name=l284 lab=AVDD}
+C {lab_pin.sym} 1820 -990 0 1 {name=l261 lab=AVDD}
+C {lab_pin.sym} 1780 -960 0 0 {name=l262 lab=AVDD}
+C {lab_pin.sym} 1820 -930 0 1 {name=l263 lab=CMREF}
+C {lab_pin.sym} 1820 -960 0 1 {name=l264 lab=AVDD}
 C {ipin.sym} -400 -1460 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} -400 -1420 0 0 {name=p2 lab=VBN}
 C {opin.sym} -400 -1380 0 0 {name=p3 lab=VBP}

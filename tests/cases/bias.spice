@@ -1,7 +1,8 @@
 * Bias cell with the SKY130 sizing table: w is the total width, one
 * finger's width times the fingers. Each stack runs from its output net
 * down to the rail. The dummies are one finger each, at both ends of every
-* layout row, with the w and l of the finger beside them.
+* layout row and between VCP and VBNQ, with the w and l of the finger
+* beside them (on the left for the one between).
 .subckt bias IBIAS VBN VBP VCN VCP VBNQ CMREF AVDD VSS
 * pass device and IBIAS diode
 XMPASS IBIAS AVDD VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
@@ -59,26 +60,21 @@ XMFN3 FN2 VCP FN3 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 XMFN4 FN3 VCP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 * NMOS dummies
 XDL1 IBIAS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-XDR1 REF2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-XDL2 REF2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-XDR2 VBP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-XDL3 VCP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-XDR3 VBNQ VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XDL4 VCN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
-XDR4 DN3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
-XDL5 DN3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
-XDR5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
-XDL6 CMREF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
-XDR6 DM2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
-XDL7 DM2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
-XDR7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
+XDR1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
+XDL2 VBP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
+XDR2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+XDI2 VBNQ VSS VCP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
+XDL3 VCN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XDR3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XDL4 CMREF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
+XDR4 DM2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
+XDL5 DM2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
+XDR5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1
 * PMOS dummies
 XDP1 VBP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1
-XDP2 DP3 AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1
-XDP3 DP3 AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1
-XDP4 AVDD AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1
-XDP5 VCP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
-XDP6 VCN AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
-XDP7 VBNQ AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
-XDP8 CMREF AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XDP2 AVDD AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1
+XDP3 VCP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XDP4 VCN AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XDP5 VBNQ AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XDP6 CMREF AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 .ends
