@@ -319,54 +319,75 @@ stand-in the same deck gave 1.120 V/us.
 Layout
 ------
 
-``cells/bias.tcl`` stacks five blocks, each in its own guard ring, and
-joins them with third-metal risers. Every row ends in a dummy finger, and
-the schematic holds those dummies, so that LVS compares them.
+``cells/bias.tcl`` stacks three blocks, each in its own guard ring, and
+joins them with third-metal risers. Each stack of single-finger devices
+lies in one row, so that its inner nodes are local nets (Layout library,
+Matched devices). The diffusion that two neighbouring fingers share joins
+such a node, and it takes no track. The CMREF diode is the exception. A
+row of its six 12 um gates would be 74 um long, so it is split over two
+rows, and its middle node DM2 keeps a track. The inner nodes of MREF join
+five fingers in parallel and keep their tracks too.
 
-.. list-table::
+Every row ends in a dummy finger. A further dummy with its gate on VSS
+stands between VCP and VBNQ in the second NMOS row, so that MSP, MSC and
+MDQ share one row. The schematic holds all these dummies, so that LVS
+compares them.
+
+.. list-table:: Blocks, from the bottom
    :header-rows: 1
 
    * - Cell
-     - Devices
-     - Rows
+     - Ring
+     - Rows, from the bottom
    * - ``mirror_bias_cmref``
-     - MDM, p-tap ring
+     - p-tap
      - MDM1 MDM2, then MDM3 MDM4
-   * - ``mirror_bias_vcn``
-     - MDN, p-tap ring
-     - MDN1 to MDN3, then MDN4 MDN5
    * - ``mirror_bias_n``
-     - MPASS, MREF, MSP, MSC, MDQ, p-tap ring
-     - MPASS and MREF1 and MREF2, then MREF3 and MREF4 and MSP, then MSC
-       and MDQ
-   * - ``mirror_bias_vbp``
-     - MDP, n-well ring on AVDD
-     - MDP1 to MDP3, then MDP4 MDP5
+     - p-tap
+     - MPASS and MREF1 to MREF4, then MSP1 to MSP4 and MSC8 to MSC1, a
+       dummy and MDQ1 to MDQ5, then MDN1 to MDN5
    * - ``mirror_bias_p``
-     - MDC, MFN, MFQ, MFM, n-well ring on AVDD
-     - MDC and MFN, then MFQ and MFM
+     - n-well on AVDD
+     - MDP1 to MDP5, then MDC1 to MDC4 and MFN4 to MFN1, then MFQ1 MFQ2
+       and MFM3 to MFM1
 
-A block is at most about 30 um tall, so that no diffusion lies more than
-15 um from its ring (LU.2 and LU.3). A first layout with all NMOS in one
-block and all PMOS in another failed both rules. The cell measures 51.7 um by 115.3 um, 5,959 um2
-(``bias.area_um2`` of ``signoff run signoff/sdm_sky130.toml --only
-drc,lvs,pex -j 2`` on commit ce9918c), against the plan's 1,500 um2 for
-the bias. Most of the area is second-metal tracks, because the library
-gives every node of a stack a track across its whole row, and the 8 um and
-12 um fingers bring dummies just as long. Leaving the inner nodes of a
-stack without tracks, which the library cannot do yet, is the obvious way
-to shrink it, and that is open.
+No block is taller than 22 um, so no diffusion lies more than 15 um from
+its ring (LU.2 and LU.3). The PMOS block is the only one in an n-well, so
+the blocks stand 0.27 um apart, the tap spacing.
+
+The cell measures 60.9 um by 60.0 um, 3,653 um2 (``bias.area_um2`` of
+``signoff run signoff/sdm_sky130.toml --only drc,lvs,pex -j 2`` on commit
+0640e3b). With two rows a stack and a track on every node it measured
+51.7 um by 115.3 um, 5,959 um2, on commit ce9918c. The plan's 1,500 um2
+for the bias is still not met. The gates alone, dummies included, cover
+1,084 um2, of which the VBP diode's seven 8 um by 8 um gates take 448 um2
+and the CMREF diode's six 4 um by 12 um gates 288 um2.
+
+Most of the rest is second-metal tracks, and these are drawn at 0.84 um
+pitch, twice the 0.42 um that the track width and the second-metal spacing
+need, because ``ara::route_band`` numbers the tracks by the length of a
+dictionary, which holds two list elements for each track. In a trial on
+commit 0640e3b with the count fixed (not kept), the same signoff run gave
+2,962 um2 for the bias cell and passed DRC, LVS and extraction for the
+OTA, the quantizer, the clock generator and the bias cell. The fix moves
+every layout of the library, so it is left open.
 
 Sign-off
 --------
 
-On commit ce9918c, ``signoff run signoff/sdm_sky130.toml --only
+On commit 0640e3b, ``signoff run signoff/sdm_sky130.toml --only
 drc,lvs,pex -j 2`` passed DRC, LVS against the xschem netlist and
-extraction for the bias cell (the ``sdm`` items are open). LVS matched 71
-devices and 9 ports, and extraction found 737 fF of wiring capacitance.
+extraction for the bias cell (the ``sdm`` items are open). LVS matched 66
+devices and 9 ports, and extraction found 474 fF of wiring capacitance.
 ``make check-layout`` judged the ring and the end dummies of each of the
-cell's five blocks, and ``make unit`` on commit 9e5c3ca ran 447 tests with
-the 7 listed misses and no other failure. ``tests/bias.test`` checks that each mirror unit has the w
+cell's three blocks, and ``make unit`` ran 549 tests with the 7 listed
+misses and no other failure. ``signoff sim signoff/sdm_sky130.toml bias``
+met the bias bench's three rows at every corner. Its figures differ from
+the bench's results on the earlier layout (Bias bench, Results on SKY130)
+by at most 0.015 us in the start-up time, 0.0001 uA in a current and
+0.01 mV in a voltage or margin.
+
+``tests/bias.test`` checks that each mirror unit has the w
 and l of the device it biases and that the finger counts and stacks give
 0.8 uA in the tail, 1.0 uA in each source and 0.5 uA in the preamp tail,
 and it refuses a missing, zero or fractional stack count and a row of two

@@ -56,7 +56,8 @@ cascode can share its diffusion with the source or sink below it; each
 column is then as wide as the shorter of the gates beside it needs.
 
 Each stub is carried to a second-metal track of its net, one track per net,
-below the row for sources and drains and above it for gates. Rows are
+below the row for sources and drains and above it for gates. A local net
+of a stack (Matched devices) has neither stub nor track. Rows are
 stacked with every other row mirrored, so that the gate tracks of a pair of
 rows face each other. A net with tracks in several rows is joined by a
 first-metal column at the left. Ports are labelled on their first track.
