@@ -391,6 +391,7 @@ by at most 0.015 us in the start-up time, 0.0001 uA in a current and
 and l of the device it biases and that the finger counts and stacks give
 0.8 uA in the tail, 1.0 uA in each source and 0.5 uA in the preamp tail,
 and it refuses a missing, zero or fractional stack count and a row of two
-widths. ``tests/schematic.test`` compares the netlist that ``make``
+widths. It also requires that, of the stacks' inner nodes, only DM2 and
+those of MREF keep a track. ``tests/schematic.test`` compares the netlist that ``make``
 writes with ``tests/cases/bias.spice``, written from the branches above,
 and names a missing role.

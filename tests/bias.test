@@ -83,3 +83,16 @@ test bias-row-width {a role that shares the sinks' row must have their w} -setup
     dict set bias vbnq_diode w 3
     message_of {bias_blocks $bias}
 } -result {bias: vbnq_diode shares a row with nsource, so its w must agree}
+
+# LOCAL NODES
+test bias-inner-tracks {of the stacks' inner nodes, only the CMREF diode's middle node and MREF's keep a track} -setup sky130 -body {
+    source [file join $::project_dir cells bias.tcl]
+    lassign [bias_tables] bias
+    set nets {}
+    dict for {cell frag} [bias_blocks $bias] {
+        foreach track [dict get $frag tracks] {
+            lappend nets [lindex $track 0]
+        }
+    }
+    lsort -unique [lsearch -all -inline -not -regexp $nets {^(IBIAS|VBN|VBP|VCN|VCP|VBNQ|CMREF|AVDD|VSS)$}]
+} -result {DM2 REF1 REF2 REF3}
