@@ -380,8 +380,8 @@ drc,lvs,pex -j 2`` passed DRC, LVS against the xschem netlist and
 extraction for the bias cell (the ``sdm`` items are open). LVS matched 66
 devices and 9 ports, and extraction found 474 fF of wiring capacitance.
 ``make check-layout`` judged the ring and the end dummies of each of the
-cell's three blocks, and ``make unit`` ran 549 tests with the 7 listed
-misses and no other failure. ``signoff sim signoff/sdm_sky130.toml bias``
+cell's three blocks, and ``make unit`` on commit 5e91bb2 ran 550 tests
+with the 7 listed misses and no other failure. ``signoff sim signoff/sdm_sky130.toml bias``
 met the bias bench's three rows at every corner. Its figures differ from
 the bench's results on the earlier layout (Bias bench, Results on SKY130)
 by at most 0.015 us in the start-up time, 0.0001 uA in a current and
