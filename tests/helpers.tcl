@@ -63,13 +63,13 @@ proc run_program {args} {
     list $status $output
 }
 
-# Lines of a built deck after its title, without the deck's copy of the
-# cell's subcircuit, which signoff leaves out too.
-proc deck_body {lines {cell ota}} {
+# Lines of a built deck after its title, without the deck's copies of the
+# cells' subcircuits, which signoff leaves out too.
+proc deck_body {lines {cells ota}} {
     set body {}
     set inside 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s} $line -> name] && [string tolower $name] in [string tolower $cells]} {
             set inside 1
         }
         if {!$inside} {
@@ -84,9 +84,9 @@ proc deck_body {lines {cell ota}} {
 
 # A copy of a built bench deck in a fresh folder under build/test, with
 # parameters and includes after the title line, where signoff puts its
-# own, the deck's copy of the cell left out and the string map edits
+# own, the deck's copies of the cells left out and the string map edits
 # applied. Returns the folder.
-proc standin_deck {bench folder name params includes {cell ota} {edits {}}} {
+proc standin_deck {bench folder name params includes {cells ota} {edits {}}} {
     set dir [file join $::project_dir build test $folder $name]
     file delete -force $dir
     file mkdir $dir
@@ -99,7 +99,7 @@ proc standin_deck {bench folder name params includes {cell ota} {edits {}}} {
     foreach file $includes {
         puts $out ".include $file"
     }
-    puts $out [string map $edits [join [deck_body $lines $cell] \n]]
+    puts $out [string map $edits [join [deck_body $lines $cells] \n]]
     close $out
     return $dir
 }

@@ -26,21 +26,24 @@ C {lab_pin.sym} -880 -170 0 1 {name=l7 lab=VBNQ}
 C {lab_pin.sym} -920 -140 0 0 {name=l8 lab=VBNQ}
 C {gnd.sym} -880 -110 0 0 {name=g5 lab=GND}
 C {lab_pin.sym} -880 -140 0 1 {name=l9 lab=GND}
-T {Clock phases: p2, then p1, 20 ns apart, with 5 ns edges} -900 -40 0 0 0.3 0.3 {}
-C {vsource.sym} -880 60 0 0 {name=VP2 value="pulse(0 \{vdd\} \{tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
-C {lab_pin.sym} -880 30 0 0 {name=l10 lab=P2}
+T {Master clock at fs, rising at T/2, and the clock generator. p2 comes first in each period.} -900 -40 0 0 0.3 0.3 {}
+C {vsource.sym} -880 60 0 0 {name=VCLK value="pulse(0 \{vdd\} \{tclk/2\} 2n 2n \{tclk/2-2n\} \{tclk\})" savecurrent=false}
+C {lab_pin.sym} -880 30 0 0 {name=l10 lab=CLK}
 C {gnd.sym} -880 90 0 0 {name=g6 lab=GND}
-C {vsource.sym} -700 60 0 0 {name=VP2B value="pulse(\{vdd\} 0 \{tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
-C {lab_pin.sym} -700 30 0 0 {name=l11 lab=P2B}
-C {gnd.sym} -700 90 0 0 {name=g7 lab=GND}
-C {vsource.sym} -520 60 0 0 {name=VP1 value="pulse(0 \{vdd\} \{tclk/2+tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
-C {lab_pin.sym} -520 30 0 0 {name=l12 lab=P1}
-C {gnd.sym} -520 90 0 0 {name=g8 lab=GND}
-C {vsource.sym} -340 60 0 0 {name=VP1B value="pulse(\{vdd\} 0 \{tclk/2+tgap\} \{tedge\} \{tedge\} \{tclk/2-2*tgap-2*tedge\} \{tclk\})" savecurrent=false}
-C {lab_pin.sym} -340 30 0 0 {name=l13 lab=P1B}
-C {gnd.sym} -340 90 0 0 {name=g9 lab=GND}
-T {Differential input: a new level as each p2 begins} -900 160 0 0 0.3 0.3 {}
-C {vsource.sym} -880 260 0 0 {name=VD value="pwl(0 \{vlarge\} \{1*tclk+tgap\} \{vlarge\} \{1*tclk+tgap+tramp\} \{-vsmall\} \{2*tclk+tgap\} \{-vsmall\} \{2*tclk+tgap+tramp\} \{-vsmall\} \{3*tclk+tgap\} \{-vsmall\} \{3*tclk+tgap+tramp\} \{vsmall\} \{4*tclk+tgap\} \{vsmall\} \{4*tclk+tgap+tramp\} \{vsmall\} \{5*tclk+tgap\} \{vsmall\} \{5*tclk+tgap+tramp\} \{-vsmall\} \{6*tclk+tgap\} \{-vsmall\} \{6*tclk+tgap+tramp\} \{-vlarge\} \{7*tclk+tgap\} \{-vlarge\} \{7*tclk+tgap+tramp\} \{vsmall\} \{8*tclk+tgap\} \{vsmall\} \{8*tclk+tgap+tramp\} \{vlarge\} \{9*tclk+tgap\} \{vlarge\} \{9*tclk+tgap+tramp\} \{vsmall\} \{10*tclk+tgap\} \{vsmall\} \{10*tclk+tgap+tramp\} \{-vlarge\} \{11*tclk+tgap\} \{-vlarge\} \{11*tclk+tgap+tramp\} \{-vsmall\} \{12*tclk+tgap\} \{-vsmall\} \{12*tclk+tgap+tramp\} \{vlarge\} \{13*tclk+tgap\} \{vlarge\} \{13*tclk+tgap+tramp\} \{-vsmall\} \{14*tclk+tgap\} \{-vsmall\} \{14*tclk+tgap+tramp\} \{-vsmall\} \{15*tclk+tgap\} \{-vsmall\} \{15*tclk+tgap+tramp\} \{vsmall\} \{16*tclk+tgap\} \{vsmall\} \{16*tclk+tgap+tramp\} \{vsmall\} \{17*tclk+tgap\} \{vsmall\} \{17*tclk+tgap+tramp\} \{-vsmall\} \{18*tclk+tgap\} \{-vsmall\} \{18*tclk+tgap+tramp\} \{-vlarge\} \{19*tclk+tgap\} \{-vlarge\} \{19*tclk+tgap+tramp\} \{vsmall\} \{20*tclk+tgap\} \{vsmall\} \{20*tclk+tgap+tramp\} \{vlarge\} \{21*tclk+tgap\} \{vlarge\} \{21*tclk+tgap+tramp\} \{vsmall\} \{22*tclk+tgap\} \{vsmall\} \{22*tclk+tgap+tramp\} \{-vlarge\} \{23*tclk+tgap\} \{-vlarge\} \{23*tclk+tgap+tramp\} \{-vsmall\})" savecurrent=false}
+C {clockgen.sym} -200 60 0 0 {name=xclock}
+C {lab_pin.sym} -300 60 0 0 {name=l29 lab=CLK}
+C {lab_pin.sym} -100 -45 0 1 {name=l11 lab=P1}
+C {lab_pin.sym} -100 -15 0 1 {name=l12 lab=P1B}
+C {lab_pin.sym} -100 15 0 1 {name=l13 lab=P1D}
+C {lab_pin.sym} -100 45 0 1 {name=l30 lab=P1DB}
+C {lab_pin.sym} -100 75 0 1 {name=l31 lab=P2}
+C {lab_pin.sym} -100 105 0 1 {name=l32 lab=P2B}
+C {lab_pin.sym} -100 135 0 1 {name=l33 lab=P2D}
+C {lab_pin.sym} -100 165 0 1 {name=l34 lab=P2DB}
+C {lab_pin.sym} -200 -90 0 0 {name=l35 lab=DVDD}
+C {gnd.sym} -200 210 0 0 {name=g7 lab=GND}
+T {Differential input: a new level in the middle of each p2} -900 160 0 0 0.3 0.3 {}
+C {vsource.sym} -880 260 0 0 {name=VD value="pwl(0 \{vlarge\} \{1.25*tclk\} \{vlarge\} \{1.25*tclk+tramp\} \{-vsmall\} \{2.25*tclk\} \{-vsmall\} \{2.25*tclk+tramp\} \{-vsmall\} \{3.25*tclk\} \{-vsmall\} \{3.25*tclk+tramp\} \{vsmall\} \{4.25*tclk\} \{vsmall\} \{4.25*tclk+tramp\} \{vsmall\} \{5.25*tclk\} \{vsmall\} \{5.25*tclk+tramp\} \{-vsmall\} \{6.25*tclk\} \{-vsmall\} \{6.25*tclk+tramp\} \{-vlarge\} \{7.25*tclk\} \{-vlarge\} \{7.25*tclk+tramp\} \{vsmall\} \{8.25*tclk\} \{vsmall\} \{8.25*tclk+tramp\} \{vlarge\} \{9.25*tclk\} \{vlarge\} \{9.25*tclk+tramp\} \{vsmall\} \{10.25*tclk\} \{vsmall\} \{10.25*tclk+tramp\} \{-vlarge\} \{11.25*tclk\} \{-vlarge\} \{11.25*tclk+tramp\} \{-vsmall\} \{12.25*tclk\} \{-vsmall\} \{12.25*tclk+tramp\} \{vlarge\} \{13.25*tclk\} \{vlarge\} \{13.25*tclk+tramp\} \{-vsmall\} \{14.25*tclk\} \{-vsmall\} \{14.25*tclk+tramp\} \{-vsmall\} \{15.25*tclk\} \{-vsmall\} \{15.25*tclk+tramp\} \{vsmall\} \{16.25*tclk\} \{vsmall\} \{16.25*tclk+tramp\} \{vsmall\} \{17.25*tclk\} \{vsmall\} \{17.25*tclk+tramp\} \{-vsmall\} \{18.25*tclk\} \{-vsmall\} \{18.25*tclk+tramp\} \{-vlarge\} \{19.25*tclk\} \{-vlarge\} \{19.25*tclk+tramp\} \{vsmall\} \{20.25*tclk\} \{vsmall\} \{20.25*tclk+tramp\} \{vlarge\} \{21.25*tclk\} \{vlarge\} \{21.25*tclk+tramp\} \{vsmall\} \{22.25*tclk\} \{vsmall\} \{22.25*tclk+tramp\} \{-vlarge\} \{23.25*tclk\} \{-vlarge\} \{23.25*tclk+tramp\} \{-vsmall\})" savecurrent=false}
 C {lab_pin.sym} -880 230 0 0 {name=l14 lab=VD}
 C {gnd.sym} -880 290 0 0 {name=g10 lab=GND}
 C {bsource.sym} -700 260 0 0 {name=BINP VAR=V FUNC="v(vcm)+0.5*v(vd)" m=1}
@@ -64,15 +67,17 @@ C {lab_pin.sym} 270 -150 0 0 {name=l27 lab=AVDD}
 C {lab_pin.sym} 330 -150 0 0 {name=l28 lab=DVDD}
 C {gnd.sym} 300 150 0 0 {name=g13 lab=GND}
 C {code_shown.sym} -900 380 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ipre=[ara::sizevalue quantizer ipre] fs=[ara::sizevalue modulator fs])"}
-C {code_shown.sym} -900 960 0 0 {name=GRID only_toplevel=false value="tcleval(* A time point every 0.25 ns from the start of p1's fall to the deadline,
-* where the latch decides and DOUT must settle. Steps of tmax elsewhere.
-VGRID GRID GND pwl(0 0 [ara::time_grid 0.25 110] \{tclk\} 0) r=0 td=\{tclk-tgap-tedge\}
+C {code_shown.sym} -900 960 0 0 {name=GRID only_toplevel=false value="tcleval(* A time point every tgrid_step for 128 steps from tgrid_start after
+* each fall of CLK. The control block sets both from a first run of
+* decision 0, to cover p1's fall and the deadline. Steps of tmax elsewhere.
+.param tgrid_start=0 tgrid_step=0.25n
+.csparam tgrid_start=\{tgrid_start\}
+.csparam tgrid_step=\{tgrid_step\}
+.csparam grid_points=128
+VGRID GRID GND pwl(0 0 [ara::time_grid tgrid_step 128] \{tclk\} 0) r=0 td=\{tclk+tgrid_start\}
 RGRID GRID GND 1k)"}
-C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value="* The phases are 2 tgap apart, from the end of one edge to the start of the next.
-.param tclk=\{1/256e3\} tgap=10n tedge=5n tramp=5n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
+C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value=".param tclk=\{1/256e3\} tramp=5n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
 .csparam tclk=\{tclk\}
-.csparam tgap=\{tgap\}
-.csparam tedge=\{tedge\}
 .csparam tmax=\{tmax\}
 .csparam vsmall=\{vsmall\}
 
@@ -82,7 +87,32 @@ C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value="* The ph
 .option method=gear"}
 C {code_shown.sym} 0 380 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
-let tstop = 24 * tclk + tclk / 2 + 2 * tgap
+let tstop = 24 * tclk + 3 * tclk / 4
+
+* GRID PLACEMENT
+* A first transient up to the middle of p2 after decision 0 finds the
+* edges of its p1. The grid then runs from 2 ns before p1 begins to fall
+* to 2 ns after the deadline in every period, and the transient is run
+* again from the start. The generator's delay from CLK and its gap
+* therefore move the grid, and its step grows with a longer gap.
+let tfirst = tclk + tclk / 4
+tran 0.1n $&tfirst 0 $&tmax
+let first_half = 0.5 * v(dvdd)[0]
+let first_high = 0.9 * v(dvdd)[0]
+let from = tclk / 2
+let first_rise = -1
+meas tran first_rise when v(p1)=$&first_half rise=1 td=$&from
+let first_fall = -1
+meas tran first_fall when v(p1)=$&first_high fall=1 td=$&first_rise
+if first_rise lt 0 or first_fall lt 0
+  echo \\"error: P1 does not rise and fall for decision 0 in the first run\\"
+  quit 1
+end
+let grid_from = first_fall - tclk - 2n
+let grid_step = (first_rise + tclk / 2 - first_fall + 4n) / grid_points
+alterparam tgrid_start = $&grid_from
+alterparam tgrid_step = $&grid_step
+reset
 
 tran 0.1n $&tstop 0 $&tmax
 
@@ -91,21 +121,72 @@ tran 0.1n $&tstop 0 $&tmax
 * stays 0.
 let ok = 0
 let supply = v(avdd)[0]
+let clock_supply = v(dvdd)[0]
 let preamp = v(xdut.op) - v(xdut.on)
-let ok = length(supply) eq 1 and length(preamp) eq length(time) and length(v(dout)) eq length(time) and length(v(doutb)) eq length(time)
+let ok = length(supply) eq 1 and length(clock_supply) eq 1 and length(preamp) eq length(time) and length(v(dout)) eq length(time) and length(v(doutb)) eq length(time) and length(v(p1)) eq length(time)
 if ok eq 0
-  echo \\"error: the transient or a probe of DOUT, DOUTB, xdut.on or xdut.op failed\\"
+  echo \\"error: the transient or a probe of DOUT, DOUTB, P1, xdut.on or xdut.op failed\\"
   quit 1
 end
 
-* A transient that stopped early, or an input source that is not at
-* vsmall, stops the run. Decision 3 is +vsmall.
 let reached = time[length(time) - 1]
 if reached lt tstop - 1n
   echo \\"error: the transient stopped before its end\\"
   quit 1
 end
-let level_at = 4 * tclk - tgap - tedge
+
+* PHASE EDGES
+* Each decision's p1 is searched for from the rise of CLK in its own
+* period: its rise through half of DVDD, the start of its fall (P1
+* leaving 90 %), and the next p1 (P1 leaving 10 % upward). The deadline
+* is T/2 after the rise. A measure that finds no edge leaves the -1 set
+* before it.
+let p1_half = 0.5 * clock_supply
+let p1_high = 0.9 * clock_supply
+let p1_low = 0.1 * clock_supply
+let rise_at = vector(24)
+let fall_at = vector(24)
+let deadline_at = vector(24)
+let next_at = vector(24)
+let k = 0
+while k lt 24
+  let from = k * tclk + tclk / 2
+  let p1_rise = -1
+  meas tran p1_rise when v(p1)=$&p1_half rise=1 td=$&from
+  if p1_rise lt 0
+    echo \\"error: P1 does not rise for decision $&k\\"
+    quit 1
+  end
+  let p1_fall = -1
+  meas tran p1_fall when v(p1)=$&p1_high fall=1 td=$&p1_rise
+  if p1_fall lt 0
+    echo \\"error: P1 does not fall for decision $&k\\"
+    quit 1
+  end
+  let p1_next = -1
+  meas tran p1_next when v(p1)=$&p1_low rise=1 td=$&p1_fall
+  if p1_next lt 0
+    echo \\"error: P1 does not rise again after decision $&k\\"
+    quit 1
+  end
+
+  * The grid is placed from decision 0, so a decision whose p1 moves
+  * more than 2 ns from there stops the run rather than losing the fine
+  * steps.
+  let grid_start = (k + 1) * tclk + tgrid_start
+  if p1_fall lt grid_start or p1_rise + tclk / 2 gt grid_start + grid_points * tgrid_step
+    echo \\"error: the fine time grid does not cover the fall of P1 to the deadline of decision $&k\\"
+    quit 1
+  end
+  let rise_at[k] = p1_rise
+  let fall_at[k] = p1_fall
+  let deadline_at[k] = p1_rise + tclk / 2
+  let next_at[k] = p1_next
+  let k = k + 1
+end
+
+* Decision 3 is +vsmall where p1 begins to fall.
+let level_at = fall_at[3]
 meas tran level find v(vd) at=$&level_at
 if abs(level - vsmall) gt 1u
   echo \\"error: the input of decision 3 is not vsmall\\"
@@ -126,10 +207,9 @@ let resolved = 1
 let resolve_worst = 0
 let k = 0
 while k lt 24
-  let rise = k * tclk + tclk / 2 + tgap + tedge / 2
-  let fall = (k + 1) * tclk - tgap - tedge
-  let deadline = rise + tclk / 2
-  let next_p1 = (k + 1) * tclk + tclk / 2 + tgap
+  let fall = fall_at[k]
+  let deadline = deadline_at[k]
+  let next_p1 = next_at[k]
   meas tran dout_end find v(dout) at=$&deadline
   meas tran doutb_end find v(doutb) at=$&deadline
   meas tran op_end find v(xdut.op) at=$&fall
@@ -143,7 +223,10 @@ while k lt 24
   * last entry of either output into its band, interpolated between time
   * points, because with slow edges the latch can decide before p1 is
   * half way down. An output that never left its band adds nothing, and
-  * a missed decision counts as the whole window.
+  * a missed decision counts as the whole window. An output that is still
+  * outside after its last point in the window is not interpolated,
+  * because a flat output there would divide by zero, which ngspice
+  * reports as an error and signoff takes as a void run.
   let bit_dout = expect[k]
   let bit_doutb = 1 - expect[k]
   let end_dout = dout_end
@@ -165,13 +248,15 @@ while k lt 24
     let last = vecmax(outside * window * index)
     if last gt 0
       let next = last + 1
-      let t0 = time[$&last]
-      let t1 = time[$&next]
-      let v0 = v($output)[$&last]
-      let v1 = v($output)[$&next]
-      let entry = t0 + (target - v0) * (t1 - t0) / (v1 - v0) - fall
-      if entry gt resolve
-        let resolve = entry
+      if outside[$&next] eq 0
+        let t0 = time[$&last]
+        let t1 = time[$&next]
+        let v0 = v($output)[$&last]
+        let v1 = v($output)[$&next]
+        let entry = t0 + (target - v0) * (t1 - t0) / (v1 - v0) - fall
+        if entry gt resolve
+          let resolve = entry
+        end
       end
     end
   end
@@ -204,10 +289,10 @@ let hysteresis_mv = 1e3 * 24 * mean((after_plus - after_minus) * preamp_at) / 4 
 
 * PREAMP SETTLING
 * Decision 3, +vsmall after -vsmall: the change of the preamp output
-* from the rise of p1 to half and three quarters of p1, against its
-* change up to where p1 begins to fall.
-let rise = 3 * tclk + tclk / 2 + tgap + tedge / 2
-let strobe = 4 * tclk - tgap - tedge / 2
+* from the rise of p1 to half and three quarters of the way to where p1
+* begins to fall, against its change up to there.
+let rise = rise_at[3]
+let strobe = fall_at[3]
 let half = rise + 0.5 * (strobe - rise)
 let three_quarters = rise + 0.75 * (strobe - rise)
 meas tran op_rise find v(xdut.op) at=$&rise
@@ -227,6 +312,7 @@ end
 let settle50_pct = 100 * (preamp_half - preamp_rise) / change
 let settle75_pct = 100 * (preamp_three_quarters - preamp_rise) / change
 let resolve_ns = 1e9 * resolve_worst
+let grid_step_ns = 1e9 * tgrid_step
 
 * FIGURES
 echo \\"resolved = $&resolved\\"
@@ -235,4 +321,5 @@ echo \\"preamp_gain = $&preamp_gain\\"
 echo \\"hysteresis_mv = $&hysteresis_mv\\"
 echo \\"settle50_pct = $&settle50_pct\\"
 echo \\"settle75_pct = $&settle75_pct\\"
+echo \\"grid_step_ns = $&grid_step_ns\\"
 .endc"}

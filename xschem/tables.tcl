@@ -199,12 +199,12 @@ proc ara::sizevalue {table args} {
     return $value
 }
 
-# Corners of a flat PWL, every step ns from 0, count of them, so that a
+# Corners of a flat PWL at 1 to count times the parameter step, so that a
 # testbench source can force time points where a fine step matters.
 proc ara::time_grid {step count} {
     set points {}
     for {set i 1} {$i <= $count} {incr i} {
-        lappend points "[expr {$i * $step}]n 0"
+        lappend points "\{$i*$step\} 0"
     }
     return [join $points " "]
 }
