@@ -270,6 +270,20 @@ test schematic-count-zero {a count of zero is refused} -body {
     schematic_error count_zero {ARA_SIZES sizes/count_zero.tcl} [case_file schematic/counted.sch]
 } -result {1 {error: counted.sch: device M1: clock_load p1_switch_n = 0 must be a whole number of at least 1} 0}
 
+# The quant bench takes the quantizer's own two switches off the 14 on P1.
+test schematic-count-less {a count with less places the entry less that number} -body {
+    lassign [schematic_run counted_less {} [case_file schematic/counted_less.sch]] code errors netlist
+    list $code $errors [device_line $netlist XM1]
+} -result {0 {} {XM1 D G S B sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=12}}
+
+test schematic-count-less-all {a count with less that leaves no device is refused} -body {
+    schematic_error count_less_all {} [case_file schematic/count_less_all.sch]
+} -result {1 {error: count_less_all.sch: device M1: clock_load p1d_switch_n less 4 leaves 0, and at least 1 device is needed} 0}
+
+test schematic-count-less-garbled {a count with less and no whole number is refused} -body {
+    schematic_error count_less_garbled {} [case_file schematic/count_less_garbled.sch]
+} -result {1 {error: count_less_garbled.sch: device M1: count 'clock_load p1_switch_n less two' takes away 'two', which is not a whole number} 0}
+
 # MAKE
 # The rule is run on a build folder of the test's own, so the built netlist
 # stays as it is.

@@ -66,7 +66,82 @@ C {lab_pin.sym} 400 30 0 1 {name=l26 lab=DOUTB}
 C {lab_pin.sym} 270 -150 0 0 {name=l27 lab=AVDD}
 C {lab_pin.sym} 330 -150 0 0 {name=l28 lab=DVDD}
 C {gnd.sym} 300 150 0 0 {name=g13 lab=GND}
-C {code_shown.sym} -900 380 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ipre=[ara::sizevalue quantizer ipre] fs=[ara::sizevalue modulator fs])"}
+T {Rest of the clock load: the switches and logic that each output drives in the modulator, less the quantizer's own gates, and the wiring of each output} 600 -560 0 0 0.3 0.3 {}
+C {nfet.sym} 720 -440 0 0 {name=MLP1N role=switch_n table=integrator1 count="clock_load p1_switch_n less 2"}
+C {lab_pin.sym} 740 -470 0 1 {name=l40 lab=VCM}
+C {lab_pin.sym} 700 -440 0 0 {name=l41 lab=P1}
+C {lab_pin.sym} 740 -410 0 1 {name=l42 lab=VCM}
+C {lab_pin.sym} 740 -440 0 1 {name=l43 lab=GND}
+C {capa.sym} 1060 -440 0 0 {name=CWP1 value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 -470 0 0 {name=l44 lab=P1}
+C {gnd.sym} 1060 -410 0 0 {name=g20 lab=GND}
+C {pfet.sym} 720 -310 0 0 {name=MLP1BP role=switch_p table=integrator1 count="clock_load p1b_switch_p less 2"}
+C {lab_pin.sym} 740 -340 0 1 {name=l45 lab=VCM}
+C {lab_pin.sym} 700 -310 0 0 {name=l46 lab=P1B}
+C {lab_pin.sym} 740 -280 0 1 {name=l47 lab=VCM}
+C {lab_pin.sym} 740 -310 0 1 {name=l48 lab=AVDD}
+C {capa.sym} 1060 -310 0 0 {name=CWP1B value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 -340 0 0 {name=l49 lab=P1B}
+C {gnd.sym} 1060 -280 0 0 {name=g21 lab=GND}
+C {nfet.sym} 720 -180 0 0 {name=MLP1DN role=switch_n table=integrator1 count="clock_load p1d_switch_n"}
+C {lab_pin.sym} 740 -210 0 1 {name=l50 lab=VCM}
+C {lab_pin.sym} 700 -180 0 0 {name=l51 lab=P1D}
+C {lab_pin.sym} 740 -150 0 1 {name=l52 lab=VCM}
+C {lab_pin.sym} 740 -180 0 1 {name=l53 lab=GND}
+C {capa.sym} 1060 -180 0 0 {name=CWP1D value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 -210 0 0 {name=l54 lab=P1D}
+C {gnd.sym} 1060 -150 0 0 {name=g22 lab=GND}
+C {pfet.sym} 720 -50 0 0 {name=MLP1DBP role=switch_p table=integrator1 count="clock_load p1db_switch_p"}
+C {lab_pin.sym} 740 -80 0 1 {name=l55 lab=VCM}
+C {lab_pin.sym} 700 -50 0 0 {name=l56 lab=P1DB}
+C {lab_pin.sym} 740 -20 0 1 {name=l57 lab=VCM}
+C {lab_pin.sym} 740 -50 0 1 {name=l58 lab=AVDD}
+C {capa.sym} 1060 -50 0 0 {name=CWP1DB value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 -80 0 0 {name=l59 lab=P1DB}
+C {gnd.sym} 1060 -20 0 0 {name=g23 lab=GND}
+C {nfet.sym} 720 80 0 0 {name=MLP2N role=switch_n table=integrator1 count="clock_load p2_switch_n less 2"}
+C {lab_pin.sym} 740 50 0 1 {name=l60 lab=VCM}
+C {lab_pin.sym} 700 80 0 0 {name=l61 lab=P2}
+C {lab_pin.sym} 740 110 0 1 {name=l62 lab=VCM}
+C {lab_pin.sym} 740 80 0 1 {name=l63 lab=GND}
+C {capa.sym} 1060 80 0 0 {name=CWP2 value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 50 0 0 {name=l64 lab=P2}
+C {gnd.sym} 1060 110 0 0 {name=g24 lab=GND}
+C {pfet.sym} 720 210 0 0 {name=MLP2BP role=switch_p table=integrator1 count="clock_load p2b_switch_p less 2"}
+C {lab_pin.sym} 740 180 0 1 {name=l65 lab=VCM}
+C {lab_pin.sym} 700 210 0 0 {name=l66 lab=P2B}
+C {lab_pin.sym} 740 240 0 1 {name=l67 lab=VCM}
+C {lab_pin.sym} 740 210 0 1 {name=l68 lab=AVDD}
+C {capa.sym} 1060 210 0 0 {name=CWP2B value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 180 0 0 {name=l69 lab=P2B}
+C {gnd.sym} 1060 240 0 0 {name=g25 lab=GND}
+C {nfet.sym} 720 340 0 0 {name=MLP2DN role=logic_n table=clock_load count="clock_load p2d_logic"}
+C {lab_pin.sym} 740 310 0 1 {name=l70 lab=VCM}
+C {lab_pin.sym} 700 340 0 0 {name=l71 lab=P2D}
+C {lab_pin.sym} 740 370 0 1 {name=l72 lab=VCM}
+C {lab_pin.sym} 740 340 0 1 {name=l73 lab=GND}
+C {pfet.sym} 880 340 0 0 {name=MLP2DP role=logic_p table=clock_load count="clock_load p2d_logic"}
+C {lab_pin.sym} 900 310 0 1 {name=l74 lab=VCM}
+C {lab_pin.sym} 860 340 0 0 {name=l75 lab=P2D}
+C {lab_pin.sym} 900 370 0 1 {name=l76 lab=VCM}
+C {lab_pin.sym} 900 340 0 1 {name=l77 lab=AVDD}
+C {capa.sym} 1060 340 0 0 {name=CWP2D value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 310 0 0 {name=l78 lab=P2D}
+C {gnd.sym} 1060 370 0 0 {name=g26 lab=GND}
+C {nfet.sym} 720 470 0 0 {name=MLP2DBN role=logic_n table=clock_load count="clock_load p2db_logic"}
+C {lab_pin.sym} 740 440 0 1 {name=l79 lab=VCM}
+C {lab_pin.sym} 700 470 0 0 {name=l80 lab=P2DB}
+C {lab_pin.sym} 740 500 0 1 {name=l81 lab=VCM}
+C {lab_pin.sym} 740 470 0 1 {name=l82 lab=GND}
+C {pfet.sym} 880 470 0 0 {name=MLP2DBP role=logic_p table=clock_load count="clock_load p2db_logic"}
+C {lab_pin.sym} 900 440 0 1 {name=l83 lab=VCM}
+C {lab_pin.sym} 860 470 0 0 {name=l84 lab=P2DB}
+C {lab_pin.sym} 900 500 0 1 {name=l85 lab=VCM}
+C {lab_pin.sym} 900 470 0 1 {name=l86 lab=AVDD}
+C {capa.sym} 1060 470 0 0 {name=CWP2DB value=\{cwire\} m=1}
+C {lab_pin.sym} 1060 440 0 0 {name=l87 lab=P2DB}
+C {gnd.sym} 1060 500 0 0 {name=g27 lab=GND}
+C {code_shown.sym} -900 380 0 0 {name=TABLE only_toplevel=false value="tcleval(.param ipre=[ara::sizevalue quantizer ipre] fs=[ara::sizevalue modulator fs] cwire=[ara::sizevalue clock_load wire])"}
 C {code_shown.sym} -900 960 0 0 {name=GRID only_toplevel=false value="tcleval(* A time point every tgrid_step for 128 steps from tgrid_start after
 * each fall of CLK. The control block sets both from a first run of
 * decision 0, to cover p1's fall and the deadline. Steps of tmax elsewhere.

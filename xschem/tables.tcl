@@ -141,7 +141,8 @@ proc ara::Mim {name} {
 #
 # A count attribute of two words, a dictionary and one of its entries,
 # places that many devices in parallel (m=), so that a testbench load
-# follows a count kept in the sizing table.
+# follows a count kept in the sizing table. Two more words, less and a
+# number, take away the devices that the cell under test holds itself.
 proc ara::fet {type name} {
     set schematic [file rootname [file tail [xschem get current_name]]]
     set table [xschem getprop instance $name table]
@@ -176,13 +177,23 @@ proc ara::fet {type name} {
 }
 
 proc ara::Count {name count} {
-    if {[catch {llength $count} words] || $words != 2} {
+    if {[catch {llength $count} words] || $words ni {2 4}
+            || ($words == 4 && [lindex $count 2] ne "less")} {
         error "device $name: count '$count' is not a dictionary and an entry"
     }
-    lassign $count table key
+    lassign $count table key - less
     set value [ara::SizeValue $table $key]
     if {![string is integer -strict $value] || $value < 1} {
         error "device $name: $table $key = $value must be a whole number of at least 1"
+    }
+    if {$words == 4} {
+        if {![string is integer -strict $less] || $less < 0} {
+            error "device $name: count '$count' takes away '$less', which is not a whole number"
+        }
+        set value [expr {$value - $less}]
+        if {$value < 1} {
+            error "device $name: $table $key less $less leaves $value, and at least 1 device is needed"
+        }
     }
     return $value
 }
