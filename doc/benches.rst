@@ -894,14 +894,62 @@ the bias block is drawn, VBNQ comes from a stand-in NMOS diode sized as the
 preamp tail (role ``tail`` of ``quantizer``) and fed by ``ipre`` (0.5 uA)
 from its own supply.
 
-Each period T begins with p2 and ends with p1. The phases have 5 ns
-edges and 20 ns between the end of one edge and the start of the next
-(``tgap`` = 10 ns is half of that gap), as the clock generator must give
-at least. p1 lasts 1928.1 ns from the middle of its rise to the middle of
-its fall. The input takes its next level as p2 begins, so the preamp
-stores its offset in the p2 before every decision, the first included.
-The deadline is T/2 after the middle of p1's rise, 27.5 ns after p1
-begins to fall.
+The phases come from the clock generator (``clockgen``), which is driven
+by a 256 kHz CLK from ``{vdd}`` with 50 % duty and 2 ns edges. CLK rises
+at T/2, so each period T begins with p2 and ends with p1, and the gaps
+and edges are whatever the generator gives at the corner. Each output of
+the generator also drives the rest of its load in the modulator: the
+gates of the ``clock_load`` dictionary (see Clock bench) less those that
+the quantizer holds itself, and 40 fF of wiring.
+
+.. list-table:: Loads on the clock outputs besides the quantizer
+   :header-rows: 1
+
+   * - Output
+     - Gates
+   * - P1
+     - 12 ``switch_n``, the table's 14 less S1N and S2N
+   * - P1B
+     - 12 ``switch_p``, the table's 14 less S1P and S2P
+   * - P2
+     - 12 ``switch_n``, the table's 14 less S3N and S4N
+   * - P2B
+     - 12 ``switch_p``, the table's 14 less S3P and S4P
+   * - P1D
+     - 4 ``switch_n``
+   * - P1DB
+     - 4 ``switch_p``
+   * - P2D, P2DB
+     - 4 logic inputs each
+
+The latch tail and the precharge devices on P1B and the feedback switches
+on P2 are all in the quantizer, so the bench adds none. A ``count`` of
+the form ``clock_load p1_switch_n less 2`` takes the quantizer's own
+switches off the table's count (Schematics, Testbench devices and table
+values).
+
+The input takes its next level in the middle of p2, T/4 into the period,
+so the preamp stores its offset in the p2 before every decision, the
+first included. The times of each decision are read from P1:
+
+.. list-table:: Times of a decision
+   :header-rows: 1
+
+   * - Time
+     - Taken as
+   * - rise of p1
+     - P1 through 50 % of DVDD rising, the first after CLK rises in the
+       decision's period
+   * - start of p1's fall
+     - P1 through 90 % falling, after that rise
+   * - deadline
+     - T/2 after the rise of p1
+   * - next p1
+     - P1 through 10 % rising, after the start of the fall
+
+A missing edge stops the run with a line that names the edge and the
+decision. The level check of the input is taken where p1 begins to fall
+in the fourth decision.
 
 The 24 decisions are two blocks of these twelve levels:
 
@@ -930,13 +978,14 @@ samples included, and took ``signoff run signoff/sdm_sky130.toml`` to
      - 1 or 0
      - 1 when at every deadline DOUT is within 10 % of vdd of the rail of
        the input's sign and DOUTB within 10 % of the other rail, and both
-       stay there until the next p1 begins to rise
+       stay there until the next p1
    * - ``resolve_ns``
      - ns
      - the worst, over the decisions, of the time from the start of p1's
        fall to the last entry of DOUT or DOUTB into its band, interpolated
        between time points; an output that stayed in its band adds
-       nothing, and a missed decision counts as the whole 27.5 ns
+       nothing, and a missed decision counts as its whole window from the
+       start of the fall to the deadline
    * - ``preamp_gain``
      - V/V
      - mean OP - ON where p1 begins to fall for +3 mV less its mean for
@@ -950,14 +999,17 @@ samples included, and took ``signoff run signoff/sdm_sky130.toml`` to
    * - ``settle50_pct``, ``settle75_pct``
      - %
      - for +3 mV after -3 mV (the fourth decision), the change of OP - ON
-       from the middle of p1's rise to half and three quarters of p1, as
-       a share of its change up to where p1 begins to fall
+       from the rise of p1 to half and three quarters of the way to the
+       start of its fall, as a share of its change up to there
+   * - ``grid_step_ns``
+     - ns
+     - the step of the fine time grid (below)
 
-The resolve time counts from the start of p1's fall because with 5 ns
-edges the latch can decide before p1 is half way down. The hold from the
-deadline to the next p1 stands for the DAC switch logic, which takes the
-bit in p2 and p2d. It is judged at the time points, at most 5 ns apart
-there, so a glitch shorter than one step can pass.
+The resolve time counts from the start of p1's fall because the latch
+can decide before p1 is half way down. The hold from the deadline to the
+next p1 stands for the DAC switch logic, which takes the bit in p2 and
+p2d. It is judged at the time points, at most 5 ns apart there, so a
+glitch shorter than one step can pass.
 
 OP - ON is read where p1 begins to fall, so the latch's kickback is not
 in it. The bench probes ``xdut.on`` and ``xdut.op``, so the layout must
@@ -969,21 +1021,81 @@ The integration needs care. With the trapezoidal rule and steps of up to
 5 ns, ngspice stepped across the whole regeneration of the dynamic latch
 at fast_cold and finished small decisions on the wrong side (Quantizer
 design note, Small decisions at fast_cold). The bench therefore uses
-Gear integration. A source VGRID, which drives only a resistor, adds a
-time point every 0.25 ns from the start of p1's fall to the deadline, and
-steps of up to ``tmax`` (5 ns) elsewhere. On the schematic at tt the worst
-resolve time was 2.32 ns with no grid (``signoff sim`` at commit
-46bdf03), 4.01 ns with this grid (``signoff sim`` at commit 3e4aedc) and
-4.02 ns with a 0.1 ns grid in an edited copy of the deck of commit
-46bdf03.
-One run takes about 30 s of one core on the extracted quantizer.
+Gear integration, steps of up to ``tmax`` (5 ns), and a source VGRID,
+which drives only a resistor and adds 128 time points in every period
+from 2 ns before p1 begins to fall to 2 ns after the deadline. Where
+those lie depends on the generator's delay from CLK and on its gap, so
+the control block first runs the transient to T/4 after decision 0,
+reads that decision's rise and fall of p1, sets ``tgrid_start`` and
+``tgrid_step`` with ``alterparam`` and runs the whole transient again
+(signoff keeps a sample's mismatch across the reset, as ``signoff help
+spec`` states). A decision whose fall or deadline lies outside the grid
+stops the run.
 
-The run stops with exit status 1 before it prints any figure when the transient fails or stops before its end, when DOUT, DOUTB, ON or
-OP is missing, when the input of the fourth decision is not the small
-level of that pass, when the gain is not positive, and when OP - ON moves
-less than 1 uV in p1 of the fourth decision. The measures only read
-values at set times, and their results (``dout_end``, ``level``,
-``op_rise`` and the like) are intermediate values.
+The step is the window plus 4 ns over 128, so it grows with the gap. On
+the extracted cells it was 0.33 ns, 0.48 ns and 0.23 ns at tt, slow_hot
+and fast_cold (Quantizer design note, Phases from the clock generator).
+On the schematic with ideal phases, a grid of 0.5 ns moved the worst
+resolve time by at most 0.04 ns against 0.25 ns at the three corners
+(edited copies of the decks of commit df167c9, not kept). On the
+schematic at tt the worst resolve time was 2.32 ns with no grid
+(``signoff sim`` at commit 46bdf03), 4.01 ns with a 0.25 ns grid (commit
+3e4aedc) and 4.02 ns with a 0.1 ns grid in an edited copy of the deck of
+commit 46bdf03.
+
+The edges of P1 are read at the steps that ngspice takes. In a copy of
+the extracted deck of commit e5bc98e at tt with ``.option trtol=1``,
+which makes ngspice follow the edges closely, the edge times moved by at
+most 0.31 ns and the worst resolve time by 5 ps (8.936 ns against
+8.941 ns). The copy is not kept.
+
+The run stops with exit status 1 before it prints any figure when the
+transient fails or stops before its end, when DOUT, DOUTB, P1, ON or OP
+is missing, when an edge of P1 is missing in the first run or in any
+decision, when the grid does not cover a decision, when the input of the
+fourth decision is not the small level, when the gain is not positive,
+and when OP - ON moves less than 1 uV in p1 of the fourth decision. The
+measures only read values at set times or edges, and their results
+(``p1_rise``, ``dout_end``, ``level``, ``op_rise`` and the like) are
+intermediate values.
+
+The clock generator makes the run two to three times as long.
+We ran each nominal +-3 mV deck that ``signoff sim signoff/sdm_sky130.toml
+quant --samples 0`` (with and without ``--schematic``) left, again with
+``ngspice -b run.sp`` in its folder on one core, and took the user and
+system time. "Before" is the bench with ideal phases on commit df167c9,
+"after" this bench on commit e5bc98e.
+
+.. list-table:: Time of one run on one core
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, before
+     - Schematic, after
+     - Extracted, before
+     - Extracted, after
+   * - tt
+     - 18.1 s
+     - 54.8 s
+     - 28.0 s
+     - 74.7 s
+   * - slow_hot
+     - 19.0 s
+     - 57.8 s
+     - 30.4 s
+     - 67.8 s
+   * - fast_cold
+     - 22.0 s
+     - 64.2 s
+     - 30.8 s
+     - 59.2 s
+
+The generator's 58 devices are evaluated at every time point, and the
+run has about 15 % more points (36,434 against 31,550 on the schematic
+at tt). The loads take 9.8 s of the 59.7 s of an edited copy of the
+schematic deck at tt, which took 49.9 s with them left out. The 120
+extracted runs of ``quantizer_mc`` therefore take about 134 core-minutes,
+against about 60 before.
 
 While designing, one corner is run on the schematic with::
 
@@ -993,47 +1105,64 @@ Tests
 ~~~~~
 
 The unit tests (``make unit``, ``tests/quant_bench.test``) run the built
-deck on a behavioural quantizer from ``tests/cases/quant_bench``. Its
-preamp output settles with a time constant toward
-``a0 (INP - INN - vos +- hyst/2)``, the sign of the prior decision
-choosing the sign of the last term, and it decides on the sign of OP - ON
-half way down p1's fall. Its outputs slew to levels a set margin inside
-the rails in set times, and DOUT can be sent to the wrong level for a set
-span. The runs give:
+deck on a behavioural quantizer and a behavioural clock generator from
+``tests/cases/quant_bench``. The quantizer's preamp output settles with a
+time constant toward ``a0 (INP - INN - vos +- hyst/2)``, the sign of the
+prior decision choosing the sign of the last term, and it decides on the
+sign of OP - ON half way down p1's fall. Its outputs slew to levels a set
+margin inside the rails in set times, and DOUT can be sent to the wrong
+level for a set span. The clock generator starts each phase's fall a set
+delay after CLK leaves a rail and the other phase's rise a set gap after
+that fall ends, with linear 5 ns edges, and its clock can be held at a
+rail from a set time. At 5 ns of delay and a 20 ns gap its phases are
+those of the former ideal sources, 20 ns later. The runs give:
 
-- the clean stand-in (a0 = 100) resolves with 3.4 ns (2.5 ns
-  to its decision and 0.9 of its 1 ns slew), a gain of 100.00, a
-  hysteresis of 0.000 mV and 100 % settling
+- the clean stand-in (a0 = 100) resolves with 2.9 ns (2.0 ns from P1
+  leaving 90 % to its decision and 0.9 of its 1 ns slew), a gain of
+  100.00, a hysteresis of 0.000 mV and 100 % settling
 - 2.9 mV of offset of either sign resolves +-3 mV and 3.1 mV does not
 - at ``vsmall`` = 1 mV, 0.9 mV of offset of either sign resolves and
   1.1 mV does not
-- outputs that enter their bands 26.5 ns after p1 begins to fall resolve
-  with 26.5 ns, and 28.5 ns after it (DOUT, or DOUTB alone) do not, with
-  27.5 ns
-- a slow rising DOUT and a slow falling DOUT each give 20.5 ns, the worst
+- outputs that enter their bands 26.0 ns after p1 begins to fall resolve
+  with 26.0 ns, and 28.0 ns after it (DOUT, or DOUTB alone) do not, with
+  the whole 27.0 ns window
+- a slow rising DOUT and a slow falling DOUT each give 20.0 ns, the worst
 - DOUT sent to the wrong level 1 ns after the deadline of the fourth
-  decision, or until 1.125 ns before the next p1 begins to rise, fails
-  with 27.5 ns, and DOUT sent there 1 ns after that p1 begins
-  to rise does not
-- outputs settled 9 % inside the rails resolve and 11 % inside do not
+  decision, or until 1.125 ns before the next p1, fails with 27.0 ns, and
+  DOUT sent there 1 ns after the next p1 does not
+- outputs settled 9 % inside the rails resolve and 11 % inside do not,
+  and the latter run prints no simulator error
 - 2 mV and -2 mV of hysteresis print 2.000 mV and -2.000 mV
-- a preamp time constant of a quarter of p1 prints 88.1 % and 96.8 %, the
-  hand values 88.09 % and 96.80 % to 0.1 %
+- a preamp time constant of a quarter of p1, from its rise to the start
+  of its fall (1926.125 ns), prints 88.1 % and 96.8 %, the hand values
+  88.08 % and 96.79 % to 0.1 %
+- a 60 ns gap gives the same 2.9 ns, and a DOUT that slews in 40 ns,
+  which misses at 20 ns, resolves there with 38.0 ns
+- a generator 60 ns late with a 60 ns gap resolves with 2.9 ns and a grid
+  step of 0.55 ns
+- a grid placed 0.1 ns after the start of p1's fall or ending 0.1 ns
+  before the deadline stops the run, and one 0.1 ns wider than that span
+  on each side resolves (deliberate bugs in a copy of the deck)
+- a clock held low from the start, held high in p1 of the sixth decision,
+  or held low after the last p1 stops the run with the line of the edge
+  that is missing
 - an inverted preamp, one that does not move in p1 of the fourth decision,
-  a stand-in without ON and OP, a missing quantizer, a missing file, and
-  a stand-in cut off or with a garbled value each stop the run with no
-  figure
+  a stand-in without ON and OP, a missing quantizer or clock generator,
+  a missing file, and a stand-in cut off or with a garbled value each stop
+  the run with no figure
 - ``make`` fails and leaves no deck when the sizing table has no
   ``modulator`` dictionary
 
-When the bench moved to 5 ns edges and a 20 ns gap, the expected figures
-of these tests moved by hand-derived amounts only. Resolve times gained
-the 2.5 ns from the start of p1's fall to the stand-in's decision. The
-window shrank from 42 ns to 27.5 ns, so the slewing times that put an
-output 1 ns inside and outside it became 26.667 ns and 28.889 ns. p1
-became 1928.125 ns long, so the settling case takes tau = 482.03125 ns.
-The stand-in starts to slew about 10 ps after it decides, so resolve
-times are compared to 0.1 ns.
+When the bench took its phases from the clock generator, the expected
+figures of the earlier tests moved by hand-derived amounts only. The
+start of p1's fall is now P1 leaving 90 %, 0.5 ns into the stand-in's
+fall, so every resolve time and the window are 0.5 ns shorter and the
+slewing times that put an output 1 ns inside and outside the window are
+the same. The times of the hold cases are 20 ns later, with the generator,
+and the next p1 is P1 leaving 10 %, 0.5 ns into its rise. The settling
+case takes tau = 481.53125 ns for its new span. The stand-in starts to
+slew about 10 ps after it decides, so resolve times are compared to
+0.1 ns.
 
 Two tests apply a deliberate bug to a copy of the deck. A transient cut
 short at 50 us stops the run with its error line, and so does an input

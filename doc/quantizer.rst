@@ -398,7 +398,7 @@ most 0.5 ns. Halving the latch inputs changed the node capacitances and
 with them the steps that ngspice chose, which is why trial 2 passed.
 
 The circuit is therefore unchanged, and the mend is in the bench, which
-now uses Gear integration and a time point every 0.25 ns from the start
+now uses Gear integration and a fine grid of time points from the start
 of p1's fall to the deadline (Benches, Quantizer bench). The strobe stays
 on P1B, the edge on which the sampling switches open. Edited copies of the
 fast_cold, tt and slow_hot decks with Gear integration, a 20 ns gap and
@@ -413,16 +413,18 @@ new bench it resolved +-3 mV and +-1 mV at the three corners
 (``signoff sim ... --samples 0 --corner <corner> -D quantizer_netlist=...``
 on commit 3e4aedc).
 
-The ``quant`` bench now runs with the plan's minimum of 20 ns between the
-phases, both from p2 to p1 and from p1 to p2, and 5 ns edges, runs the 24
-decisions once at +-3 mV and again at +-1 mV, and fails a decision whose
-DOUT or DOUTB leaves its band between the deadline and the next p1. On
-the schematic, with ``signoff sim signoff/sdm_sky130.toml quant
---schematic --samples 0`` on commit 3e4aedc (each corner's ``run.log`` in
-``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/``). At that
-commit the deck ran both levels in one run and printed the +-1 mV result
-as ``resolved_1mv``. It now runs one level, and the stretch row
-``quantizer_1mv`` runs it at ``vsmall`` = 1 mV (Benches, Quantizer bench).
+At commit 3e4aedc the ``quant`` bench ran with ideal phases at the plan's
+minimum of 20 ns between them, both from p2 to p1 and from p1 to p2, and
+5 ns edges, ran the 24 decisions once at +-3 mV and again at +-1 mV, and
+failed a decision whose DOUT or DOUTB left its band between the deadline
+and the next p1. The table below is from the schematic, with ``signoff
+sim signoff/sdm_sky130.toml quant --schematic --samples 0`` on that
+commit (each corner's ``run.log`` in
+``build/signoff/sdm_sky130.sim.quant/spec/quant/<corner>/``). The deck
+then printed the +-1 mV result as ``resolved_1mv``. It now runs one
+level, the stretch row ``quantizer_1mv`` runs it at ``vsmall`` = 1 mV,
+and the phases come from the clock generator (Phases from the clock
+generator, below).
 
 .. list-table:: Schematic on the new bench, nominal runs
    :header-rows: 1
@@ -613,3 +615,131 @@ signoff/sdm_sky130.toml --only faults -j 2`` on commit ec29523 was
 stopped while it ran its clean Monte Carlo, so the faults check
 has no verdict. The fault's own runs had finished by then, and each
 printed ``resolved = 0`` (``faults/open_latch/run/spec/quant/<corner>/run.log``).
+
+Phases from the clock generator
+-------------------------------
+
+The ``quant`` bench now takes P1, P1B, P2 and P2B from the ``clockgen``
+cell, driven by a 256 kHz CLK with 2 ns edges, and each clock output
+carries the rest of its load in the modulator (Benches, Quantizer bench).
+The gaps and edges are therefore the generator's at each corner, and the
+resolve time counts from P1 leaving 90 %. The generator's edges take 1 ns
+to 3 ns, against the 5 ns ramps of the ideal phases, so the latch is
+strobed sooner after that point and the resolve times are shorter than
+in the tables above.
+
+We ran the bench on commit e5bc98e, on the schematics of both cells and
+on both extracted cells::
+
+    signoff sim signoff/sdm_sky130.toml quant --schematic --samples 0 -j 2 --out build/signoff/final_sch
+    signoff sim signoff/sdm_sky130.toml quant --samples 0 -j 2 --out build/signoff/final_pex
+
+The figures are from each run's ``run.log`` in ``spec/quant/<corner>/``
+and ``spec/quant/<corner>_vsmall_1m/`` of those folders. The window runs
+from the start of p1's fall to the deadline, and is 128 grid steps less
+4 ns.
+
+.. list-table:: Nominal runs on the clock generator
+   :header-rows: 1
+
+   * - Netlists
+     - Corner
+     - +-3 mV
+     - +-1 mV
+     - Worst resolve time, 3 mV
+     - Gain
+     - Window
+   * - schematic
+     - tt
+     - 1
+     - 1
+     - 1.64 ns
+     - 12.73
+     - 21.0 ns
+   * - schematic
+     - slow_hot
+     - 1
+     - 1
+     - 3.42 ns
+     - 14.00
+     - 29.3 ns
+   * - schematic
+     - fast_cold
+     - 1
+     - 1
+     - 0.97 ns
+     - 10.71
+     - 13.9 ns
+   * - extracted
+     - tt
+     - 1
+     - 0
+     - 8.94 ns
+     - 8.99
+     - 38.7 ns
+   * - extracted
+     - slow_hot
+     - 1
+     - 1
+     - 18.52 ns
+     - 9.63
+     - 57.1 ns
+   * - extracted
+     - fast_cold
+     - 1
+     - 0
+     - 5.30 ns
+     - 7.74
+     - 25.7 ns
+
+The ``quantizer`` row is met at every corner on both. The stretch row
+``quantizer_1mv`` misses at tt and fast_cold on the extracted cells, as
+it did with ideal phases (Sign-off on the layout), and the gains are
+within 0.05 of the ones there, so the generator has not moved the
+layout's offset. At slow_hot the worst decision leaves 38.6 ns to its
+deadline. The schematic of the generator gives only 13.9 ns from the
+fall to the deadline at fast_cold, because its nodes have no wiring and
+its gap there is 13.7 ns (Clock generator design note, Timing and
+current), and the quantizer still resolves. The extracted runs are the
+ones that count.
+
+The whole Monte Carlo of the extracted cells (``signoff sim
+signoff/sdm_sky130.toml quant -j 2 --out build/signoff/after_mc``, run on
+commit f44a32a, which became commit e5bc98e when the branch was rebased
+onto main, with the same decks and netlists) meets the ``quantizer_mc`` row
+with 40 of 40 samples at each corner. Samples 30 and 31 at fast_cold,
+which missed with ideal phases, now resolve, and the cause was not
+studied.
+
+.. list-table:: Extracted cells, 40 mismatch samples at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Resolved
+     - Worst resolve time
+     - Gain
+     - Largest hysteresis
+     - Grid step
+   * - tt
+     - 40 of 40
+     - 10.09 ns
+     - 8.34 to 10.56
+     - 0.033 mV
+     - 0.32 ns to 0.35 ns
+   * - slow_hot
+     - 40 of 40
+     - 21.03 ns
+     - 9.04 to 11.07
+     - 0.055 mV
+     - 0.45 ns to 0.50 ns
+   * - fast_cold
+     - 40 of 40
+     - 5.98 ns
+     - 7.06 to 9.40
+     - 0.035 mV
+     - 0.22 ns to 0.24 ns
+
+The figures are from each sample's ``run.log`` in
+``spec/quant/<corner>_sample_<n>/`` of that folder. The run took 71
+minutes on two cores, and 140.5 core-minutes of user time for its 126
+runs.

@@ -97,8 +97,13 @@ the ``clock_load`` dictionary::
     name=MP1N role=switch_n table=integrator1 count="clock_load p1_switch_n"
 
 gives ``XMP1N VCM P1 VCM GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=14``.
-The netlist stops when the attribute is not two words, when the entry is
-missing and when it is not a whole number of at least 1.
+Two more words, ``less`` and a whole number, take that many devices off
+the entry. The quant bench uses ``count="clock_load p1_switch_n less 2"``
+for the switches on P1 that are not the quantizer's own, which gives
+``m=12``. The netlist stops when the attribute is not two words or four
+with ``less`` third, when the entry is missing, when it is not a whole
+number of at least 1, when the number taken off is not whole, and when
+fewer than one device is left.
 
 A device with ``apart=true`` is drawn as its role's fingers, each a device
 of one finger, in parallel, which is how extraction finds them. The
@@ -280,6 +285,8 @@ of one word, a missing ``clock_load`` dictionary, a count of 2.5 and one of
 lacks or that ends on a word stops the netlist. ``apart`` gives
 ``w=2 l=2 nf=1 m=2`` for the OTA's tail and ``w=8 l=8 nf=1 m=2`` for its
 source, and an ``apart`` of ``yes`` or one on a dummy stops the netlist.
+``clock_load p1_switch_n less 2`` gives ``m=12``, and ``less 4`` from the
+4 of ``p1d_switch_n`` and ``less two`` each stop it.
 
 The netlists of ``quantizer`` and ``quantizer_split`` must equal
 ``tests/cases/quantizer.spice`` and ``tests/cases/quantizer_split.spice``,
