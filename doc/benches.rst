@@ -1021,7 +1021,7 @@ The integration needs care. With the trapezoidal rule and steps of up to
 5 ns, ngspice stepped across the whole regeneration of the dynamic latch
 at fast_cold and finished small decisions on the wrong side (Quantizer
 design note, Small decisions at fast_cold). The bench therefore uses
-Gear integration, steps of up to ``tmax`` (5 ns), and a source VGRID,
+Gear integration, steps of up to ``tmax`` (20 ns), and a source VGRID,
 which drives only a resistor and adds 128 time points in every period
 from 2 ns before p1 begins to fall to 2 ns after the deadline. Where
 those lie depends on the generator's delay from CLK and on its gap, so

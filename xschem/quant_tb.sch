@@ -151,10 +151,15 @@ C {code_shown.sym} -900 960 0 0 {name=GRID only_toplevel=false value="tcleval(* 
 .csparam grid_points=128
 VGRID GRID GND pwl(0 0 [ara::time_grid tgrid_step 128] \{tclk\} 0) r=0 td=\{tclk+tgrid_start\}
 RGRID GRID GND 1k)"}
-C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value=".param tclk=\{1/256e3\} tramp=5n tmax=5n vsmall=3m vlarge=\{1.6*fs\}
+C {code_shown.sym} -900 440 0 0 {name=TIMING only_toplevel=false value=".param tclk=\{1/256e3\} tramp=5n tmax=20n vsmall=3m vlarge=\{1.6*fs\}
 .csparam tclk=\{tclk\}
 .csparam tmax=\{tmax\}
 .csparam vsmall=\{vsmall\}
+
+* Steps of up to 20 ns between the decision windows. With 5 ns the
+* clock generator and its loads made a run take 2.5 times as long, and
+* the Monte Carlo overran the CI budget. The fine grid sets the step in
+* each window, and every edge of CLK and the input is a breakpoint.
 
 * Gear integration. The trapezoidal rule with steps of up to tmax can take
 * the latch through its whole regeneration in one step and land on the
