@@ -1097,6 +1097,19 @@ schematic deck at tt, which took 49.9 s with them left out. The 120
 extracted runs of ``quantizer_mc`` therefore take about 134 core-minutes,
 against about 60 before.
 
+That overran the CI budget of 120 core-minutes on its own, so the steps
+between the decision windows were let grow from 5 ns to 20 ns (``tmax``).
+In copies of the extracted tt deck of commit 7e78ec8 with ``rusage all``,
+ngspice accepted 22,561 time points and 72,818 iterations at 20 ns
+against 36,500 and 102,237 at 5 ns, and the figures of the three corners
+moved by at most 0.02 ns in the resolve time and 0.001 in the gain
+(``signoff sim signoff/sdm_sky130.toml quant --samples 0`` on that
+commit against commit e5bc98e). The time of one run on a loaded machine
+fell from 73 s to 57 s at tt in the same copies, and the CI time table of
+the landing run gives the whole figure. Loading the outputs with
+capacitors of the same gate charge in place of the load devices saved
+only 2 % more in a trial (not kept), so the bench keeps the devices.
+
 While designing, one corner is run on the schematic with::
 
     signoff sim signoff/sdm_sky130.toml quant --schematic --corner tt
