@@ -47,7 +47,7 @@ test bias-currents {the finger counts give the OTA's tail and source currents an
     list [micro $currents] [format %.4f [expr {[dict get $ota itail] * 1e6}]] \
         [format %.4f [expr {[dict get $ota isource] * 1e6}]] \
         [format %.4f [expr {[dict get $quantizer ipre] * 1e6}]]
-} -result {{tail 0.8000 source 1.0000 preamp 0.5000 sink 0.5333 total 0.8667} 0.8000 1.0000 0.5000}
+} -result {{tail 0.8000 source 1.0000 preamp 0.5000 sink 0.5333 total 0.8167} 0.8000 1.0000 0.5000}
 
 test bias-currents-stack {one more device in the VBP sink's stack lowers the sources' current} -body {
     lassign [bias_tables] bias ota quantizer

@@ -215,16 +215,26 @@ C {lab_pin.sym} 380 -1160 0 0 {name=l158 lab=VCP}
 C {lab_pin.sym} 420 -1130 0 1 {name=l159 lab=VCP}
 C {lab_pin.sym} 420 -1160 0 1 {name=l160 lab=AVDD}
 T {VBNQ current} 560 -1540 0 0 0.3 0.3 {}
-C {pfet.sym} 600 -1460 0 0 {name=MFQ2 role=vcp_unit}
+C {pfet.sym} 600 -1460 0 0 {name=MFQ4 role=vcp_unit}
 C {lab_pin.sym} 620 -1490 0 1 {name=l161 lab=AVDD}
 C {lab_pin.sym} 580 -1460 0 0 {name=l162 lab=VCP}
-C {lab_pin.sym} 620 -1430 0 1 {name=l163 lab=FQ1}
+C {lab_pin.sym} 620 -1430 0 1 {name=l163 lab=FQ3}
 C {lab_pin.sym} 620 -1460 0 1 {name=l164 lab=AVDD}
-C {pfet.sym} 600 -1360 0 0 {name=MFQ1 role=vcp_unit}
-C {lab_pin.sym} 620 -1390 0 1 {name=l165 lab=FQ1}
+C {pfet.sym} 600 -1360 0 0 {name=MFQ3 role=vcp_unit}
+C {lab_pin.sym} 620 -1390 0 1 {name=l165 lab=FQ3}
 C {lab_pin.sym} 580 -1360 0 0 {name=l166 lab=VCP}
-C {lab_pin.sym} 620 -1330 0 1 {name=l167 lab=VBNQ}
+C {lab_pin.sym} 620 -1330 0 1 {name=l167 lab=FQ2}
 C {lab_pin.sym} 620 -1360 0 1 {name=l168 lab=AVDD}
+C {pfet.sym} 600 -1260 0 0 {name=MFQ2 role=vcp_unit}
+C {lab_pin.sym} 620 -1290 0 1 {name=l285 lab=FQ2}
+C {lab_pin.sym} 580 -1260 0 0 {name=l286 lab=VCP}
+C {lab_pin.sym} 620 -1230 0 1 {name=l287 lab=FQ1}
+C {lab_pin.sym} 620 -1260 0 1 {name=l288 lab=AVDD}
+C {pfet.sym} 600 -1160 0 0 {name=MFQ1 role=vcp_unit}
+C {lab_pin.sym} 620 -1190 0 1 {name=l289 lab=FQ1}
+C {lab_pin.sym} 580 -1160 0 0 {name=l290 lab=VCP}
+C {lab_pin.sym} 620 -1130 0 1 {name=l291 lab=VBNQ}
+C {lab_pin.sym} 620 -1160 0 1 {name=l292 lab=AVDD}
 T {CMREF current} 760 -1540 0 0 0.3 0.3 {}
 C {pfet.sym} 800 -1460 0 0 {name=MFM3 role=vcp_unit}
 C {lab_pin.sym} 820 -1490 0 1 {name=l169 lab=AVDD}

@@ -212,6 +212,11 @@ C {lab_pin.sym} 2020 -470 0 1 {name=l157 lab=TAIL}
 C {lab_pin.sym} 1980 -440 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 2020 -410 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 2020 -440 0 1 {name=l160 lab=VSS}
+C {nfet.sym} 2600 -440 0 0 {name=DT2 role=tail dummy=true}
+C {lab_pin.sym} 2620 -470 0 1 {name=l417 lab=TAIL}
+C {lab_pin.sym} 2580 -440 0 0 {name=l418 lab=VSS}
+C {lab_pin.sym} 2620 -410 0 1 {name=l419 lab=VSS}
+C {lab_pin.sym} 2620 -440 0 1 {name=l420 lab=VSS}
 C {pfet.sym} 1600 -300 0 0 {name=DD1 role=diode dummy=true}
 C {lab_pin.sym} 1620 -270 0 1 {name=l161 lab=ON}
 C {lab_pin.sym} 1580 -300 0 0 {name=l162 lab=AVDD}

@@ -95,12 +95,14 @@ set clock_load {
 # capacitors in p2, a dynamic latch that decides when p1 falls, buffers,
 # and a NAND static latch. w and l are one finger's, fingers counts each
 # device. The diode and cross-coupled loads share w, so the feedback factor
-# is l(diode) / l(cross) = 6.72 / 7.905 = 0.850.
+# is l(diode) / l(cross) = 3.36 / 3.955 = 0.850. The tail is two fingers
+# and the loads are short so that the tail stays 50 mV above its vdsat in
+# p2 at slow_hot, where the loads set its drain through the input pair.
 set quantizer {
     input      {type n w 2 l 2 fingers 2}
-    tail       {type n w 2 l 4 fingers 1}
-    diode      {type p w 0.84 l 6.72 fingers 2}
-    cross      {type p w 0.84 l 7.905 fingers 2}
+    tail       {type n w 2 l 4 fingers 2}
+    diode      {type p w 0.84 l 3.36 fingers 2}
+    cross      {type p w 0.84 l 3.955 fingers 2}
     feedback   {type n w 0.42 l 0.15 fingers 1}
     switch_n   {type n w 0.84 l 0.15 fingers 1}
     switch_p   {type p w 0.84 l 0.15 fingers 1}
@@ -180,7 +182,7 @@ set bias {
     vbp_diode   {type p w 8 l 8 fingers 1}
     vcp_unit    {type p w 0.42 l 4.5 fingers 1}
     stacks      {ref 4 vbp_sink 4 vcp_sink 8 vcn_diode 5 cmref_diode 4 vbnq_diode 5
-                 vbp_diode 5 vcp_diode 4 vbnq_feed 2 cmref_feed 3 vcn_feed 4}
+                 vbp_diode 5 vcp_diode 4 vbnq_feed 4 cmref_feed 3 vcn_feed 4}
     dummies     1
     ibias       0.5e-6
 }

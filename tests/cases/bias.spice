@@ -50,7 +50,9 @@ XMDC3 DC2 VCP DC3 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 XMDC4 DC3 VCP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 * currents from VCP into the NMOS diodes
 XMFQ1 VBNQ VCP FQ1 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
-XMFQ2 FQ1 VCP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XMFQ2 FQ1 VCP FQ2 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XMFQ3 FQ2 VCP FQ3 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
+XMFQ4 FQ3 VCP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 XMFM1 CMREF VCP FM1 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 XMFM2 FM1 VCP FM2 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1
 XMFM3 FM2 VCP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 nf=1

@@ -16,13 +16,13 @@ XC2 G2 A2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * preamp
 XM1 ON G1 TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
 XM2 OP G2 TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
-XMT TAIL VBNQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+XMT TAIL VBNQ VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2
 XF1 G1 P2 ON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XF2 G2 P2 OP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-XMD1 ON ON AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=6.72 nf=2
-XMD2 OP OP AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=6.72 nf=2
-XMC1 ON OP AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=7.905 nf=2
-XMC2 OP ON AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=7.905 nf=2
+XMD1 ON ON AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=3.36 nf=2
+XMD2 OP OP AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=3.36 nf=2
+XMC1 ON OP AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=3.955 nf=2
+XMC2 OP ON AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=3.955 nf=2
 * dynamic latch
 XLT LT P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XLI1 X1 OP LT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2
@@ -54,19 +54,20 @@ XA3 DOUT LA2 NA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XA4 NA DOUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XB3 DOUTB LB2 NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XB4 NB DOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-* dummies: two on each preamp output at the input rows' ends, one on the
+* dummies: two on each preamp output at the input rows' ends, two on the
 * tail, and four on each output at the load rows' ends, of either length
 XDI1 ON VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XDI2 OP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XDI3 ON VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XDI4 OP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XDT1 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XDD1 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=6.72 nf=1
-XDD2 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=6.72 nf=1
-XDD3 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=6.72 nf=1
-XDD4 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=6.72 nf=1
-XDC1 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=7.905 nf=1
-XDC2 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=7.905 nf=1
-XDC3 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=7.905 nf=1
-XDC4 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=7.905 nf=1
+XDT2 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+XDD1 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.36 nf=1
+XDD2 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.36 nf=1
+XDD3 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.36 nf=1
+XDD4 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.36 nf=1
+XDC1 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.955 nf=1
+XDC2 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.955 nf=1
+XDC3 ON AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.955 nf=1
+XDC4 OP AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=3.955 nf=1
 .ends
