@@ -19,7 +19,7 @@ set bias_figures {
 #                                   1.55 - 0.5 - sqrt(0.6u / 640u) = 1.019381378
 #   VCN   ncasc 8/0.5, 0.6 uA, N1 at 0.2:
 #                                   0.2 + 0.5 + sqrt(0.6u / 800u)  = 0.727386128
-#   VBNQ  preamp tail 2/4, 0.5 uA:  0.5 + sqrt(0.5u / 25u)        = 0.641421356
+#   VBNQ  preamp tail 2 x 2/4, 0.5 uA: 0.5 + sqrt(0.25u / 25u)    = 0.6
 #   CMREF nsink 8/12, 0.6 uA:       0.5 + sqrt(0.6u / 33.33u)     = 0.634164079
 #
 # The margins follow from the node voltages. TAIL1 is VCM less an input
@@ -28,9 +28,9 @@ set bias_figures {
 # 91.886 mV, its cascode 0.65 - 0.030619 = 619.381 mV, the sink 0.2 -
 # 0.134164 = 65.836 mV and its cascode 0.7 - 0.027386 = 672.614 mV. In the
 # preamp each side carries 0.25 uA through the diode and cross-coupled
-# loads, whose kp w/l add to 18.50095 uA/V^2, so G = 1.8 - 0.5 - 0.164396
-# = 1.135604, TAILQ = G - 0.55 = 0.585604, and the preamp tail has 0.585604
-# - 0.141421 = 444.183 mV.
+# loads, whose kp w/l add to 36.99115 uA/V^2, so G = 1.8 - 0.5 - 0.116262
+# = 1.183738, TAILQ = G - 0.55 = 0.633738, and the preamp tail has 0.633738
+# - 0.1 = 533.738 mV.
 #
 # The deck expects the currents that the bias dictionary's finger counts
 # and stacks give for 0.5 uA of IBIAS: 0.8 uA in the tail, 1.0 uA in the
@@ -38,7 +38,7 @@ set bias_figures {
 # 0.6 uA is 12.5 % above that, so the worst mirror error is 12.5 %.
 set bias_nominal {
     vdd 1.8 isup 0.4e-6 rout 1meg
-    vbn 0.589442719 vbp 1.141886117 vcn 0.727386128 vcp 1.019381378 vbnq 0.641421356 cmref 0.634164079
+    vbn 0.589442719 vbp 1.141886117 vcn 0.727386128 vcp 1.019381378 vbnq 0.6 cmref 0.634164079
     cvbn 1p cvbp 1p cvcn 1p cvcp 1p cvbnq 1p ccmref 1p
 }
 
@@ -94,9 +94,9 @@ proc bias_error {name files {params {}}} {
 test bias-bench-standin {the stand-in prints its hand currents, voltages, margins and start-up} -body {
     bias_check standin bias_rc.spice {} {
         supply_ua 0.9 itail_ua 0.8 isource_ua 1.0 isink_ua 0.6 ipre_ua 0.5 folding_ratio 1.25
-        vbn_v 0.589443 vbp_v 1.141886 vcn_v 0.727386 vcp_v 1.019381 vbnq_v 0.641421 cmref_v 0.634164
+        vbn_v 0.589443 vbp_v 1.141886 vcn_v 0.727386 vcp_v 1.019381 vbnq_v 0.6 cmref_v 0.634164
         margin_tail_mv 282.273 margin_source_mv 91.886 margin_pcasc_mv 619.381
-        margin_ncasc_mv 672.614 margin_sink_mv 65.836 margin_pretail_mv 444.183
+        margin_ncasc_mv 672.614 margin_sink_mv 65.836 margin_pretail_mv 533.738
         sat_margin_mv 65.836 cm_error_mv 0 mirror_error_pct 12.5 startup_us 6.8886
     }
 } -result {0 {supply_ua ok} {itail_ua ok} {isource_ua ok} {isink_ua ok} {ipre_ua ok} {folding_ratio ok} {vbn_v ok} {vbp_v ok} {vcn_v ok} {vcp_v ok} {vbnq_v ok} {cmref_v ok} {margin_tail_mv ok} {margin_source_mv ok} {margin_pcasc_mv ok} {margin_ncasc_mv ok} {margin_sink_mv ok} {margin_pretail_mv ok} {sat_margin_mv ok} {cm_error_mv ok} {mirror_error_pct ok} {startup_us ok}}
