@@ -128,7 +128,14 @@ Plan review
      - moderate
      - A delayed phase falls at least 10 ns before the other phase rises, at
        every corner.
-     - Not yet covered: the clock generator's bench.
+     - The ``clock`` bench drives the extracted ``clockgen`` into the
+       gates of the switches it will drive, and the rows ``clock_delayed``
+       (at least 10 ns), ``clock_gap`` and ``clock_gap_max`` (20 ns to
+       60 ns), ``clock_edge`` and ``clock_current`` hold at every corner:
+       delayed phases 17.02 ns ahead of the other phase at fast_cold, gaps
+       24.27 ns to 54.69 ns (``signoff sim signoff/sdm_sky130.toml clock``
+       on commit 234d7a8). Its tests run behavioural clocks 9 ns and 10 ns
+       ahead (Benches, Clock bench).
    * - DR-13
      - Two behavioural loops with small errors differ by up to 8.5 dB of
        SNDR at 4096 cycles, too much for a 3 dB model row.
@@ -145,7 +152,10 @@ Plan review
        9.745 um for an 8 um unit) and pass the kit's DRC in
        ``signoff run signoff/prims_sky130.toml``; ``caparray_12`` holds 30
        sites in 2,919 um2. The ``current`` and ``area`` rows of
-       ``sdm_sky130`` will cover the budgets themselves.
+       ``sdm_sky130`` will cover the budgets themselves. The clock
+       generator draws 0.576 uA at tt and at most 0.641 uA (fast_cold)
+       against its share of 0.787 uA, the row ``clock_current`` (Clock
+       generator, Current budget).
 
 Second review of the plan
 -------------------------
@@ -228,8 +238,11 @@ later issue mends name the part of that issue that will cover them.
        +-1 mV at tt and fast_cold from an offset of the layout, traced
        to unequal wiring capacitance on the two sides of the dynamic latch
        (Quantizer design note, Sign-off on the layout); risers drawn
-       mirrored about the latch's middle are open. The phases from ``clockgen`` remain for the bias and clock
-       issue, part 5.
+       mirrored about the latch's middle are open. The ``quant`` bench now
+       takes its phases from the extracted ``clockgen`` with the rest of
+       their load, and in the ``.ci/run`` of commit fc87177 the
+       ``quantizer`` row and ``quantizer_mc`` (40 of 40 at each corner)
+       are met there; ``quantizer_1mv`` misses at all three corners.
    * - LR-3
      - The layout check judged only cells named ``dpair_*``, ``mirror_*``
        or ``caparray_*``. 12 of 29 layouts were judged by nothing, and a
