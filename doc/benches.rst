@@ -1651,14 +1651,22 @@ Rows
      - ``folding_ratio``
      - at least 1.2
      - the folding sources against the tail (aralayout architecture, OTA)
+   * - ``bias_saturation``
+     - ``sat_margin_mv``
+     - at least 50 mV
+     - see below
 
 The modulator benches let the loop settle for 64 clock periods (250 us)
 before they take data (aralayout architecture, Budgets). We ask the bias to
 be up within 100 us of the supply, so that most of that settling already
 runs on the final bias.
 
-``sat_margin_mv`` has no row, because the preamp tail misses 50 mV at
-slow_hot (see the results below).
+A bias output that leaves the device it drives out of saturation must
+fail the bench, so ``bias_saturation`` holds the least of the six margins.
+The model passes smoothly from triode to saturation around vdsat, and a
+device at vdsat has not yet reached its saturated output resistance, so
+the row asks for 50 mV above it on every replica. The row adds no run,
+because the bench already prints the figure.
 
 Tests
 ~~~~~
@@ -1698,10 +1706,10 @@ and the ramp. The test comments work each case out by hand. The runs give:
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/sdm_sky130.toml bias`` on commit 4f98699 gave these
+``signoff sim signoff/sdm_sky130.toml bias`` on commit 5979bb6 gave these
 figures on the extracted bias cell
 (``build/signoff/sdm_sky130.sim.bias/spec/bias/<corner>/run.log``). The
-three rows are met at every corner.
+four rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1711,9 +1719,9 @@ three rows are met at every corner.
      - slow_hot
      - fast_cold
    * - ``supply_ua``
-     - 0.87167
-     - 0.87098
-     - 0.87287
+     - 0.81912
+     - 0.81863
+     - 0.81987
    * - ``itail_ua``
      - 0.78328
      - 0.77489
@@ -1723,13 +1731,13 @@ three rows are met at every corner.
      - 0.93784
      - 0.99041
    * - ``isink_ua``
-     - 0.54191
-     - 0.54888
+     - 0.5419
+     - 0.54885
      - 0.52642
    * - ``ipre_ua``
-     - 0.53025
-     - 0.49222
-     - 0.52752
+     - 0.49314
+     - 0.48489
+     - 0.49131
    * - ``folding_ratio``
      - 1.2258
      - 1.2103
@@ -1744,16 +1752,16 @@ three rows are met at every corner.
      - 0.75079
    * - ``vcn_v``
      - 0.76772
-     - 0.79311
+     - 0.7931
      - 0.75223
    * - ``vcp_v``
      - 0.64663
      - 0.50196
      - 0.77838
    * - ``vbnq_v``
-     - 0.6341
-     - 0.62181
-     - 0.65486
+     - 0.59122
+     - 0.57224
+     - 0.61907
    * - ``cmref_v``
      - 0.59921
      - 0.5821
@@ -1764,11 +1772,11 @@ three rows are met at every corner.
      - 322.04
    * - ``margin_source_mv``
      - 113.64
-     - 157.86
+     - 157.85
      - 60.132
    * - ``margin_pcasc_mv``
      - 619.42
-     - 464.62
+     - 464.63
      - 787.57
    * - ``margin_ncasc_mv``
      - 656.38
@@ -1779,50 +1787,58 @@ three rows are met at every corner.
      - 140.32
      - 82.751
    * - ``margin_pretail_mv``
-     - 56.504
-     - -11.144
-     - 116.77
+     - 137.48
+     - 66.169
+     - 192.34
    * - ``sat_margin_mv``
-     - 56.504
-     - -11.144
+     - 110.55
+     - 66.169
      - 60.132
    * - ``cm_error_mv``
-     - 2.7331
-     - 0.17542
+     - 2.7332
+     - 0.17837
      - 6.3919
    * - ``mirror_error_pct``
-     - 6.0494
-     - 6.2161
-     - 5.5043
+     - 3.9859
+     - 6.2158
+     - 1.9307
    * - ``startup_us``
-     - 35.721
-     - 35.72
-     - 35.974
+     - 35.736
+     - 35.731
+     - 35.985
 
-The five OTA replicas keep at least 60.1 mV (the source at fast_cold). The
-preamp tail does not. In p2 the preamp's loads put its gates, and with
-them the tail's drain, so low at slow_hot that the tail sits 11 mV inside
-triode. Its drain voltage is set by the quantizer's own devices, not by the
-bias, so a saturation row of 50 mV cannot be met by the bias cell alone.
-Which way to go is open.
+The least margin is 60.1 mV, the source at fast_cold. On commit 4f98699,
+before the quantizer's preamp tail had two fingers and its loads half
+their length (Quantizer, Preamp tail headroom), the preamp tail kept
+56.5 mV, -11.1 mV and 116.8 mV at tt, slow_hot and fast_cold and carried
+0.530 uA, 0.492 uA and 0.528 uA. In p2 the loads put the preamp's gates,
+and with them the tail's drain, so low at slow_hot that the tail sat
+11 mV inside triode. The supply current is 0.052 uA to 0.053 uA lower
+than on that commit, because the VBNQ branch now runs at half its current.
+The OTA replicas' figures moved by no more than the redrawn bias cell
+moved them (Bias cell, Sign-off).
 
-The preamp replica was checked once against the quantizer itself. A
-scratch deck, not kept, held the quantizer and the bias cell as
-``signoff extract`` wrote them on commit 68fd8dd, the quantizer in p2 with
-its inputs at VCM and VBNQ from the bias cell. Its tail
-sat at 0.157 V, 0.108 V and 0.196 V with saturation voltages of 0.101 V,
-0.119 V and 0.079 V, margins of 56.5 mV, -11.1 mV and 116.8 mV, and carried
-0.530 uA, 0.492 uA and 0.528 uA at tt, slow_hot and fast_cold. These are
-the bench's figures to 0.04 mV and 0.001 uA. The OTA replicas agree in the
-same way with the bias cell document's deck of two extracted OTAs on
-commit ce9918c (Margins and currents with two OTAs): tail and source
-currents to 0.001 uA, and the source margins to 1 mV. Its CMC offset of +2.7 mV, +0.2 mV and +6.1 mV
-compares with the bench's common-mode error of 2.73 mV, 0.18 mV and
-6.39 mV, which takes the sink's gm at CMREF rather than closing the loop.
+The preamp replica was checked against the quantizer itself on both
+commits. A scratch deck, not kept, held the quantizer and the bias cell
+as ``signoff extract`` wrote them, the quantizer in p2 with its inputs at
+VCM and VBNQ from the bias cell. On commit 68fd8dd its tail sat at
+0.157 V, 0.108 V and 0.196 V with saturation voltages of 0.101 V,
+0.119 V and 0.079 V, margins of 56.5 mV, -11.1 mV and 116.8 mV, and
+carried 0.530 uA, 0.492 uA and 0.528 uA at tt, slow_hot and fast_cold.
+On commit 5979bb6 the same deck gave 0.214 V, 0.156 V and 0.252 V, with
+saturation voltages of 0.076 V, 0.090 V and 0.060 V, margins of 137.5 mV,
+66.2 mV and 192.3 mV, and 0.493 uA, 0.485 uA and 0.491 uA. Both agree with
+the bench to 0.04 mV and 0.001 uA. The OTA replicas agree in the same way
+with the bias cell document's deck of two extracted OTAs on commit
+ce9918c (Margins and currents with two OTAs): tail and source currents to
+0.001 uA, and the source margins to 1 mV. Its CMC offset of +2.7 mV,
++0.2 mV and +6.1 mV compares with the bench's common-mode error of
+2.73 mV, 0.18 mV and 6.39 mV, which takes the sink's gm at CMREF rather
+than closing the loop.
 
 VBP is the last output at every corner. It follows AVDD up during the ramp,
 and the 0.1 uA of the VBP branch then pulls it down through the gates of
 four sources, so the start-up hardly depends on the corner. The worst
-mirror is the preamp tail at tt and fast_cold (6.0 % and 5.5 % high) and
-the source at slow_hot (6.2 % low), where its drain sits lower than its
-diode's.
+mirror is the source at tt and slow_hot (4.0 % and 6.2 % low), where its
+drain sits lower than its diode's, and the tail at fast_cold (1.9 % low).
+The preamp tail is 1.4 %, 3.0 % and 1.7 % low.

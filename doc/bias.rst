@@ -104,9 +104,10 @@ The branches are these:
   so each folding source carries 1.0 uA (``isource``).
 - MSC, a stack of eight tail fingers, sinks 0.05 uA from the VCP diode
   MDC, a stack of four ``vcp_unit`` devices. Stacks of the same unit with
-  their gates on VCP feed the NMOS diodes: MFQ (two, 0.1 uA) feeds the
-  VBNQ diode MDQ (five preamp tail fingers, so that the preamp tail is set
-  to 0.5 uA), MFM (three, 0.067 uA) feeds the CMREF diode MDM (four sink
+  their gates on VCP feed the NMOS diodes: MFQ (four, 0.05 uA) feeds the
+  VBNQ diode MDQ (five preamp tail fingers, so that each of the preamp
+  tail's two fingers is set to 0.25 uA and the tail to 0.5 uA), MFM
+  (three, 0.067 uA) feeds the CMREF diode MDM (four sink
   fingers) and MFN (four, 0.05 uA) feeds the VCN diode MDN (five
   ``vcn_diode`` devices).
 
@@ -157,9 +158,9 @@ away.
      - 1/8 of a tail finger
      - 0.050
    * - VBNQ
-     - MFQ (2), MDQ (5)
-     - 4/2 of the VCP branch, 5 preamp tail fingers
-     - 0.103
+     - MFQ (4), MDQ (5)
+     - 4/4 of the VCP branch, 5 preamp tail fingers
+     - 0.050
    * - CMREF
      - MFM (3), MDM (4)
      - 4/3 of the VCP branch, 4 sink fingers
@@ -172,12 +173,14 @@ away.
 Current budget
 --------------
 
-By hand, the branches take 0.1 + 0.05 + 0.1 + 0.067 + 0.05 = 0.367 uA from
-AVDD, and with IBIAS the cell takes 0.867 uA against the budget line "bias
+By hand, the branches take 0.1 + 0.05 + 0.05 + 0.067 + 0.05 = 0.317 uA from
+AVDD, and with IBIAS the cell takes 0.817 uA against the budget line "bias
 branches with IBIAS" of 1.0 uA. Every branch is a ratio of IBIAS, so the
-total hardly moves with the corner. The operating point gives 0.872 uA at
-tt, 0.871 uA at slow_hot and 0.873 uA at fast_cold on the extracted cell
-(0.861 uA and 0.887 uA at slow_hot and fast_cold on the schematic).
+total hardly moves with the corner. The ``bias`` bench gives 0.819 uA at
+tt and slow_hot and 0.820 uA at fast_cold on the extracted cell, and
+0.810 uA and 0.832 uA at slow_hot and fast_cold on the schematic
+(``signoff sim signoff/sdm_sky130.toml bias``, and with ``--schematic``,
+on commit 5979bb6).
 
 Margins and currents with two OTAs
 ----------------------------------
@@ -248,9 +251,11 @@ tied straight to CMREF and no loop, the outputs run to 1.65 V at tt,
 because the sinks' gate sets their common mode with a gain of several
 thousand. That reading says nothing about CMREF.
 
-The preamp tail carries 10 % more than ``ipre``, because a stack of five
-fingers at 0.1 uA is not quite one finger at 0.5 uA in the kit's model.
-The schematic gives the same figures at tt. At slow_hot it gives 0.766 uA
+On that commit the preamp tail was one finger, fed by two VCP units, and
+carried 10 % more than ``ipre``, because a stack of five fingers at
+0.1 uA is not quite one finger at 0.5 uA in the kit's model. The tail is
+now two fingers fed by four units (Preamp tail). The schematic gives
+the same figures at tt. At slow_hot it gives 0.766 uA
 in the tail, 0.911 uA in each source and a ratio of 1.189, because the
 kit's corner shift of the threshold is computed from an instance's total
 width, and the schematic draws the OTA's tail and sources as one instance
@@ -316,6 +321,20 @@ the tail ran low (the ``ota`` bench's unity-gain frequency at slow_hot
 fell from 1.96 MHz to 1.71 MHz). With eight single-finger diodes in the
 stand-in the same deck gave 1.120 V/us.
 
+Preamp tail
+-----------
+
+The quantizer's preamp tail is two fingers of the ``vbnq_diode`` unit.
+MDQ, five fingers in series at 0.05 uA, stands for one finger at 0.25 uA,
+so each tail finger is set to 0.25 uA. In the ``bias`` bench on commit
+5979bb6 the tail carries 0.493 uA, 0.485 uA and 0.491 uA at tt, slow_hot
+and fast_cold and keeps 137.5 mV, 66.2 mV and 192.3 mV above its
+saturation voltage in p2 (Benches, Bias bench). Its drain voltage is set
+by the quantizer's input pair and loads, not by this cell, and the
+quantizer document (Preamp tail headroom) gives the options that were
+tried to raise it. With two fingers the tail's vdsat fell from 0.101 V,
+0.119 V and 0.079 V to 0.076 V, 0.090 V and 0.060 V.
+
 Layout
 ------
 
@@ -348,8 +367,8 @@ compares them.
        dummy and MDQ1 to MDQ5, then MDN1 to MDN5
    * - ``mirror_bias_p``
      - n-well on AVDD
-     - MDP1 to MDP5, then MDC1 to MDC4 and MFN4 to MFN1, then MFQ1 MFQ2
-       and MFM3 to MFM1
+     - MDP1 to MDP5, then MDC1 to MDC4 and MFN4 to MFN1, then MFQ1 to
+       MFQ4 and MFM3 to MFM1
 
 No block is taller than 22 um, so no diffusion lies more than 15 um from
 its ring (LU.2 and LU.3). The PMOS block is the only one in an n-well, so
@@ -357,7 +376,10 @@ the blocks stand 0.27 um apart, the tap spacing.
 
 The cell measures 60.9 um by 60.0 um, 3,653 um2 (``bias.area_um2`` of
 ``signoff run signoff/sdm_sky130.toml --only drc,lvs,pex -j 2`` on commit
-0640e3b). With two rows a stack and a track on every node it measured
+0640e3b, and the same on commit 5979bb6). The two feed units that MFQ
+gained for the preamp tail's second finger fit in the PMOS block's third
+row, which is still shorter than the second, and their inner nodes are
+local. With two rows a stack and a track on every node it measured
 51.7 um by 115.3 um, 5,959 um2, on commit ce9918c. The plan's 1,500 um2
 for the bias is still not met. The gates alone, dummies included, cover
 1,084 um2, of which the VBP diode's seven 8 um by 8 um gates take 448 um2
@@ -375,17 +397,18 @@ every layout of the library, so it is left open.
 Sign-off
 --------
 
-On commit 0640e3b, ``signoff run signoff/sdm_sky130.toml --only
+On commit 5979bb6, ``signoff run signoff/sdm_sky130.toml --only
 drc,lvs,pex -j 2`` passed DRC, LVS against the xschem netlist and
-extraction for the bias cell (the ``sdm`` items are open). LVS matched 66
-devices and 9 ports, and extraction found 474 fF of wiring capacitance.
+extraction for the bias cell (the ``sdm`` items are open). LVS matched 68
+devices and 9 ports, and extraction found 481 fF of wiring capacitance.
 ``make check-layout`` judged the ring and the end dummies of each of the
-cell's three blocks, and ``make unit`` on commit 5e91bb2 ran 550 tests
-with the 7 listed misses and no other failure. ``signoff sim signoff/sdm_sky130.toml bias``
-met the bias bench's three rows at every corner. Its figures differ from
-the bench's results on the earlier layout (Bias bench, Results on SKY130)
-by at most 0.015 us in the start-up time, 0.0001 uA in a current and
-0.01 mV in a voltage or margin.
+cell's three blocks, and ``make unit`` on the same commit ran 564 tests
+with the 7 listed misses and no other failure. ``signoff sim
+signoff/sdm_sky130.toml bias`` met the bias bench's four rows at every
+corner (Bias bench, Results on SKY130). On commit 0640e3b, before the
+preamp tail's change, the redrawn cell had moved the bench's figures from
+those of the earlier layout by at most 0.015 us in the start-up time,
+0.0001 uA in a current and 0.01 mV in a voltage or margin.
 
 ``tests/bias.test`` checks that each mirror unit has the w
 and l of the device it biases and that the finger counts and stacks give

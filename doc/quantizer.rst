@@ -57,7 +57,7 @@ study below).
 
 The loads are diodes MD1, MD2 in parallel with the cross-coupled MC1, MC2.
 Both have the same width, so the feedback factor is
-l(diode) / l(cross) = 6.72 / 7.905 = 0.85, which raises the preamp gain by
+l(diode) / l(cross) = 3.36 / 3.955 = 0.85, which raises the preamp gain by
 1/(1 - 0.85) and leaves it without memory.
 
 .. list-table:: Devices on SKY130, from the ``quantizer`` dictionary (w is the total width)
@@ -85,9 +85,9 @@ l(diode) / l(cross) = 6.72 / 7.905 = 0.85, which raises the preamp gain by
      - 2
    * - MT
      - ``tail``
-     - 2
      - 4
-     - 1
+     - 4
+     - 2
    * - F1, F2
      - ``feedback``
      - 0.42
@@ -96,12 +96,12 @@ l(diode) / l(cross) = 6.72 / 7.905 = 0.85, which raises the preamp gain by
    * - MD1, MD2
      - ``diode``
      - 1.68
-     - 6.72
+     - 3.36
      - 2
    * - MC1, MC2
      - ``cross``
      - 1.68
-     - 7.905
+     - 3.955
      - 2
    * - LT
      - ``latch_tail``
@@ -147,7 +147,7 @@ l(diode) / l(cross) = 6.72 / 7.905 = 0.85, which raises the preamp gain by
 The layout draws one dummy finger at each end of the rows of the input
 pair, the tail and the loads, and LVS compares them, so the schematic
 holds them too: two NMOS dummies on each of ON and OP with the input's w
-and l, one on TAIL with the tail's, and on each of ON and OP two PMOS
+and l, two on TAIL with the tail's, and on each of ON and OP two PMOS
 dummies with the diode's length and two with the cross-coupled load's,
 each with its other terminals on VSS or AVDD. Dummies with every terminal
 on one net, and MIM dummies with both plates on VSS, are dropped by LVS
@@ -272,9 +272,11 @@ decks, and so did 1 um fingers at 8 um and 9.41 um; the first are shorter
 and were taken. These probes edited copies of the decks that
 ``signoff sim`` left and are not committed.
 
-The circuit now has both changes (the buffers and the loads in the tables
-above). The same runs on its schematic, with the commands above, on the
-build of commit 2be18e3, gave (each run's ``run.log``, as above):
+The circuit then took both changes, the buffers and the loads at 6.72 um
+and 7.905 um. The loads were halved in length later, together with a
+second tail finger (Preamp tail headroom). The same runs on its
+schematic, with the commands above, on the build of commit 2be18e3, gave
+(each run's ``run.log``, as above):
 
 .. list-table:: Approach B as built, samples resolved of 40 (nominal result in brackets)
    :header-rows: 1
@@ -478,7 +480,7 @@ from the bottom up, and joins them with third-metal risers:
      - F1 over F2, mirrored, no dummies
    * - ``mirror_quantizer_pre_n``
      - M1, M2, MT, p-tap ring
-     - M1 M2 over M2 M1, then MT
+     - M1 M2 over M2 M1, then MT MT
    * - ``sw_quantizer_n``
      - S1N to S4N, p-tap ring
      - S1N S3N S4N S2N, no dummies
@@ -517,14 +519,20 @@ in ``signoff run signoff/sdm_sky130.toml``, and the layout check judges
 the guard ring of each of its eight blocks and the end dummies of its two
 matched blocks. The latch input pair (LI1 LI2 LI2 LI1) has no dummies and
 its block is not named as a matched primitive, so the dummy rule does not
-judge it (Layout check, Limits). Its area is 4,994 um2
-(``quantizer.area_um2`` of ``signoff run signoff/sdm_sky130.toml`` in
-``.ci/run`` on commit bbf1fcc); the plan's budget for the quantizer is
+judge it (Layout check, Limits). The cell measures 21.2 um by 151.2 um,
+3,198 um2 (``quantizer.area_um2`` of ``signoff run signoff/sdm_sky130.toml
+--only drc,lvs,pex -j 2`` on commit 5979bb6). The loads' block sets the
+width, so halving the loads' length took the cell from 33.0 um and
+4,994 um2 on commit cb39745. The plan's budget for the quantizer is
 2,000 um2, which the tall stack of narrow blocks exceeds, and a more
 compact floorplan is open.
 
 Sign-off on the layout
 ----------------------
+
+This section and the next are about the preamp with one tail finger and
+loads of 6.72 um and 7.905 um. The figures of the cell as it is now are in
+Preamp tail headroom.
 
 ``signoff run signoff/sdm_sky130.toml --only drc,lvs,pex`` on commit
 3e4aedc passed DRC, LVS and extraction for the quantizer (the ``sdm``
@@ -743,3 +751,223 @@ The figures are from each sample's ``run.log`` in
 ``spec/quant/<corner>_sample_<n>/`` of that folder. The run took 71
 minutes on two cores, and 140.5 core-minutes of user time for its 126
 runs.
+
+Preamp tail headroom
+--------------------
+
+In p2 each input device is closed from gate to drain, so the tail's drain
+sits one input gate-source voltage below the preamp's outputs, and the
+loads set those outputs. With one tail finger and loads of 6.72 um and
+7.905 um, the ``bias`` bench found the tail 11 mV inside triode at
+slow_hot, its drain at 0.108 V against a vdsat of 0.119 V (Benches, Bias
+bench). The ``bias_saturation`` row asks for 50 mV at every corner, so the
+preamp was changed. The tail now has two fingers, which lowers its vdsat,
+and the loads have half their length, which lowers their source-gate
+voltage and lifts the outputs. Both loads keep w, so the feedback factor
+stays 3.36 / 3.955 = 0.850. The bias cell feeds the VBNQ diode from four
+VCP units instead of two, so that the two tail fingers carry 0.5 uA
+between them (Bias cell, Circuit).
+
+Options
+~~~~~~~
+
+Each option was tried on the p2 operating point of the extracted quantizer
+and bias cell as built on commit 891f518, with the inputs at VCM and VBNQ
+from the bias cell. The options were edits of copies of the extracted
+netlists, devices added in parallel or their lengths changed, so the
+wiring is that of the old layout. Two tail fingers are fed by four VCP
+units, and four tail fingers by two units into five diode levels of four
+fingers. For the single changes of the tail, the input pair and the loads
+and for the option taken, the same edits of the preamp replica in copies
+of the ``bias`` bench decks gave the same margins to 0.02 mV. The gain is
+the ``quant`` bench's nominal ``preamp_gain`` on copies of its decks of
+that commit, with ideal phases and VBNQ from the bench's stand-in, and
+the same quantizer netlist. These decks are scratch and are not kept.
+
+.. list-table:: Tail margin in p2 and preamp gain, tt / slow_hot / fast_cold
+   :header-rows: 1
+
+   * - Option
+     - Margin (mV)
+     - Gain
+   * - as built
+     - 56.5 / -11.1 / 116.8
+     - 9.00 / 9.67 / 7.75
+   * - two tail fingers
+     - 89.5 / 23.4 / 142.5
+     - 9.00 / 9.70 / 7.79
+   * - four tail fingers
+     - 108.4 / 45.2 / 156.3
+     - not run
+   * - input pair of four fingers a side
+     - 79.8 / 11.4 / 136.5
+     - not run
+   * - input devices 1 um long
+     - 69.6 / -3.0 / 132.4
+     - not run
+   * - loads of four fingers each
+     - 97.7 / 29.6 / 150.8
+     - not run
+   * - loads of 1.68 um fingers
+     - 65.0 / -2.5 / 123.4
+     - not run
+   * - loads at half length
+     - 104.8 / 28.4 / 167.1
+     - 9.05 / 9.15 / 8.52
+   * - loads at a third of their length
+     - 125.0 / 51.9 / 182.7
+     - 8.94 / 8.92 / 8.38
+   * - loads at a quarter of their length
+     - 140.1 / 70.0 / 194.1
+     - 6.95 / 7.09 / 6.64
+   * - tail current brought to ``ipre`` (feed of three, VBNQ diode of seven)
+     - 68.4 / 0.2 / 126.9
+     - not run
+   * - two tail fingers, input pair of four fingers a side
+     - 113.0 / 48.8 / 162.2
+     - 7.72 / 8.44 / 6.62
+   * - four tail fingers, input pair of four fingers a side
+     - 131.9 / 71.5 / 175.9
+     - 7.72 / 8.43 / 6.64
+   * - two tail fingers, loads of four fingers each
+     - 130.2 / 67.5 / 175.9
+     - 7.64 / 8.35 / 6.40
+   * - input pair and loads of four fingers each
+     - 121.4 / 56.0 / 170.7
+     - 6.60 / 7.32 / 5.46
+   * - two tail fingers, input devices 4 um by 1 um
+     - 125.1 / 59.5 / 175.8
+     - 8.90 / 9.70 / 7.65
+   * - two tail fingers, loads at half length (taken)
+     - 137.5 / 66.2 / 192.4
+     - 9.05 / 9.14 / 8.53
+
+Of the single changes, only the loads at a third or a quarter of their
+length reach 50 mV at slow_hot, the first with 1.9 mV to spare and the
+second at the cost of a quarter of the gain. Wider input devices load C1
+and C2 with their gates, and more load fingers add capacitance on ON and
+OP, so both lower the gain at the strobe. Load fingers of 1.68 um took
+12 mV off the loads' source-gate voltage at slow_hot where four fingers of
+0.84 um took 54 mV, so the kit's PMOS threshold rises with the finger's
+width here. Bringing the tail current down to ``ipre`` is worth 11 mV at
+slow_hot. Shorter loads have less gate area and the preamp settles sooner,
+which raises the gain at the strobe at fast_cold. We took two tail
+fingers with loads at half length, which keep 16 mV above the row and,
+of the options that reach it, the highest gain at tt and fast_cold.
+
+On the schematic netlists, edited in the same way, the margin at slow_hot
+was -5.9 mV as built, 26.7 mV with two tail fingers, 17.6 mV with the
+wider input pair, 36.0 mV with four load fingers and 34.3 mV with loads at
+half length, and the changed schematic gives 137.5 mV, 69.7 mV and
+188.8 mV. The schematic draws a role as one instance of several fingers,
+and the kit's corner shift of the threshold follows an instance's total
+width (Schematics, Testbench devices and table values), so it reads a
+few millivolts high at slow_hot.
+
+Four VCP units feeding five single diode fingers give the tail 0.488 uA at
+tt in these decks. Five diode levels of two fingers each, fed by two
+units, gave 0.500 uA and about 3 mV less margin, but they would have added
+five 2 um by 4 um fingers to the bias cell's NMOS block. The two extra
+feed units fit in the PMOS block's shorter row and cost 1.7 um of height
+for their tracks.
+
+Two tail fingers with input devices of 4 um by 1 um, the same gate area,
+kept the gain in the copies. The builder found no riser column for G1
+with input rows 4 um wide, and built the cell only with 12 um tracks in
+the preamp block. The extracted cell then gave gains of 8.70, 9.48 and
+7.47 and missed +-1 mV at slow_hot as well (``signoff sim
+signoff/sdm_sky130.toml quant --samples 0`` on a trial build from commit
+891f518 with ideal phases, not kept), so it was not taken.
+
+Figures
+~~~~~~~
+
+The cell as changed was run with::
+
+    signoff sim signoff/sdm_sky130.toml quant -j 2
+
+on commit b986eb9, which runs the nominal decks at +-3 mV and +-1 mV and
+the 40 mismatch samples at +-3 mV at each corner (``run.log`` of each run
+in ``build/signoff/sdm_sky130.sim.quant/spec/quant/``). The figures before
+the change are the same command on commit 891f518. The tail margin is the
+``bias`` bench's ``margin_pretail_mv`` on the same commits (``signoff sim
+signoff/sdm_sky130.toml bias``).
+
+.. list-table:: Extracted quantizer, before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - tail margin in p2 (mV)
+     - 56.5, 137.5
+     - -11.1, 66.2
+     - 116.8, 192.3
+   * - +-3 mV, nominal
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - +-3 mV, samples resolved of 40
+     - 40, 40
+     - 40, 40
+     - 38, 39
+   * - +-1 mV, nominal
+     - 0, 0
+     - 1, 0
+     - 0, 0
+   * - worst resolve time, nominal (ns)
+     - 10.60, 8.99
+     - 19.67, 15.00
+     - 7.14, 6.46
+   * - worst resolve time, samples (ns)
+     - 11.51, 10.25
+     - 21.53, 16.12
+     - missed, missed
+   * - gain, nominal
+     - 9.00, 9.07
+     - 9.67, 9.20
+     - 7.75, 8.52
+   * - gain, samples
+     - 8.14 to 10.58, 7.04 to 11.20
+     - 8.90 to 11.15, 7.32 to 11.02
+     - 6.94 to 9.38, 6.34 to 11.05
+   * - settled at 50 % / 75 % of p1, nominal
+     - 82.1 / 94.6, 93.3 / 98.7
+     - 75.3 / 91.5, 90.2 / 97.8
+     - 89.5 / 97.4, 96.2 / 99.4
+   * - largest hysteresis in the samples (mV)
+     - 0.06, 0.02
+     - 0.05, 0.01
+     - 0.18, 0.07
+
+These runs used the bench's ideal phases. The ``.ci/run`` of commit
+fc87177, with the phases from the extracted ``clockgen`` (Phases from the
+clock generator), met ``quantizer_mc`` with 40 of 40 samples at every
+corner and the ``quantizer`` row at every corner, and missed
+``quantizer_1mv`` at all three.
+
+With the ideal phases the ``quantizer`` row is met at every corner and
+``quantizer_mc`` with one sample more at fast_cold, where sample 37 (seed 37) now misses and samples
+30 and 31 resolve. Sample 37 reads every -3 mV decision as a 1 with
+-10 mV of OP - ON at the strobe, and every large decision right, so it
+is an offset. The preamp settles sooner, and every resolve time is
+shorter. With the extracted bias cell in place of the bench's stand-in
+bias (``make study-bias BIAS_BENCHES=quant`` on commit c9f2f9e), the
+nominal runs resolved +-3 mV at every corner with gains of 9.08, 9.22 and
+8.52 and missed +-1 mV at every corner, as with the stand-in.
+
+On commit b986eb9 ``signoff run signoff/sdm_sky130.toml --only
+drc,lvs,pex -j 2`` passed DRC, LVS (60 devices and 13 ports) and
+extraction (475 fF of wiring) for the quantizer, and ``make
+check-layout`` passed.
+
+The stretch row ``quantizer_1mv`` is now missed at slow_hot too. There the
+-1 mV decisions reach the latch as -5.1 mV of OP - ON, where they reached
+it as -5.4 mV before, because the gain at slow_hot fell from 9.67 to 9.20.
+The latch's offset from the layout, which already makes tt and fast_cold
+miss (Sign-off on the layout), lies between the two at slow_hot, so the
+pass there was narrow before. Of the other options that reach 50 mV, four
+tail fingers with the wider input pair missed it in the copies, and two
+tail fingers with 4 um by 1 um input devices resolved it in the copies
+but missed it on their own layout (Options).
