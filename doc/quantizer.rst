@@ -886,7 +886,9 @@ The cell as changed was run with::
 
     signoff sim signoff/sdm_sky130.toml quant -j 2
 
-on commit b986eb9, which runs the nominal decks at +-3 mV and +-1 mV and
+on commit b986eb9 (the change on the bench with ideal phases, before it
+was rebased onto the clock generator's bench as commit 4e0fe48, so that
+commit is not in main's history), which runs the nominal decks at +-3 mV and +-1 mV and
 the 40 mismatch samples at +-3 mV at each corner (``run.log`` of each run
 in ``build/signoff/sdm_sky130.sim.quant/spec/quant/``). The figures before
 the change are the same command on commit 891f518. The tail margin is the
@@ -953,7 +955,7 @@ With the ideal phases the ``quantizer`` row is met at every corner and
 -10 mV of OP - ON at the strobe, and every large decision right, so it
 is an offset. The preamp settles sooner, and every resolve time is
 shorter. With the extracted bias cell in place of the bench's stand-in
-bias (``make study-bias BIAS_BENCHES=quant`` on commit c9f2f9e), the
+bias (``make study-bias BIAS_BENCHES=quant`` on commit c9f2f9e, the same change before the rebase), the
 nominal runs resolved +-3 mV at every corner with gains of 9.08, 9.22 and
 8.52 and missed +-1 mV at every corner, as with the stand-in.
 
